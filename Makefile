@@ -1,0 +1,53 @@
+PYTHON ?= python3
+VENV := .venv
+KLASIZE := $(VENV)/bin/klasize
+PYTEST := $(VENV)/bin/pytest
+KLAYOUT ?= klayout
+export PDK := ihp-sg13g2
+export PDK_ROOT ?= /opt/pdk
+export KLAYOUT_PATH := $(PDK_ROOT)/$(PDK)/libs.tech/klayout
+
+BLOCKS := opamp
+
+.PHONY: all install netlists benches layouts signoff test size-hand tables budget clean
+
+all: install netlists benches layouts signoff
+
+install: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet -e '.[test]'
+	touch $@
+
+netlists: install $(foreach block,$(BLOCKS),cells/$(block).spice)
+
+cells/%.spice: designs/%.toml $(wildcard klasize/*.py klasize/blocks/*.py) | install
+	$(KLASIZE) netlist $*
+
+benches: install
+	$(foreach block,$(BLOCKS),$(KLASIZE) benches $(block) &&) true
+
+layouts: $(foreach block,$(BLOCKS),build/gds/$(block).gds)
+
+build/gds/%.gds: designs/%.toml layout/%.py layout/common.py
+	mkdir -p build/gds
+	$(KLAYOUT) -zz -r layout/$*.py -rd design=designs/$*.toml -rd out=$@
+
+signoff: netlists benches layouts
+	$(foreach block,$(BLOCKS),signoff run signoff/$(block).toml &&) true
+
+test: install
+	$(PYTEST) -q
+
+tables: install
+	$(KLASIZE) tables
+
+size-hand: install
+	$(KLASIZE) size opamp --hand
+
+budget: install
+	$(KLASIZE) budget opamp
+
+clean:
+	rm -rf build spec

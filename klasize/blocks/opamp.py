@@ -1,0 +1,708 @@
+import math
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .. import kit, ngspice
+
+BLOCK = "opamp"
+PORTS = ["INP", "INN", "OUT", "IBIAS", "VDD", "VSS"]
+CLOAD = 2e-12
+IBIAS = 10e-6
+
+# drain, gate, source, bulk of each device
+TOPOLOGY = {
+    "M1": ("nmos", "n2", "INN", "tail", "VSS"),
+    "M2": ("nmos", "n1", "INP", "tail", "VSS"),
+    "M3": ("pmos", "n2", "n2", "VDD", "VDD"),
+    "M4": ("pmos", "n1", "n2", "VDD", "VDD"),
+    "M5": ("nmos", "tail", "IBIAS", "VSS", "VSS"),
+    "M6": ("pmos", "OUT", "n1", "VDD", "VDD"),
+    "M7": ("nmos", "OUT", "IBIAS", "VSS", "VSS"),
+    "M8": ("nmos", "IBIAS", "IBIAS", "VSS", "VSS"),
+}
+MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
+PAIRS = [("M1", "M2"), ("M3", "M4")]
+
+# mismatch library: threshold and current factor, one device, per sqrt(um2)
+AVT = {"nmos": 3.9e-3, "pmos": 2.2e-3}
+ABETA = {"nmos": 0.005, "pmos": 0.0033}
+
+BOLTZMANN = 1.380649e-23
+
+
+class DesignError(Exception):
+    pass
+
+
+@dataclass
+class Mos:
+    name: str
+    w: float
+    l: float
+    ng: int = 1
+    units: int = 1
+
+    @property
+    def kind(self):
+        return TOPOLOGY[self.name][0]
+
+    @property
+    def finger(self):
+        return self.w / self.ng
+
+    @property
+    def area_gate_um2(self):
+        return self.w * self.l * self.units
+
+    @property
+    def activ_um2(self):
+        return kit.mos_activ_um2(self.w, self.l, self.ng) * self.units
+
+    def instances(self):
+        if self.units == 1:
+            return [f"X{self.name}"]
+        return [f"X{self.name}{chr(ord('A') + k)}" for k in range(self.units)]
+
+
+@dataclass
+class Design:
+    devices: dict
+    rz_w: float
+    rz_l: float
+    cc_w: float
+    cc_l: float
+    ibias_ua: float = 10.0
+    ibias_range_ua: list = field(default_factory=lambda: [9.0, 12.0])
+    method: str = "hand"
+    note: str = ""
+
+    def mos(self, name):
+        return self.devices[name]
+
+    @property
+    def cc_typ(self):
+        return kit.cmim_farad(self.cc_w, self.cc_l)
+
+    def cc(self, corner):
+        scale = {"typ": 1.0, "bcs": 0.9, "wcs": 1.1}[corner.get("cap", "typ")]
+        return kit.cmim_farad(self.cc_w, self.cc_l, scale)
+
+    def rz(self, corner):
+        return kit.rppd_ohm(self.rz_w, self.rz_l, corner.get("res", "typ"))
+
+    def drawn_area_um2(self):
+        mos = sum(device.activ_um2 for device in self.devices.values())
+        return mos + self.cc_w * self.cc_l + self.rz_w * self.rz_l
+
+    def bbox_estimate_um2(self):
+        """Floorplan estimate: device rows, rings, the MIM with its via stacks."""
+        rows = 0.0
+        for device in self.devices.values():
+            pitch = device.finger + 2.0
+            length = device.units * (device.ng * (device.l + 0.5) + 1.0)
+            rows += pitch * length
+        rows += 2 * 2 * 4.0 * 8.0
+        cc_side = math.sqrt(self.cc_w * self.cc_l) + 2 * (kit.CMIM_ENCLOSURE_UM + 3.0)
+        rz = (self.rz_l + 2.0) * (self.rz_w + 3.0)
+        core = 2.2 * rows + cc_side * cc_side + rz
+        side = math.sqrt(core) + 2 * 3.0
+        return side * side
+
+    def check(self):
+        for name in TOPOLOGY:
+            if name not in self.devices:
+                raise DesignError(f"device {name} is missing")
+        for device in self.devices.values():
+            if device.ng < 1 or device.units < 1:
+                raise DesignError(f"{device.name}: ng and units must be at least 1")
+            try:
+                finger = kit.snap_finger(device.finger)
+                length = kit.snap_length(device.l)
+            except ValueError as error:
+                raise DesignError(f"{device.name}: {error}") from None
+            if abs(finger * device.ng - device.w) > 1e-6 or abs(length - device.l) > 1e-6:
+                raise DesignError(f"{device.name}: w={device.w} l={device.l} ng={device.ng} is off the PCell grid")
+        if self.rz_w < kit.RPPD_WIDTH_MIN_UM or self.rz_l < kit.RPPD_WIDTH_MIN_UM:
+            raise DesignError(f"Rz {self.rz_w} x {self.rz_l} um is under the rppd minimum")
+        if min(self.cc_w, self.cc_l) < kit.CMIM_SIDE_MIN_UM:
+            raise DesignError(f"Cc {self.cc_w} x {self.cc_l} um is under the cmim minimum")
+        for value in (self.rz_w, self.rz_l, self.cc_w, self.cc_l):
+            if abs(kit.snap(value) - value) > 1e-6:
+                raise DesignError(f"passive size {value} um is off the {kit.GRID_UM} um grid")
+        return self
+
+
+def snapped_mos(name, w, l, ng=1, units=1):
+    """A device with its finger width and length snapped to the PCell grid."""
+    finger = kit.snap_finger(w / ng)
+    return Mos(name, round(finger * ng, 6), kit.snap_length(l), ng, units)
+
+
+# design file
+
+def load(path):
+    path = Path(path)
+    if not path.is_file():
+        raise DesignError(f"{path}: design file is missing")
+    try:
+        data = tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise DesignError(f"{path}: cannot be read as TOML: {error}") from None
+    if data.get("block") != BLOCK:
+        raise DesignError(f"{path}: block is {data.get('block')!r}, not {BLOCK!r}")
+    try:
+        devices = {}
+        for name, entry in data["device"].items():
+            if name in ("Rz", "Cc"):
+                continue
+            if name not in TOPOLOGY:
+                raise DesignError(f"{path}: unknown device {name}")
+            devices[name] = Mos(name, float(entry["w"]), float(entry["l"]),
+                                int(entry.get("ng", 1)), int(entry.get("units", 1)))
+        design = Design(
+            devices=devices,
+            rz_w=float(data["device"]["Rz"]["w"]),
+            rz_l=float(data["device"]["Rz"]["l"]),
+            cc_w=float(data["device"]["Cc"]["w"]),
+            cc_l=float(data["device"]["Cc"]["l"]),
+            ibias_ua=float(data.get("ibias_ua", 10.0)),
+            ibias_range_ua=[float(x) for x in data.get("ibias_range_ua", [9.0, 12.0])],
+            method=data.get("method", ""),
+            note=data.get("note", ""),
+        )
+    except (KeyError, TypeError, ValueError) as error:
+        raise DesignError(f"{path}: incomplete or malformed entry: {error}") from None
+    return design.check()
+
+
+def dump(design, generator):
+    lines = [
+        f"# written by {generator}",
+        f'block = "{BLOCK}"',
+        f'method = "{design.method}"',
+    ]
+    if design.note:
+        lines.append(f'note = "{design.note}"')
+    lines += [
+        f"ibias_ua = {design.ibias_ua}",
+        f"ibias_range_ua = [{', '.join(str(x) for x in design.ibias_range_ua)}]",
+        "",
+    ]
+    for name in TOPOLOGY:
+        device = design.devices[name]
+        lines += [
+            f"[device.{name}]",
+            f'kind = "{device.kind}"',
+            f"w = {device.w:g}",
+            f"l = {device.l:g}",
+            f"ng = {device.ng}",
+            f"units = {device.units}",
+            "",
+        ]
+    lines += [
+        "[device.Rz]", 'kind = "rppd"', f"w = {design.rz_w:g}", f"l = {design.rz_l:g}", "",
+        "[device.Cc]", 'kind = "cmim"', f"w = {design.cc_w:g}", f"l = {design.cc_l:g}", "",
+    ]
+    return "\n".join(lines)
+
+
+# schematic netlist
+
+def netlist(design, generator="klasize netlist opamp", rz_short=False):
+    lines = [
+        f"* opamp: two-stage Miller op-amp, generated by {generator} from designs/opamp.toml",
+        f".subckt {BLOCK} {' '.join(PORTS)}",
+    ]
+    for name, (kind, drain, gate, source, bulk) in TOPOLOGY.items():
+        device = design.devices[name]
+        for instance in device.instances():
+            lines.append(
+                f"{instance} {drain} {gate} {source} {bulk} {MODELS[kind]} "
+                f"w={device.w:g}u l={device.l:g}u ng={device.ng}"
+            )
+    lines.append(f"XRZ n1 nz VSS rppd w={design.rz_w:g}u l={design.rz_l:g}u")
+    lines.append(f"XCC nz OUT cap_cmim w={design.cc_w:g}u l={design.cc_l:g}u")
+    lines.append(f".ends {BLOCK}")
+    return "\n".join(lines) + "\n"
+
+
+# benches
+
+def _supply(ac_on_vdd=False):
+    ac = " ac 1" if ac_on_vdd else ""
+    return [
+        ".param ibias=10u",
+        f"Vdd vdd 0 dc {{vdd}}{ac}",
+        "Vss vss 0 0",
+        "Ibias vdd ibias {ibias}",
+    ]
+
+
+def loop_deck():
+    return "\n".join([
+        "opamp loop gain, unity follower with a two-injection probe, 2 pF (generated by klasize benches opamp)",
+        *_supply(),
+        "Vcm inp 0 dc {vdd/2}",
+        "xdut inp inn out ibias vdd vss opamp",
+        "Cl out 0 2p",
+        "* probe: voltage injection between OUT and INN, current injection into OUT",
+        "Vprobe inn out dc 0 ac 1",
+        "Iprobe 0 out dc 0 ac 0",
+        ".control",
+        "ac dec 40 10 1g",
+        "alter Iprobe acmag=1",
+        "alter Vprobe acmag=0",
+        "ac dec 40 10 1g",
+        "* middlebrook's return ratio from v(out) of the voltage run and the probe current of the current run",
+        "let sum = ac1.v(out) - ac2.i(Vprobe)",
+        "let loopgain = -sum/(1 + sum)",
+        "let loopdb = db(loopgain)",
+        "let loopph = cph(loopgain)*180/pi",
+        "meas ac gain_db find loopdb at=10",
+        "meas ac unity_hz when loopdb=0",
+        "meas ac unity_ph find loopph when loopdb=0",
+        "let gbw_mhz = unity_hz/1e6",
+        "let pm_deg = 180 + unity_ph",
+        "print gbw_mhz pm_deg",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def dc_deck():
+    return "\n".join([
+        "opamp supply current and offset, unity follower (generated by klasize benches opamp)",
+        *_supply(),
+        "Vcm inp 0 dc {vdd/2}",
+        "xdut inp out out ibias vdd vss opamp",
+        "Cl out 0 2p",
+        ".control",
+        "op",
+        "* the bias source hangs on vdd, so its current is in i(Vdd)",
+        "let idd_ua = -i(Vdd)*1e6",
+        "let vos_mv = (v(out) - v(inp))*1e3",
+        "print idd_ua vos_mv",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def slew_deck():
+    return "\n".join([
+        "opamp slew rate, unity follower, 0.4 to 0.8 V step, 2 pF (generated by klasize benches opamp)",
+        *_supply(),
+        "Vin inp 0 dc 0.4 pulse(0.4 0.8 1u 1n 1n 4u 10u)",
+        "xdut inp out out ibias vdd vss opamp",
+        "Cl out 0 2p",
+        ".control",
+        "tran 2n 10u",
+        "meas tran rise20 when v(out)=0.48 rise=1",
+        "meas tran rise80 when v(out)=0.72 rise=1",
+        "meas tran fall80 when v(out)=0.72 fall=1",
+        "meas tran fall20 when v(out)=0.48 fall=1",
+        "let rise_vus = 0.24/(rise80 - rise20)/1e6",
+        "let fall_vus = 0.24/(fall20 - fall80)/1e6",
+        "if rise_vus < fall_vus",
+        "  let slew_vus = rise_vus",
+        "else",
+        "  let slew_vus = fall_vus",
+        "end",
+        "print slew_vus",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def psrr_deck():
+    return "\n".join([
+        "opamp supply rejection at 1 kHz, unity follower (generated by klasize benches opamp)",
+        *_supply(ac_on_vdd=True),
+        "Vcm inp 0 dc {vdd/2}",
+        "xdut inp out out ibias vdd vss opamp",
+        "Cl out 0 2p",
+        ".control",
+        "ac dec 20 100 100k",
+        "let rejection = -db(v(out))",
+        "meas ac psrr_db find rejection at=1k",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def noise_deck():
+    return "\n".join([
+        "opamp input-referred noise at 1 MHz, unity follower (generated by klasize benches opamp)",
+        *_supply(),
+        "Vcm inp 0 dc {vdd/2} ac 1",
+        "xdut inp out out ibias vdd vss opamp",
+        "Cl out 0 2p",
+        ".control",
+        "noise v(out) Vcm lin 1 1meg 1meg",
+        "setplot noise1",
+        "let vn_nv = inoise_spectrum*1e9",
+        "print vn_nv",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+BENCHES = {
+    "loop": (loop_deck, ["gain_db", "gbw_mhz", "pm_deg"]),
+    "dc": (dc_deck, ["idd_ua", "vos_mv"]),
+    "slew": (slew_deck, ["slew_vus"]),
+    "psrr": (psrr_deck, ["psrr_db"]),
+    "noise": (noise_deck, ["vn_nv"]),
+}
+
+
+def header(corner, netlist_path, ibias=None, mismatch=False):
+    lines = kit.corner_header(corner, mismatch=mismatch)
+    lines += f".include {Path(netlist_path).resolve()}\n"
+    if ibias is not None:
+        lines += f".param ibias={ibias:g}\n"
+    return lines
+
+
+def simulate(bench, corner, netlist_path, folder, ibias=None):
+    """Run one committed bench on a netlist at one corner; every figure it names must come back."""
+    make, names = BENCHES[bench]
+    deck = make()
+    if ibias is not None:
+        deck = deck.replace(".param ibias=10u\n", "")
+    deck = ngspice.with_header(deck, header(corner, netlist_path, ibias))
+    result = ngspice.run(deck, folder)
+    return ngspice.expect(result, names)
+
+
+# operating point
+
+OP_QUANTITIES = ["ids", "gm", "gds", "cgg", "cdd", "cjd", "sid", "sfl"]
+
+
+def op_deck(design):
+    lines = [
+        "opamp operating point, unity follower (generated by klasize for the equation model)",
+        *_supply(),
+        "Vcm inp 0 dc {vdd/2}",
+        "xdut inp out out ibias vdd vss opamp",
+        ".control",
+        "op",
+    ]
+    for name, (kind, *_nets) in TOPOLOGY.items():
+        model = MODELS[kind]
+        for instance in design.devices[name].instances():
+            for quantity in OP_QUANTITIES:
+                lines.append(f"let {instance.lower()}_{quantity} = @n.xdut.{instance.lower()}.n{model}[{quantity}]")
+                lines.append(f"print {instance.lower()}_{quantity}")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def operating_point(design, corner, netlist_path, folder, ibias=None):
+    """Small-signal values of every device, summed over its units."""
+    deck = op_deck(design)
+    if ibias is not None:
+        deck = deck.replace(".param ibias=10u\n", "")
+    deck = ngspice.with_header(deck, header(corner, netlist_path, ibias))
+    names = [f"{instance.lower()}_{quantity}"
+             for device in design.devices.values() for instance in device.instances()
+             for quantity in OP_QUANTITIES]
+    values = ngspice.expect(ngspice.run(deck, folder), names)
+    point = {}
+    for name, device in design.devices.items():
+        point[name] = {q: sum(abs(values[f"{i.lower()}_{q}"]) for i in device.instances()) for q in OP_QUANTITIES}
+    return point
+
+
+# equation model
+
+def _loop_gain(frequency, a0, poles, zeros):
+    s = 2j * math.pi * frequency
+    value = complex(a0)
+    for pole in poles:
+        value /= 1 + s / (2 * math.pi * pole)
+    for zero in zeros:
+        value *= 1 + s / (2 * math.pi * zero)
+    return value
+
+
+def _crossing(a0, poles, zeros):
+    """Unity crossing of the loop gain by bisection on a log scale."""
+    low, high = 1.0, 1e11
+    if abs(_loop_gain(low, a0, poles, zeros)) < 1:
+        return None
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if abs(_loop_gain(middle, a0, poles, zeros)) > 1:
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
+
+
+def model(design, op, corner, temperature=None):
+    """The plan's hand equations evaluated on one operating point."""
+    gm1, gm3, gm6 = op["M1"]["gm"], op["M3"]["gm"], op["M6"]["gm"]
+    gds2, gds4, gds6, gds7 = op["M2"]["gds"], op["M4"]["gds"], op["M6"]["gds"], op["M7"]["gds"]
+    cc = design.cc(corner)
+    rz = design.rz(corner)
+
+    a0 = gm1 / (gds2 + gds4) * gm6 / (gds6 + gds7)
+    gbw = gm1 / (2 * math.pi * cc)
+
+    def drain(name):
+        return op[name]["cdd"] + op[name]["cjd"]
+
+    c1 = op["M6"]["cgg"] + drain("M2") + drain("M4")
+    c2 = CLOAD + drain("M6") + drain("M7")
+    p2 = gm6 * cc / (2 * math.pi * (c1 * c2 + cc * (c1 + c2)))
+    p2_simple = gm6 / (2 * math.pi * c2)
+    z_rhp = gm6 / (2 * math.pi * cc)
+    denominator = 1 / gm6 - rz
+    z = 1 / (2 * math.pi * cc * denominator) if denominator != 0 else math.inf
+    p_rz = 1 / (2 * math.pi * rz * c1)
+    cn2 = op["M3"]["cgg"] + op["M4"]["cgg"] + drain("M1") + drain("M3")
+    p_mirror = gm3 / (2 * math.pi * cn2)
+    rz_cancel_simple = (1 + c2 / cc) / gm6
+    # cancels the second pole with C1 counted, not only gm6/C2
+    rz_cancel = 1 / gm6 + 1 / (2 * math.pi * cc * p2)
+
+    p1 = gbw / a0
+    poles = [p1, p2, p_rz, p_mirror]
+    # a right-half-plane zero enters as a negative corner
+    zeros = [-z, 2 * p_mirror] if math.isfinite(z) else [2 * p_mirror]
+    unity = _crossing(a0, poles, zeros)
+    if unity is None:
+        pm = float("nan")
+    else:
+        phase = math.degrees(math.atan2(_loop_gain(unity, a0, poles, zeros).imag,
+                                        _loop_gain(unity, a0, poles, zeros).real))
+        pm = 180 + phase if phase <= 0 else phase - 180
+
+    i5, i7, i8 = op["M5"]["ids"], op["M7"]["ids"], op["M8"]["ids"]
+    slew = min(i5 / cc, i7 / (CLOAD + cc)) / 1e6
+
+    noise_density = 0.0
+    for name in ("M1", "M2", "M3", "M4"):
+        noise_density += op[name]["sid"] + op[name]["sfl"] / 1e6
+    vn = math.sqrt(noise_density) / gm1
+
+    sigma = offset_sigma(design, op)
+    return {
+        "gain_db": 20 * math.log10(a0),
+        "gbw_mhz": gbw / 1e6,
+        "pm_deg": pm,
+        "unity_mhz": (unity or float("nan")) / 1e6,
+        "p2_mhz": p2 / 1e6,
+        "p2_simple_mhz": p2_simple / 1e6,
+        "z_mhz": z_rhp / 1e6,
+        "z_rz_mhz": z / 1e6,
+        "rz_cancel_ohm": rz_cancel,
+        "rz_cancel_simple_ohm": rz_cancel_simple,
+        "rz_ohm": rz,
+        "c1_ff": c1 * 1e15,
+        "c2_ff": c2 * 1e15,
+        "idd_ua": (i5 + i7 + i8) * 1e6,
+        "slew_vus": slew,
+        "vn_nv": vn * 1e9,
+        "offset_mv": sigma * 1e3,
+    }
+
+
+def offset_sigma(design, op):
+    """Input offset sigma of both matched pairs from the operating point (a pair is sqrt(2) of a device)."""
+    pair = design.devices["M1"]
+    load = design.devices["M3"]
+    gm1, gm3 = op["M1"]["gm"], op["M3"]["gm"]
+    id1 = op["M1"]["ids"]
+    area1 = pair.area_gate_um2
+    area3 = load.area_gate_um2
+    variance = AVT["nmos"] ** 2 / area1 + (gm3 / gm1) ** 2 * AVT["pmos"] ** 2 / area3
+    variance += (id1 / gm1) ** 2 * (ABETA["nmos"] ** 2 / area1 + ABETA["pmos"] ** 2 / area3)
+    return math.sqrt(2 * variance)
+
+
+# sizing margins held on paper and by the optimiser
+EXTRACTION_GAIN_DB = 1.0
+EXTRACTION_PM_DEG = 3.0
+OFFSET_MODEL_MAX_MV = 1.6
+BBOX_FRACTION = 0.85
+
+# model figure for each binding row, and the margin kept on it
+PAPER = {
+    "gain": ("gain_db", EXTRACTION_GAIN_DB),
+    "gbw": ("gbw_mhz", 0.0),
+    "pm": ("pm_deg", EXTRACTION_PM_DEG),
+    "idd": ("idd_ua", 0.0),
+}
+
+
+def paper_limits(limits):
+    """Bounds that the model must hold: the binding rows with the kept margins."""
+    bounds = {}
+    for row in limits.binding():
+        if row.name in PAPER:
+            figure, margin = PAPER[row.name]
+            low = None if row.min is None else row.min + margin
+            high = None if row.max is None else row.max - margin
+            bounds[row.name] = (figure, low, high)
+        elif row.name == "offset_sigma":
+            bounds[row.name] = ("offset_mv", None, min(row.max, OFFSET_MODEL_MAX_MV))
+        elif row.name == "area":
+            bounds[row.name] = ("bbox_um2", None, row.max * BBOX_FRACTION)
+        else:
+            raise DesignError(f"binding row {row.name} has no model figure")
+    return bounds
+
+
+def judge(bounds, evaluations):
+    """Worst point and margin of each bound over (label, figures) pairs; a missing figure fails."""
+    verdicts = {}
+    for row, (figure, low, high) in bounds.items():
+        worst = None
+        for label, figures in evaluations:
+            value = figures.get(figure)
+            if value is None or not math.isfinite(value):
+                margin = -math.inf
+            else:
+                margin = math.inf
+                if low is not None:
+                    margin = min(margin, value - low)
+                if high is not None:
+                    margin = min(margin, high - value)
+            if worst is None or margin < worst[2]:
+                worst = (label, value, margin)
+        if worst is None:
+            verdicts[row] = (None, None, -math.inf, figure, low, high)
+        else:
+            verdicts[row] = (*worst, figure, low, high)
+    return verdicts
+
+
+# hand point: length, gm/ID and drain current of each device, chosen from the kit tables
+HAND = {
+    "M1": (3.0, 20.0, 5e-6),
+    "M3": (1.0, 12.0, 5e-6),
+    "M8": (3.0, 8.0, 10e-6),
+    "M6": (0.5, 14.0, 60e-6),
+}
+HAND_SECOND_STAGE_UNITS = 6
+HAND_M6_FINGER_UM = 5.0
+HAND_GBW_MHZ = 13.0
+RZ_WIDTH_UM = 0.5
+
+
+def hand_mos(tables_dir):
+    from .. import tables
+
+    nmos = tables.load(tables_dir, "nmos")
+    pmos = tables.load(tables_dir, "pmos")
+
+    def width(name, table):
+        length, gm_id, current = HAND[name]
+        return current / tables.at_gm_id(table, length, gm_id)["id_per_um"], length
+
+    devices = {}
+    w1, l1 = width("M1", nmos)
+    devices["M1"] = snapped_mos("M1", w1 / 2, l1, 1, 2)
+    devices["M2"] = snapped_mos("M2", w1 / 2, l1, 1, 2)
+    w3, l3 = width("M3", pmos)
+    devices["M3"] = snapped_mos("M3", w3 / 2, l3, 1, 2)
+    devices["M4"] = snapped_mos("M4", w3 / 2, l3, 1, 2)
+    w8, l8 = width("M8", nmos)
+    devices["M8"] = snapped_mos("M8", w8, l8)
+    devices["M5"] = snapped_mos("M5", w8, l8)
+    finger8 = devices["M8"].w
+    devices["M7"] = Mos("M7", round(finger8 * HAND_SECOND_STAGE_UNITS, 6), devices["M8"].l, HAND_SECOND_STAGE_UNITS, 1)
+    w6, l6 = width("M6", pmos)
+    fingers = max(1, math.ceil(w6 / HAND_M6_FINGER_UM))
+    devices["M6"] = snapped_mos("M6", w6, l6, fingers, 1)
+    return devices
+
+
+
+def evaluate_paper(design, points, work_dir, currents=None, workers=2):
+    """The equation model at every point and IBIAS current, as (label, figures) pairs."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    work_dir = Path(work_dir)
+    work_dir.mkdir(parents=True, exist_ok=True)
+    netlist_path = work_dir / "opamp.spice"
+    netlist_path.write_text(netlist(design, generator="klasize size opamp"))
+    if currents is None:
+        currents = sorted({design.ibias_ua, *design.ibias_range_ua})
+    jobs = [(point, current) for point in points for current in currents]
+
+    def one(job):
+        point, current = job
+        label = f"{point['name']} {current:g}uA"
+        folder = work_dir / "runs" / f"{point['name']}_{current:g}uA"
+        op = operating_point(design, point, netlist_path, folder, ibias=current * 1e-6)
+        figures = model(design, op, point)
+        figures["bbox_um2"] = design.bbox_estimate_um2()
+        return label, figures
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(one, jobs))
+
+
+def size_hand(limits, tables_dir, work_dir, workers=2):
+    """Hand point: devices from gm/ID, Cc from the GBW target, Rz at pole-zero cancellation."""
+    points = limits.points()
+    devices = hand_mos(tables_dir)
+    # placeholder Cc and Rz: the operating point does not depend on them
+    design = Design(devices=devices, rz_w=RZ_WIDTH_UM, rz_l=10.0, cc_w=22.0, cc_l=22.0, method="hand")
+    nominal = [design.ibias_ua]
+
+    # the largest Cc that keeps the GBW target at the slowest point
+    first = evaluate_paper(design, points, Path(work_dir) / "first", nominal, workers)
+    largest = math.inf
+    for (label, figures), point in zip(first, points):
+        gm1 = figures["gbw_mhz"] * 1e6 * 2 * math.pi * design.cc(point)
+        scale = design.cc(point) / design.cc_typ
+        largest = min(largest, gm1 / (2 * math.pi * HAND_GBW_MHZ * 1e6) / scale)
+    side = kit.snap(math.sqrt(largest / (kit.CMIM_DENSITY * 1e-12)), 0.1)
+    design.cc_w = design.cc_l = side
+
+    # Rz at the largest cancellation value over the points, as a typical resistance
+    second = evaluate_paper(design, points, Path(work_dir) / "second", nominal, workers)
+    target = 0.0
+    for (label, figures), point in zip(second, points):
+        sheet = kit.RPPD_SHEET[point.get("res", "typ")] / kit.RPPD_SHEET["typ"]
+        target = max(target, figures["rz_cancel_ohm"] / sheet)
+    design.rz_l = kit.snap(target / kit.RPPD_SHEET["typ"] * design.rz_w, 0.1)
+    return design.check()
+
+
+def open_loop_deck():
+    """Second simulation of the loop gain: the follower's loop broken at DC by a large L and C."""
+    return "\n".join([
+        "opamp open-loop response, loop closed at DC through 1 GH and driven through 1 F (generated by klasize)",
+        *_supply(),
+        "Vcm inp 0 dc {vdd/2}",
+        "xdut inp inn out ibias vdd vss opamp",
+        "Cl out 0 2p",
+        "Lbreak out inn 1g",
+        "Cdrive inn drive 1",
+        "Vdrive drive 0 dc 0 ac 1",
+        ".control",
+        "ac dec 40 10 1g",
+        "let loopgain = -v(out)/v(inn)",
+        "let loopdb = db(loopgain)",
+        "let loopph = cph(loopgain)*180/pi",
+        "meas ac gain_db find loopdb at=10",
+        "meas ac unity_hz when loopdb=0",
+        "meas ac unity_ph find loopph when loopdb=0",
+        "let gbw_mhz = unity_hz/1e6",
+        "let pm_deg = 180 + unity_ph",
+        "print gbw_mhz pm_deg",
+        ".endc",
+        ".end",
+        "",
+    ])

@@ -1,0 +1,185 @@
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+from . import kit, ngspice, spec, tables
+from .blocks import opamp
+
+BLOCKS = {"opamp": opamp}
+
+
+def _block(name):
+    if name not in BLOCKS:
+        raise SystemExit(f"klasize: unknown block {name!r}; known: {', '.join(BLOCKS)}")
+    return BLOCKS[name]
+
+
+def _write(path, text):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_name(path.name + ".part")
+    temporary.write_text(text)
+    temporary.replace(path)
+    print(f"wrote {path}")
+
+
+def _workers(value):
+    return value or max(1, min(4, os.cpu_count() or 1))
+
+
+def budget_table(bounds, evaluations, verdicts):
+    """Markdown table of each bound's worst point on paper."""
+    lines = [
+        "| Row | Model figure | Bound | Worst value | At | Margin |",
+        "|---|---|---|---|---|---|",
+    ]
+    for row, (label, value, margin, figure, low, high) in verdicts.items():
+        bound = f">= {low:g}" if low is not None else f"<= {high:g}"
+        shown = "missing" if value is None or not math.isfinite(value) else f"{value:.4g}"
+        lines.append(f"| {row} | {figure} | {bound} | {shown} | {label} | {margin:.3g} |")
+    return "\n".join(lines) + "\n"
+
+
+def points_table(evaluations, figures):
+    lines = ["| Point | " + " | ".join(figures) + " |", "|---" * (len(figures) + 1) + "|"]
+    for label, values in evaluations:
+        lines.append(f"| {label} | " + " | ".join(f"{values[name]:.4g}" for name in figures) + " |")
+    return "\n".join(lines) + "\n"
+
+
+def command_tables(args):
+    for path in tables.build(args.out):
+        print(f"wrote {path}")
+    return 0
+
+
+def command_size(args):
+    block = _block(args.block)
+    limits = spec.read(args.limits)
+    if not args.hand:
+        raise SystemExit("klasize: only --hand sizing is built so far")
+    tables_dir = Path(args.tables)
+    if not (tables_dir / "sg13_lv_nmos_tt.npz").is_file():
+        tables.build(tables_dir)
+    work = Path(args.work)
+    design = block.size_hand(limits, tables_dir, work / "hand", workers=_workers(args.workers))
+    status = _report(block, design, limits, work, "klasize size opamp --hand", args.workers)
+    _write(args.out, block.dump(design, "klasize size opamp --hand"))
+    return status
+
+
+def _report(block, design, limits, work, title, workers):
+    evaluations = block.evaluate_paper(design, limits.points(), work / "paper", workers=_workers(workers))
+    bounds = block.paper_limits(limits)
+    verdicts = block.judge(bounds, evaluations)
+    text = [
+        f"# On-paper budget ({title})",
+        "",
+        f"Drawn area {design.drawn_area_um2():.0f} um2, bounding-box estimate {design.bbox_estimate_um2():.0f} um2.",
+        "",
+        budget_table(bounds, evaluations, verdicts),
+        points_table(evaluations, ["gain_db", "gbw_mhz", "pm_deg", "p2_mhz", "idd_ua",
+                                   "slew_vus", "vn_nv", "offset_mv"]),
+    ]
+    _write(work / "paper.md", "\n".join(text))
+    print(budget_table(bounds, evaluations, verdicts))
+    missed = [row for row, verdict in verdicts.items() if verdict[2] < 0]
+    if missed:
+        print(f"on paper the design misses: {', '.join(missed)}", file=sys.stderr)
+        return 1
+    return 0
+
+
+def command_budget(args):
+    block = _block(args.block)
+    limits = spec.read(args.limits)
+    design = block.load(args.design)
+    return _report(block, design, limits, Path(args.work), f"klasize budget {args.block}", args.workers)
+
+
+def command_netlist(args):
+    block = _block(args.block)
+    design = block.load(args.design)
+    _write(args.out, block.netlist(design))
+    return 0
+
+
+def command_benches(args):
+    block = _block(args.block)
+    for name, (make, _names) in block.BENCHES.items():
+        _write(Path(args.out) / f"{name}.sp", make())
+    return 0
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="klasize", description="least-area sizing of analog blocks on IHP SG13G2")
+    commands = top.add_subparsers(dest="command", required=True)
+
+    sub = commands.add_parser("tables", help="gm/ID tables of the kit's 1.2 V devices at tt")
+    sub.add_argument("--out", default="build/tables")
+    sub.set_defaults(run=command_tables)
+
+    sub = commands.add_parser("size", help="size a block")
+    sub.add_argument("block")
+    sub.add_argument("--hand", action="store_true", help="the hand point from the kit tables")
+    sub.add_argument("--limits", default=None)
+    sub.add_argument("--tables", default="build/tables")
+    sub.add_argument("--out", default=None)
+    sub.add_argument("--work", default=None)
+    sub.add_argument("--workers", type=int, default=0)
+    sub.set_defaults(run=command_size)
+
+    sub = commands.add_parser("budget", help="the equation model of a committed design at every point")
+    sub.add_argument("block")
+    sub.add_argument("--limits", default=None)
+    sub.add_argument("--design", default=None)
+    sub.add_argument("--work", default=None)
+    sub.add_argument("--workers", type=int, default=0)
+    sub.set_defaults(run=command_budget)
+
+    sub = commands.add_parser("netlist", help="write the schematic netlist")
+    sub.add_argument("block")
+    sub.add_argument("--design", default=None)
+    sub.add_argument("--out", default=None)
+    sub.set_defaults(run=command_netlist)
+
+    sub = commands.add_parser("benches", help="write the bench decks")
+    sub.add_argument("block")
+    sub.add_argument("--out", default=None)
+    sub.set_defaults(run=command_benches)
+    return top
+
+
+def _defaults(args):
+    block = getattr(args, "block", None)
+    if block is None:
+        return args
+    if getattr(args, "limits", "") is None:
+        args.limits = f"signoff/{block}.limits.toml"
+    if getattr(args, "design", "") is None:
+        args.design = f"designs/{block}.toml"
+    if getattr(args, "work", "") is None:
+        args.work = f"build/size/{block}"
+    if getattr(args, "out", "") is None:
+        args.out = {
+            "size": f"designs/{block}.toml",
+            "netlist": f"cells/{block}.spice",
+            "benches": f"benches/{block}",
+        }[args.command]
+    return args
+
+
+def main(argv=None):
+    args = _defaults(parser().parse_args(argv))
+    try:
+        return args.run(args)
+    except (spec.SpecError, kit.KitError, opamp.DesignError, tables.TableError,
+            ngspice.SimulationError) as error:
+        print(f"klasize: {error}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,98 @@
+import math
+import re
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import kit
+
+FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*(\S+)\s*$")
+# ngspice carries on after these and still exits 0
+FAILURES = [
+    re.compile(r"^\s*meas\S*\s.*\bfailed!", re.I),
+    re.compile(r"^Error\b.*", re.I),
+    re.compile(r"Pole-zero (iteration limit reached|converging to numerical aberrations)", re.I),
+    re.compile(r"giving up", re.I),
+    re.compile(r"doAnalyses: .*", re.I),
+    re.compile(r"run simulation\(s\) aborted", re.I),
+    re.compile(r"Timestep too small", re.I),
+]
+
+TIMEOUT_S = 600
+
+
+class SimulationError(Exception):
+    pass
+
+
+@dataclass
+class Result:
+    figures: dict
+    failures: list = field(default_factory=list)
+    log: str = ""
+
+
+def parse(text):
+    """Read 'name = value' lines and the lines that say a run went wrong."""
+    figures = {}
+    failures = []
+    for line in text.splitlines():
+        for pattern in FAILURES:
+            if pattern.search(line):
+                failures.append(line.strip())
+                break
+        match = FIGURE.match(line.strip())
+        if not match:
+            continue
+        name, raw = match.groups()
+        try:
+            value = float(raw.rstrip(","))
+        except ValueError:
+            failures.append(f"{name}: unparsed value {raw!r}")
+            continue
+        figures.setdefault(name, []).append(value)
+    return Result(figures=figures, failures=failures, log=text)
+
+
+def expect(result, names):
+    """One finite value for each expected figure, or a SimulationError saying which is not."""
+    problems = list(result.failures)
+    values = {}
+    for name in names:
+        found = result.figures.get(name)
+        if not found:
+            problems.append(f"{name}: missing")
+            continue
+        if not all(math.isfinite(value) for value in found):
+            problems.append(f"{name}: not finite ({found})")
+            continue
+        values[name] = found[0] if len(found) == 1 else found
+    if problems:
+        raise SimulationError("; ".join(problems))
+    return values
+
+
+def with_header(deck, header):
+    """Insert model and netlist lines after a deck's title line."""
+    title, _, body = deck.partition("\n")
+    return f"{title}\n{header}{body}"
+
+
+def run(deck, folder, timeout=TIMEOUT_S):
+    """Run one deck in its own run folder with one thread, and parse what it printed."""
+    folder = kit.prepare_run_folder(folder)
+    path = Path(folder) / "deck.sp"
+    path.write_text(deck)
+    try:
+        done = subprocess.run(
+            [kit.ngspice_binary(), "-b", "deck.sp"],
+            cwd=folder, env=kit.ngspice_env(), capture_output=True, text=True, timeout=timeout,
+        )
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{path}: ngspice ran past {timeout} s") from None
+    log = done.stdout + done.stderr
+    (Path(folder) / "ngspice.out").write_text(log)
+    result = parse(log)
+    if done.returncode != 0:
+        result.failures.append(f"ngspice exited with {done.returncode}")
+    return result

@@ -1,0 +1,13 @@
+kind = "analog"
+kit = "nokit"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.2
+temp = 27
+
+[[spec]]
+name = "gain"
+figure = "loop.gain_db"
+min = 56
