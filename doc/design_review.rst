@@ -1,0 +1,81 @@
+Design review
+=============
+
+The plan was reviewed before any design work, and its findings R1 to R8 were folded into the plan. A second review of the plan and the specification raised three more cases. This table keeps each finding with the fix in the project and the test or run that covers it. Where that test belongs to a part that is not built yet, the row says so, and signoff/pending holds the part.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 10 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - R1
+     - A beta multiplier without its start-up branch starts by itself on leakage when hot, so the start-up fault can only be caught at the -40 C items, where a plain PTAT core also failed the startup row.
+     - blocks sign-off
+     - The reference sums a PTAT and a CTAT current, the startup bench reads the outputs 5 us after release, and the fault is expected at the -40 C items.
+     - Not built yet. The startup table with and without the start-up device on the extracted netlist, and the startup_removed fault (pending: biasgen:*, fault:startup_removed).
+   * - R2
+     - The cmim PCell has its plates on Metal5 and TopMetal1, so routing on Metal1 to Metal3 leaves Cc floating and LVS fails.
+     - blocks sign-off
+     - layout/opamp.py reaches the Metal5 plate (OUT) and the TopMetal1 plate (nz) through via stacks, counted in the floorplan estimate.
+     - The drc and lvs checks of ``signoff run signoff/opamp.toml`` (cap_cmim between nz and OUT). The LEF obstructions are not built yet (pending: handover:lef).
+   * - R3
+     - Halving Cc raises GBW, so a fault named on the GBW row can never be caught.
+     - blocks sign-off
+     - The cc_half fault names the pm row only.
+     - Not built yet (pending: fault:cc_half).
+   * - R4
+     - With the zero far above the crossing, shorting Rz costs only 2 to 3 degrees.
+     - blocks sign-off
+     - Rz is set at pole-zero cancellation with C1 counted, 1/gm6 + 1/(2 pi Cc p2), taken as the largest value over the seven points (``klasize size opamp --hand``).
+     - The rz_short fault is not planted yet (pending: fault:rz_short). The cancellation value is compared with a hand calculation in tests/test_model.py.
+   * - R5
+     - The mismatch library gives one device's sigma, so a pair's difference is sqrt(2) larger, and a 40-sample sigma is too noisy to size on.
+     - blocks sign-off
+     - The offset model counts both pairs with sqrt(2) and the current-factor term, and the hand point holds it at or below 1.6 mV at every point.
+     - tests/test_model.py (offset model against a hand calculation), ``klasize budget opamp``, and the offset_sigma row of the sign-off run (40 samples). The 500-sample calibration is not built yet (pending: sizing:mc500).
+   * - R6
+     - Leaving C1 out of the second pole puts p2 off by a factor of 2 once M6 is longer than about 1 um.
+     - wrong result
+     - The model uses p2 = gm6 Cc/(2 pi (C1 C2 + Cc (C1 + C2))) with C1 from the operating point, and keeps the PMOS devices short.
+     - tests/test_model.py (p2 with C1 against a hand calculation). The agreement with a fit of ngspice .ac is not built yet (pending: sizing:model_agreement).
+   * - R7
+     - ngspice exits 0 after a failed measure and after a .pz that gives up.
+     - wrong result
+     - The reader holds every expected figure and treats a failed measure, a give-up warning, an unparsed value or a non-finite figure as a failed run.
+     - tests/test_ngspice.py. The .pz deck itself is not built yet (pending: sizing:model_agreement).
+   * - R8
+     - The gain at ff, 125 C, 1.14 V was up to 1.1 dB below ss_hot.
+     - costly
+     - ff_hot is a locked corner, and the hand point holds every binding row on paper at all seven points with 1 dB of gain and 3 degrees of phase margin kept for extraction.
+     - ``klasize budget opamp`` and tests/test_tables.py. The crossing table on the extracted netlist is not built yet (pending: crossings:opamp).
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - #
+     - Case
+     - Resolution
+     - Test or run
+   * - 1
+     - Least-area sizing of the reference has no mismatch constraint, so small core and mirror devices can put about one output in ten below 9 uA while both rows pass without samples.
+     - Not built yet. The rule is in doc/biasgen.rst.
+     - Pending: biasgen:mismatch.
+   * - 2
+     - A 9.5 uA floor on the lowest current leaves a highest-to-lowest ratio of 1.158 where the window allows 1.222, so a design that could meet the iout row would be recorded as out of reach.
+     - Not built yet. The rule in doc/biasgen.rst drops the floor and centres the current in the window.
+     - Pending: biasgen:centring.
+   * - 3
+     - The op-amp was to be sized and signed off at exactly 10 uA, while its reference can supply from about 9 to 11.6 uA, and the gain falls as the bias current rises.
+     - Fixed. The hand point holds every binding row on paper at IBIAS of 9, 10 and 12 uA, and signoff/opamp.toml has rows gain_ibias, gbw_ibias, pm_ibias and idd_ibias at 9 and 12 uA.
+     - ``signoff sim signoff/opamp.toml loop --schematic --corner ff_hot`` at commit 82dbf1b gave 60.76 dB at 10 uA and 60.48 dB at 12 uA, a fall of 0.28 dB against the 0.6 dB that the case estimated.

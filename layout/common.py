@@ -1,0 +1,264 @@
+import pya
+
+GRID = 0.005
+LIBRARY = "SG13_dev"
+
+LAYERS = {
+    "activ": (1, 0),
+    "gatpoly": (5, 0),
+    "cont": (6, 0),
+    "metal1": (8, 0),
+    "metal2": (10, 0),
+    "psd": (14, 0),
+    "via1": (19, 0),
+    "via2": (29, 0),
+    "metal3": (30, 0),
+    "nwell": (31, 0),
+    "via3": (49, 0),
+    "metal4": (50, 0),
+    "via4": (66, 0),
+    "metal5": (67, 0),
+    "topvia1": (125, 0),
+    "topmetal1": (126, 0),
+}
+PIN, LABEL = 2, 25
+METALS = ["metal1", "metal2", "metal3", "metal4", "metal5", "topmetal1"]
+
+# cut above each metal: layer, size, space
+CUTS = {
+    "metal1": ("via1", 0.19, 0.22),
+    "metal2": ("via2", 0.19, 0.22),
+    "metal3": ("via3", 0.19, 0.22),
+    "metal4": ("via4", 0.19, 0.22),
+    "metal5": ("topvia1", 0.42, 0.42),
+}
+
+# square landing pads, large enough for the enclosures and the minimum area
+PADS = {"metal1": 0.40, "metal2": 0.40, "metal3": 0.40, "metal4": 0.40, "metal5": 0.64, "topmetal1": 1.64}
+
+# gate contact row beside the channel, measured from the edge of Activ
+POLY_NEAR, POLY_FAR = 0.07, 0.43
+CONT_NEAR, CONT_SIZE, CONT_SPACE = 0.20, 0.16, 0.18
+GATE_METAL_NEAR, GATE_METAL_FAR = 0.18, 0.44
+MIN_CONTACT_POLY = 0.30
+
+STRIP_PAD_WIDTH, STRIP_PAD_HEIGHT = 0.32, 0.31
+MIN_GATE_METAL = 0.36
+WIRE = 0.30
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def um(value):
+    return f"{snap(value):g}u"
+
+
+def box(left, bottom, right, top):
+    return pya.DBox(snap(min(left, right)), snap(min(bottom, top)), snap(max(left, right)), snap(max(bottom, top)))
+
+
+def contact_margin(length):
+    """Distance from the end of a tap of this length to its first contact, as the tap PCells place them."""
+    count = int((length - 2 * 0.07 + CONT_SPACE + 1e-6) / (CONT_SIZE + CONT_SPACE))
+    used = count * (CONT_SIZE + CONT_SPACE) - CONT_SPACE + 2 * 0.07
+    return 0.07 + int((length - used) / 2 / GRID + 1e-6) * GRID
+
+
+def span(boxes):
+    total = pya.DBox()
+    for each in boxes:
+        total += each
+    return total
+
+
+class Part:
+    """A PCell variant and the geometry that routing needs, relative to its origin."""
+
+    def __init__(self, block, name, params):
+        cell = block.layout.create_cell(name, LIBRARY, params)
+        if cell is None:
+            raise RuntimeError(f"{LIBRARY} has no PCell {name}")
+        self.cell = cell
+        dbu = block.layout.dbu
+
+        def merged(layer):
+            region = pya.Region(cell.begin_shapes_rec(block.layer(layer))).merged()
+            return sorted((polygon.bbox().to_dtype(dbu) for polygon in region.each()), key=lambda each: (each.left, each.bottom))
+
+        self.activ = span(merged("activ"))
+        self.strips = merged("metal1")
+        self.fingers = merged("gatpoly")
+        self.bbox = cell.dbbox()
+        self.extents = {layer: span(merged(layer)) for layer in ("psd", "metal5", "topmetal1")}
+
+
+class Placed:
+    """A placed PCell instance with its geometry in the top cell's coordinates."""
+
+    def __init__(self, block, part, x, y):
+        x, y = snap(x), snap(y)
+        move = pya.DTrans(x, y)
+        block.top.insert(pya.DCellInstArray(part.cell.cell_index(), move))
+        self.block = block
+        self.activ = move * part.activ
+        self.strips = [move * each for each in part.strips]
+        self.fingers = [move * each for each in part.fingers]
+        self.bbox = move * part.bbox
+        self.extents = {layer: move * extent for layer, extent in part.extents.items()}
+
+    @property
+    def sources(self):
+        return self.strips[0::2]
+
+    @property
+    def drains(self):
+        return self.strips[1::2]
+
+    def gate_head(self, side):
+        """Poly bar across every finger on one side of the channel, contacted to a Metal1 bar, which is returned."""
+        block = self.block
+        left, right = self.fingers[0].left, self.fingers[-1].right
+        if right - left < MIN_CONTACT_POLY:
+            middle = (left + right) / 2
+            left, right = middle - MIN_CONTACT_POLY / 2, middle + MIN_CONTACT_POLY / 2
+        if side == "top":
+            edge, sign = self.activ.top, 1
+        else:
+            edge, sign = self.activ.bottom, -1
+        block.rect("gatpoly", left, edge + sign * POLY_NEAR, right, edge + sign * POLY_FAR)
+        count = max(1, int((right - left - 2 * POLY_NEAR + CONT_SPACE) / (CONT_SIZE + CONT_SPACE) + 1e-9))
+        start = (left + right) / 2 - (count * CONT_SIZE + (count - 1) * CONT_SPACE) / 2
+        for index in range(count):
+            x = start + index * (CONT_SIZE + CONT_SPACE)
+            block.rect("cont", x, edge + sign * CONT_NEAR, x + CONT_SIZE, edge + sign * (CONT_NEAR + CONT_SIZE))
+        if right - left < MIN_GATE_METAL:
+            middle = (left + right) / 2
+            left, right = middle - MIN_GATE_METAL / 2, middle + MIN_GATE_METAL / 2
+        return block.rect("metal1", left, edge + sign * GATE_METAL_NEAR, right, edge + sign * GATE_METAL_FAR)
+
+    def gate_metal_y(self, side):
+        middle = (GATE_METAL_NEAR + GATE_METAL_FAR) / 2
+        return self.activ.top + middle if side == "top" else self.activ.bottom - middle
+
+
+class Block:
+    def __init__(self, name):
+        self.layout = pya.Layout()
+        self.layout.dbu = 0.001
+        self.layout.technology_name = "sg13g2"
+        self.top = self.layout.create_cell(name)
+        self.parts = {}
+
+    def layer(self, name, purpose=None):
+        number, datatype = LAYERS[name]
+        return self.layout.layer(number, datatype if purpose is None else purpose)
+
+    def rect(self, layer, left, bottom, right, top, purpose=None):
+        shape = box(left, bottom, right, top)
+        if shape.area() > 0:
+            self.top.shapes(self.layer(layer, purpose)).insert(shape)
+        return shape
+
+    def fill(self, layer, shape, purpose=None):
+        return self.rect(layer, shape.left, shape.bottom, shape.right, shape.top, purpose)
+
+    # pcells
+
+    def part(self, name, **params):
+        key = (name, tuple(sorted(params.items())))
+        if key not in self.parts:
+            self.parts[key] = Part(self, name, params)
+        return self.parts[key]
+
+    def place(self, part, x, y):
+        return Placed(self, part, x, y)
+
+    # wires
+
+    def hwire(self, layer, x1, x2, y, width=WIRE):
+        return self.rect(layer, min(x1, x2) - width / 2, y - width / 2, max(x1, x2) + width / 2, y + width / 2)
+
+    def vwire(self, layer, x, y1, y2, width=WIRE):
+        return self.rect(layer, x - width / 2, min(y1, y2) - width / 2, x + width / 2, max(y1, y2) + width / 2)
+
+    def via(self, lower, x, y, lower_pad=True, upper_pad=True):
+        """One cut from metal lower to the metal above, centred on (x, y), with square pads where asked."""
+        cut, size, _ = CUTS[lower]
+        upper = METALS[METALS.index(lower) + 1]
+        self.rect(cut, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+        for metal, wanted in ((lower, lower_pad), (upper, upper_pad)):
+            if wanted:
+                half = PADS[metal] / 2
+                self.rect(metal, x - half, y - half, x + half, y + half)
+
+    def via_row(self, lower, left, right, y):
+        """As many cuts as fit between left and right on one line, without pads."""
+        _, size, space = CUTS[lower]
+        count = max(1, int((right - left - size) / (size + space) + 1e-9) + 1)
+        start = (left + right) / 2 - (count - 1) * (size + space) / 2
+        for index in range(count):
+            self.via(lower, start + index * (size + space), y, lower_pad=False, upper_pad=False)
+
+    def stack(self, x, y, bottom, top, bottom_pad=True, top_pad=True):
+        """Cuts and pads from metal bottom up to metal top at one point."""
+        first, last = METALS.index(bottom), METALS.index(top) - 1
+        for index in range(first, last + 1):
+            self.via(METALS[index], x, y, lower_pad=bottom_pad or index > first, upper_pad=top_pad or index < last)
+
+    def strip_via(self, strip, y):
+        """Via1 on a source or drain strip, which is too narrow to enclose the cut alone."""
+        x = strip.center().x
+        bottom = max(y - STRIP_PAD_HEIGHT / 2, strip.bottom)
+        top = min(bottom + STRIP_PAD_HEIGHT, strip.top)
+        self.rect("metal1", x - STRIP_PAD_WIDTH / 2, bottom, x + STRIP_PAD_WIDTH / 2, top)
+        self.via("metal1", x, y, lower_pad=False, upper_pad=False)
+
+    def extend(self, strip, y):
+        if y > strip.top:
+            return self.rect("metal1", strip.left, strip.top, strip.right, y)
+        return self.rect("metal1", strip.left, y, strip.right, strip.bottom)
+
+    # taps
+
+    @staticmethod
+    def tap_outer(inner, width):
+        """The outer box of a tap ring around inner. The PCells centre their contact arrays, so the height is
+        stretched until the first contact of a left or right side keeps Cnt.b to the last row of the bottom side."""
+        outer = inner.enlarged(width, width)
+        outer = box(outer.left, outer.bottom, outer.right, outer.top)
+        while contact_margin(width) + contact_margin(outer.height() - 2 * width) < CONT_SPACE + 1e-6:
+            outer.top = snap(outer.top + GRID)
+        return outer
+
+    def tap_side(self, kind, outer, side, width):
+        """One side of a tap ring inside the box outer. The bottom and top sides run the full width and the
+        left and right sides fit between them, so no two PCells overlap. The side's Metal1 is returned."""
+        if side == "bottom":
+            left, bottom, w, l = outer.left, outer.bottom, outer.width(), width
+        elif side == "top":
+            left, bottom, w, l = outer.left, outer.top - width, outer.width(), width
+        elif side == "left":
+            left, bottom, w, l = outer.left, outer.bottom + width, width, outer.height() - 2 * width
+        else:
+            left, bottom, w, l = outer.right - width, outer.bottom + width, width, outer.height() - 2 * width
+        self.place(self.part(kind, w=um(w), l=um(l)), left, bottom)
+
+        # the PCells' Metal1 stops short of the corners, so each side's own Metal1 runs into them
+        inset = 0.07
+        if side in ("bottom", "top"):
+            return self.rect("metal1", left + inset, bottom + inset, left + w - inset, bottom + l - inset)
+        return self.rect("metal1", left + inset, outer.bottom + inset, left + w - inset, outer.top - inset)
+
+    # pins
+
+    def pin(self, net, layer, shape):
+        """A port: its pin shape and its label, on the purposes that the kit's LVS reads."""
+        self.fill(layer, shape, PIN)
+        center = shape.center()
+        number, _ = LAYERS[layer]
+        self.top.shapes(self.layout.layer(number, LABEL)).insert(pya.DText(net, center.x, center.y))
+
+    def write(self, path):
+        self.layout.write(path)
