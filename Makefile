@@ -9,7 +9,7 @@ export KLAYOUT_PATH := $(PDK_ROOT)/$(PDK)/libs.tech/klayout
 
 BLOCKS := opamp
 
-.PHONY: all install netlists benches layouts signoff test size-hand tables budget clean
+.PHONY: all install netlists benches layouts signoff test size size-hand tables budget check-model bench-sizer clean
 
 all: install netlists benches layouts signoff
 
@@ -45,6 +45,16 @@ tables: install
 
 size-hand: install
 	$(KLASIZE) size opamp --hand
+
+# the committed sizes come from this run; the journal in build/size/opamp/ lets it resume
+size: install
+	$(KLASIZE) size opamp --trials 400 --batch 16 --seed 1
+
+check-model: install
+	$(KLASIZE) check-model opamp
+
+bench-sizer: install
+	$(KLASIZE) bench-sizer opamp
 
 budget: install
 	$(KLASIZE) budget opamp

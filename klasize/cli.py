@@ -4,8 +4,9 @@ import os
 import sys
 from pathlib import Path
 
-from . import kit, ngspice, spec, tables
+from . import kit, modelcheck, montecarlo, ngspice, spec, tables
 from .blocks import opamp
+from .optimize import OptimiserError
 
 BLOCKS = {"opamp": opamp}
 
@@ -59,7 +60,7 @@ def command_size(args):
     block = _block(args.block)
     limits = spec.read(args.limits)
     if not args.hand:
-        raise SystemExit("klasize: only --hand sizing is built so far")
+        return command_optimise(args, block, limits)
     tables_dir = Path(args.tables)
     if not (tables_dir / "sg13_lv_nmos_tt.npz").is_file():
         tables.build(tables_dir)
@@ -68,6 +69,26 @@ def command_size(args):
     status = _report(block, design, limits, work, "klasize size opamp --hand", args.workers)
     _write(args.out, block.dump(design, "klasize size opamp --hand"))
     return status
+
+
+def command_optimise(args, block, limits):
+    from . import optimize
+
+    start = block.load(args.start)
+    work = Path(args.work)
+    study = optimize.run(limits, start, args.trials, args.batch, args.seed, work,
+                         workers=_workers(args.workers))
+    best = optimize.best_trial(study)
+    command = f"klasize size {args.block} --trials {args.trials} --batch {args.batch} --seed {args.seed}"
+    _write(work / "report.md", optimize.report(study, start, limits, command))
+    if best is None:
+        print("klasize: no trial meets every constraint; designs are left as they are", file=sys.stderr)
+        return 1
+    design = optimize.design_from(best.params, start.ibias_range_ua)
+    design.run = {"seed": args.seed, "trials": args.trials, "batch": args.batch, "trial": best.number,
+                  "start": str(args.start)}
+    _write(args.out, block.dump(design, command))
+    return 0
 
 
 def _report(block, design, limits, work, title, workers):
@@ -108,8 +129,28 @@ def command_netlist(args):
 
 def command_benches(args):
     block = _block(args.block)
-    for name, (make, _names) in block.BENCHES.items():
-        _write(Path(args.out) / f"{name}.sp", make())
+    for name, bench in block.BENCHES.items():
+        _write(Path(args.out) / f"{name}.sp", bench.deck())
+    return 0
+
+
+def command_bench_sizer(args):
+    from . import optimize
+
+    block = _block(args.block)
+    limits = spec.read(args.limits)
+    start = block.load(args.start)
+    designs = optimize.sample_designs(start, args.candidates, args.seed)
+    currents = sorted({start.ibias_ua, *start.ibias_range_ua})
+    figures = optimize.benchmark(designs, limits.points(), currents, Path(args.work))
+    lines = [
+        f"# klasize bench-sizer {args.block} --candidates {args.candidates} --seed {args.seed}",
+        f"# loop and dc benches at {len(limits.points())} points and {len(currents)} IBIAS currents, one worker",
+    ]
+    lines += [f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}"
+              for name, value in figures.items()]
+    _write(args.out, "\n".join(lines) + "\n")
+    print("\n".join(lines[2:]))
     return 0
 
 
@@ -124,6 +165,10 @@ def parser():
     sub = commands.add_parser("size", help="size a block")
     sub.add_argument("block")
     sub.add_argument("--hand", action="store_true", help="the hand point from the kit tables")
+    sub.add_argument("--start", default=None, help="start point of the optimiser (default designs/BLOCK.hand.toml)")
+    sub.add_argument("--trials", type=int, default=400)
+    sub.add_argument("--batch", type=int, default=16)
+    sub.add_argument("--seed", type=int, default=1)
     sub.add_argument("--limits", default=None)
     sub.add_argument("--tables", default="build/tables")
     sub.add_argument("--out", default=None)
@@ -138,6 +183,18 @@ def parser():
     sub.add_argument("--work", default=None)
     sub.add_argument("--workers", type=int, default=0)
     sub.set_defaults(run=command_budget)
+
+    modelcheck.register(commands)
+
+    sub = commands.add_parser("bench-sizer", help="CPU-seconds of the batched runner against one deck a candidate")
+    sub.add_argument("block")
+    sub.add_argument("--limits", default=None)
+    sub.add_argument("--start", default=None)
+    sub.add_argument("--candidates", type=int, default=16)
+    sub.add_argument("--seed", type=int, default=1)
+    sub.add_argument("--work", default="build/perf/sizer")
+    sub.add_argument("--out", default="build/perf/sizer.txt")
+    sub.set_defaults(run=command_bench_sizer)
 
     sub = commands.add_parser("netlist", help="write the schematic netlist")
     sub.add_argument("block")
@@ -162,9 +219,12 @@ def _defaults(args):
         args.design = f"designs/{block}.toml"
     if getattr(args, "work", "") is None:
         args.work = f"build/size/{block}"
+    if getattr(args, "start", "") is None:
+        args.start = f"designs/{block}.hand.toml"
     if getattr(args, "out", "") is None:
+        hand = getattr(args, "hand", False)
         args.out = {
-            "size": f"designs/{block}.toml",
+            "size": f"designs/{block}.hand.toml" if hand else f"designs/{block}.toml",
             "netlist": f"cells/{block}.spice",
             "benches": f"benches/{block}",
         }[args.command]
@@ -176,7 +236,7 @@ def main(argv=None):
     try:
         return args.run(args)
     except (spec.SpecError, kit.KitError, opamp.DesignError, tables.TableError,
-            ngspice.SimulationError) as error:
+            ngspice.SimulationError, OptimiserError) as error:
         print(f"klasize: {error}", file=sys.stderr)
         return 2
 

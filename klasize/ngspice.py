@@ -16,6 +16,7 @@ FAILURES = [
     re.compile(r"doAnalyses: .*", re.I),
     re.compile(r"run simulation\(s\) aborted", re.I),
     re.compile(r"Timestep too small", re.I),
+    re.compile(r"is not available or has zero length", re.I),
 ]
 
 TIMEOUT_S = 600
@@ -70,6 +71,33 @@ def expect(result, names):
     if problems:
         raise SimulationError("; ".join(problems))
     return values
+
+
+def split(result, tags, names):
+    """Figures of each copy of a batched run, by its tag, and the failures that name no tag.
+
+    A copy's figures are printed as TAG_NAME. A copy with a failure line naming it, or with
+    a missing or non-finite figure, gets the reason as a string in place of its figures.
+    """
+    patterns = {tag: re.compile(rf"(?<![A-Za-z0-9]){re.escape(tag)}(?![A-Za-z0-9])", re.I) for tag in tags}
+    own = {tag: [] for tag in tags}
+    shared = []
+    for line in result.failures:
+        named = [tag for tag, pattern in patterns.items() if pattern.search(line)]
+        for tag in named:
+            own[tag].append(line)
+        if not named:
+            shared.append(line)
+    copies = {}
+    for tag in tags:
+        single = Result(figures={name: result.figures.get(f"{tag}_{name}", []) for name in names},
+                        failures=own[tag])
+        single.figures = {name: values for name, values in single.figures.items() if values}
+        try:
+            copies[tag] = expect(single, names)
+        except SimulationError as error:
+            copies[tag] = str(error)
+    return copies, shared
 
 
 def with_header(deck, header):

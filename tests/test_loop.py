@@ -24,7 +24,7 @@ def test_bench_figures_come_back_at_tt(root, tmp_path):
     netlist = root / "cells" / "opamp.spice"
     for bench in opamp.BENCHES:
         figures = opamp.simulate(bench, tt, netlist, tmp_path / bench)
-        assert set(figures) == set(opamp.BENCHES[bench][1])
+        assert set(figures) == set(opamp.BENCHES[bench].figures)
 
 
 def test_dc_supply_current_counts_the_bias_input(root, tmp_path):

@@ -67,8 +67,8 @@ def test_committed_netlist_equals_a_fresh_one(root):
 
 
 def test_committed_benches_equal_a_fresh_generation(root):
-    for name, (make, _names) in opamp.BENCHES.items():
-        assert (root / "benches" / "opamp" / f"{name}.sp").read_text() == make(), name
+    for name, bench in opamp.BENCHES.items():
+        assert (root / "benches" / "opamp" / f"{name}.sp").read_text() == bench.deck(), name
 
 
 def test_benches_print_the_locked_figures(root):
@@ -77,4 +77,4 @@ def test_benches_print_the_locked_figures(root):
     limits = spec.read(root / "signoff" / "opamp.limits.toml")
     for row in limits.rows:
         if row.bench in opamp.BENCHES:
-            assert row.measure in opamp.BENCHES[row.bench][1], row.figure
+            assert row.measure in opamp.BENCHES[row.bench].figures, row.figure

@@ -1,0 +1,530 @@
+import json
+import math
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import kit, ngspice, spec
+from .blocks import opamp
+
+DESIGNS = ["designs/opamp.toml", "designs/opamp.hand.toml"]
+LIMITS = "signoff/opamp.limits.toml"
+WORK = "build/check-model/opamp"
+MAX_WORKERS = 2
+
+RATIO_BOUND = 1.5
+PZ_TOLERANCE = 0.2
+PZ_BAND = 10.0
+FIT_ERROR_MAX = 0.02
+
+# three zeros and three poles, fitted over the whole sweep of the open-loop deck
+# (10 Hz to 1 GHz). A0 and p1 need the low end. With Rz shorted the response also
+# carries the mirror pole near 110 MHz and two more zeros up to 300 MHz, and the
+# top decade is needed to tell them from gm6/Cc. A fit that stops at 100 MHz with
+# a single zero lumps them into one zero about 1.5 times too low.
+FIT_ZEROS = 3
+FIT_POLES = 3
+
+RZ_LINE = re.compile(r"^XRZ\s+n1\s+nz\s+VSS\s+rppd\b.*$", re.M)
+CC_LINE = re.compile(r"^(XCC\s+nz\s+OUT\s+cap_cmim\s+w=)(\S+?)u(\s+l=)(\S+?)u(.*)$", re.M)
+
+# the zero that belongs to Cc is told from the others by a second run with Cc
+# 10 percent larger: gm6/Cc moves with it, while a zero of the first stage stays
+# put. The step is kept small so that each zero is still nearest its own shift.
+CC_FACTOR = 1.1
+POLE_LINE = re.compile(r"^\s*pole\(\d+\)\s*=\s*(\S+?)\s*,\s*(\S+)\s*$", re.M)
+
+JUDGED = ["gbw", "p2", "z"]
+
+
+class CheckError(Exception):
+    pass
+
+
+# netlists
+
+def short_rz(text):
+    """The netlist with Rz replaced by a zero-volt source between n1 and nz."""
+    found = RZ_LINE.findall(text)
+    if len(found) != 1:
+        raise CheckError(f"expected one 'XRZ n1 nz VSS rppd' line in the netlist, found {len(found)}")
+    return RZ_LINE.sub("VRZ n1 nz 0", text)
+
+
+def scale_cc(text, factor):
+    """The netlist with the area of Cc multiplied by factor, kept square."""
+    found = CC_LINE.findall(text)
+    if len(found) != 1:
+        raise CheckError(f"expected one 'XCC nz OUT cap_cmim' line in the netlist, found {len(found)}")
+    side = math.sqrt(factor)
+
+    def scaled(match):
+        width, length = float(match.group(2)) * side, float(match.group(4)) * side
+        return f"{match.group(1)}{width:.4g}u{match.group(3)}{length:.4g}u{match.group(5)}"
+
+    return CC_LINE.sub(scaled, text)
+
+
+# open-loop response
+
+def response_deck(corner, netlist_path):
+    deck = opamp.open_loop_deck()
+    if "let loopgain =" not in deck or "\n.endc" not in deck:
+        raise CheckError("the open-loop deck no longer defines loopgain in a .control section")
+    store = "wrdata response.txt real(loopgain) imag(loopgain)\n.endc"
+    deck = deck.replace("\n.endc", "\n" + store, 1)
+    return ngspice.with_header(deck, opamp.header(corner, netlist_path))
+
+
+def read_response(path):
+    """Frequency and complex loop gain from a wrdata file of the real and imaginary parts."""
+    path = Path(path)
+    if not path.is_file():
+        raise ngspice.SimulationError(f"{path}: the open-loop run wrote no response")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise ngspice.SimulationError(f"{path}: unreadable response: {error}") from None
+    if data.shape[1] != 4 or data.shape[0] < 20:
+        raise ngspice.SimulationError(f"{path}: expected four columns and at least 20 rows, got {data.shape}")
+    if not np.all(np.isfinite(data)):
+        raise ngspice.SimulationError(f"{path}: response is not finite")
+    if not np.allclose(data[:, 0], data[:, 2]):
+        raise ngspice.SimulationError(f"{path}: real and imaginary parts are on different frequencies")
+    frequency = data[:, 0]
+    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise ngspice.SimulationError(f"{path}: frequencies are not a rising sweep")
+    return frequency, data[:, 1] + 1j * data[:, 3]
+
+
+def unity_hz(frequency, response):
+    """First falling crossing of |T| = 1, interpolated on log scales."""
+    magnitude = np.log10(np.abs(response))
+    for index in range(len(frequency) - 1):
+        if magnitude[index] > 0 >= magnitude[index + 1]:
+            low, high = np.log10(frequency[index]), np.log10(frequency[index + 1])
+            share = magnitude[index] / (magnitude[index] - magnitude[index + 1])
+            return float(10 ** (low + share * (high - low)))
+    return None
+
+
+# rational fit
+
+@dataclass
+class Fit:
+    numerator: np.ndarray
+    denominator: np.ndarray
+    scale: float
+    error: float = math.inf
+
+    @property
+    def gain(self):
+        return float(self.numerator[0] / self.denominator[0])
+
+    def _roots(self, coefficients):
+        coefficients = np.trim_zeros(np.asarray(coefficients, dtype=float), "b")
+        if len(coefficients) < 2:
+            return np.array([], dtype=complex)
+        return np.roots(coefficients[::-1]) * self.scale / (2 * math.pi)
+
+    def poles_hz(self):
+        return self._roots(self.denominator)
+
+    def zeros_hz(self):
+        return self._roots(self.numerator)
+
+    def closed_loop_poles_hz(self):
+        """Roots of 1 + T, the poles of the loop closed around unity gain."""
+        size = max(len(self.numerator), len(self.denominator))
+        total = np.zeros(size)
+        total[:len(self.numerator)] += self.numerator
+        total[:len(self.denominator)] += self.denominator
+        return self._roots(total)
+
+    def __call__(self, frequency):
+        s = 2j * math.pi * np.asarray(frequency, dtype=float) / self.scale
+        return np.polyval(self.numerator[::-1], s) / np.polyval(self.denominator[::-1], s)
+
+
+def fit(frequency, response, zeros=FIT_ZEROS, poles=FIT_POLES, iterations=60):
+    """Sanathanan-Koerner fit of N(s)/D(s), D(0) = 1, weighted for relative error."""
+    frequency = np.asarray(frequency, dtype=float)
+    response = np.asarray(response, dtype=complex)
+    scale = 2 * math.pi * math.sqrt(frequency.min() * frequency.max())
+    s = 2j * math.pi * frequency / scale
+    weight = 1 / np.abs(response)
+
+    denominator = np.ones(poles + 1)
+    numerator = np.zeros(zeros + 1)
+    previous = np.ones_like(s)
+    for _ in range(iterations):
+        scaled = weight / np.abs(previous)
+        columns = [s ** k for k in range(zeros + 1)]
+        columns += [-response * s ** k for k in range(1, poles + 1)]
+        matrix = np.array(columns).T * scaled[:, None]
+        target = response * scaled
+        real_matrix = np.vstack([matrix.real, matrix.imag])
+        real_target = np.concatenate([target.real, target.imag])
+
+        # columns span many decades of s, so each is brought to unit norm
+        norms = np.linalg.norm(real_matrix, axis=0)
+        norms[norms == 0] = 1
+        solution = np.linalg.lstsq(real_matrix / norms, real_target, rcond=None)[0] / norms
+        new_numerator = solution[:zeros + 1]
+        new_denominator = np.concatenate([[1.0], solution[zeros + 1:]])
+
+        change = np.max(np.abs(new_denominator - denominator) / (np.abs(new_denominator) + 1e-300))
+        numerator, denominator = new_numerator, new_denominator
+        previous = np.polyval(denominator[::-1], s)
+        if change < 1e-10:
+            break
+
+    result = Fit(numerator, denominator, scale)
+    result.error = float(np.max(np.abs(result(frequency) / response - 1)))
+    return result
+
+
+def _distinct(roots):
+    """Roots sorted by magnitude, each conjugate pair once."""
+    kept = [root for root in roots if root.imag >= 0 or abs(root.imag) <= 1e-9 * abs(root)]
+    return sorted(kept, key=abs)
+
+
+def loop_figures(result, scaled=None, factor=CC_FACTOR):
+    """Second pole and the zero of Cc of a fitted loop gain, in MHz.
+
+    Without the fit of a run with Cc scaled by factor, the lowest right-half-plane
+    zero is taken as the zero of Cc.
+    """
+    poles = _distinct(result.poles_hz())
+    if len(poles) < 2:
+        raise ngspice.SimulationError("the fit has fewer than two poles")
+    unstable = [pole for pole in poles if pole.real >= 0]
+    if unstable:
+        raise ngspice.SimulationError(f"the fit has right-half-plane poles at {_mhz(unstable)} MHz")
+    right = _right_zeros(result)
+    zero = right[0] if scaled is None else cc_zero(right, _right_zeros(scaled), factor)
+    return {
+        "a0": result.gain,
+        "p1_mhz": abs(poles[0]) / 1e6,
+        "p2_mhz": abs(poles[1]) / 1e6,
+        "z_mhz": abs(zero) / 1e6,
+        "error": result.error,
+    }
+
+
+def _right_zeros(result):
+    right = [zero for zero in _distinct(result.zeros_hz()) if zero.real > 0]
+    if not right:
+        raise ngspice.SimulationError("the fit has no right-half-plane zero")
+    return right
+
+
+def cc_zero(zeros, scaled_zeros, factor):
+    """The right-half-plane zero whose step down to the next zero below it, with Cc scaled by factor, is nearest factor.
+
+    Where gm6/Cc and the zero of the first stage nearly coincide the fit returns
+    them as one zero, which then moves by less than the step, so a move of a
+    quarter of the step on a log scale is accepted.
+    """
+    def step(zero):
+        below = [abs(other) for other in scaled_zeros if abs(other) < abs(zero)]
+        return abs(zero) / max(below) if below else 1.0
+
+    moving = [zero for zero in zeros if factor ** 0.25 <= step(zero) <= factor ** 2]
+    if not moving:
+        raise ngspice.SimulationError(
+            f"no right-half-plane zero moves with Cc (zeros {_mhz(zeros)} MHz, "
+            f"with Cc x{factor:g}: {_mhz(scaled_zeros)} MHz)")
+    return min(moving, key=lambda zero: abs(math.log(step(zero) / factor)))
+
+
+def _mhz(roots):
+    return ", ".join(f"{abs(root) / 1e6:.4g}" for root in roots)
+
+
+# closed-loop poles
+
+def pz_deck(corner, netlist_path):
+    # .pz must be the last analysis: with the kit's OSDI devices ngspice aborts
+    # on any analysis that follows it. The pz input may not sit across a voltage
+    # source, so Vcm reaches INP through 1 ohm.
+    return ngspice.with_header("\n".join([
+        "opamp closed-loop poles, unity follower, Rz shorted (generated by klasize check-model)",
+        f".param ibias={opamp.IBIAS:g}",
+        "Vdd vdd 0 dc {vdd}",
+        "Vss vss 0 0",
+        "Ibias vdd ibias {ibias}",
+        "Vcm cm 0 dc {vdd/2}",
+        "Rin cm inp 1",
+        "xdut inp out out ibias vdd vss opamp",
+        "Cl out 0 2p",
+        ".control",
+        "pz inp 0 out 0 vol pol",
+        "print all",
+        ".endc",
+        ".end",
+        "",
+    ]), opamp.header(corner, netlist_path))
+
+
+def read_pz(result, gbw_hz):
+    """Poles of a .pz run in Hz, those between GBW and 10 GBW; a doubtful run raises."""
+    problems = list(result.failures)
+    poles = []
+    for real, imaginary in POLE_LINE.findall(result.log):
+        try:
+            pole = complex(float(real), float(imaginary)) / (2 * math.pi)
+        except ValueError:
+            problems.append(f"unparsed pole {real},{imaginary}")
+            continue
+        if not (math.isfinite(pole.real) and math.isfinite(pole.imag)):
+            problems.append(f"pole not finite ({real},{imaginary})")
+            continue
+        poles.append(pole)
+    if not poles and not problems:
+        problems.append("no poles printed")
+
+    # the follower is stable, so right-half-plane poles are the search going astray
+    right = [pole for pole in poles if pole.real > 0]
+    if right:
+        problems.append(f"{len(right)} of {len(poles)} poles in the right half plane")
+    band = [pole for pole in _distinct(poles) if gbw_hz <= abs(pole) <= PZ_BAND * gbw_hz]
+    if poles and not band:
+        problems.append(f"no pole between GBW ({gbw_hz / 1e6:.4g} MHz) and {PZ_BAND:g} GBW")
+    if problems:
+        raise ngspice.SimulationError("; ".join(problems))
+    return band
+
+
+def fitted_target(closed_hz, gbw_hz):
+    """Lowest closed-loop pole of the fitted loop between GBW and 10 GBW (a pair counts once)."""
+    band = [pole for pole in _distinct(closed_hz) if gbw_hz <= abs(pole) <= PZ_BAND * gbw_hz]
+    if not band:
+        raise ngspice.SimulationError(f"the fitted loop has no closed-loop pole between GBW and {PZ_BAND:g} GBW")
+    return band[0]
+
+
+def nearest_pole(target, found_hz):
+    return min(_distinct(found_hz), key=lambda pole: abs(math.log(abs(pole) / abs(target))))
+
+
+# one design at one corner
+
+@dataclass
+class Row:
+    design: str
+    corner: str
+    ratios: dict = field(default_factory=dict)
+    figures: dict = field(default_factory=dict)
+    problems: list = field(default_factory=list)
+
+    @property
+    def misses(self):
+        names = JUDGED + ["pz"]
+        return [name for name in names if name in self.ratios and not _inside(name, self.ratios[name])]
+
+    @property
+    def verdict(self):
+        if self.problems:
+            return "failed"
+        if any(name not in self.ratios for name in JUDGED + ["pz"]):
+            return "failed"
+        return "miss" if self.misses else "pass"
+
+
+def _inside(name, ratio):
+    if ratio is None or not math.isfinite(ratio):
+        return False
+    if name == "pz":
+        return abs(ratio - 1) <= PZ_TOLERANCE
+    return 1 / RATIO_BOUND <= ratio <= RATIO_BOUND
+
+
+@dataclass
+class Netlists:
+    design: Path
+    shorted: Path
+    scaled: Path
+
+
+def write_netlists(design, folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    text = opamp.netlist(design, generator="klasize check-model opamp")
+    design_path = folder / "opamp.spice"
+    shorted_path = folder / "opamp_rz_short.spice"
+    scaled_path = folder / "opamp_rz_short_cc.spice"
+    design_path.write_text(text)
+    shorted_path.write_text(short_rz(text))
+    scaled_path.write_text(scale_cc(short_rz(text), CC_FACTOR))
+    return Netlists(design_path, shorted_path, scaled_path)
+
+
+def _fitted_response(corner, netlist, folder):
+    result = ngspice.run(response_deck(corner, netlist), folder)
+    if result.failures:
+        raise ngspice.SimulationError("; ".join(result.failures))
+    frequency, response = read_response(Path(folder) / "response.txt")
+    crossing = unity_hz(frequency, response)
+    if crossing is None:
+        raise ngspice.SimulationError("the loop gain never crosses unity")
+    result = fit(frequency, response)
+    if not result.error <= FIT_ERROR_MAX:
+        raise ngspice.SimulationError(
+            f"the fit misses the response by {result.error:.1%} (at most {FIT_ERROR_MAX:.0%})")
+    return result, crossing
+
+
+def open_loop(corner, netlists, folder):
+    """Fitted loop gain of the Rz-shorted copy, with its figures."""
+    folder = Path(folder)
+    result, crossing = _fitted_response(corner, netlists.shorted, folder)
+    scaled, _ = _fitted_response(corner, netlists.scaled, folder / "cc")
+    figures = loop_figures(result, scaled)
+    figures["unity_mhz"] = crossing / 1e6
+    return result, figures
+
+
+def check_corner(label, design, corner, netlists, folder, pz=True):
+    folder = Path(folder)
+    row = Row(label, corner["name"])
+
+    def step(name, action):
+        try:
+            return action()
+        except (ngspice.SimulationError, kit.KitError, CheckError) as error:
+            row.problems.append(f"{name}: {error}")
+            return None
+
+    op = step("op", lambda: opamp.operating_point(design, corner, netlists.design, folder / "op"))
+    model = opamp.model(design, op, corner) if op else None
+    loop = step("loop", lambda: opamp.simulate("loop", corner, netlists.design, folder / "loop"))
+    fitted = step("open loop", lambda: open_loop(corner, netlists, folder / "open"))
+
+    if model:
+        row.figures.update({f"model_{name}": model[name] for name in ("gbw_mhz", "p2_mhz", "p2_simple_mhz", "z_mhz")})
+    if loop:
+        row.figures["loop_gbw_mhz"] = loop["gbw_mhz"]
+    if fitted:
+        row.figures.update({f"fit_{name}": value for name, value in fitted[1].items()})
+    if model and loop:
+        row.ratios["gbw"] = model["gbw_mhz"] / loop["gbw_mhz"]
+    if model and fitted:
+        figures = fitted[1]
+        row.ratios["p2"] = model["p2_mhz"] / figures["p2_mhz"]
+        row.ratios["z"] = model["z_mhz"] / figures["z_mhz"]
+        row.ratios["p2_simple"] = model["p2_simple_mhz"] / figures["p2_mhz"]
+
+    if pz and fitted:
+        # the band is taken from the shorted loop, which is what the .pz sees
+        gbw_hz = fitted[1]["unity_mhz"] * 1e6
+        closed = fitted[0].closed_loop_poles_hz()
+        target = step("pz", lambda: fitted_target(closed, gbw_hz))
+        if target is not None:
+            row.figures["fit_closed_mhz"] = abs(target) / 1e6
+            result = step("pz", lambda: ngspice.run(pz_deck(corner, netlists.shorted), folder / "pz"))
+            found = step("pz", lambda: read_pz(result, gbw_hz)) if result else None
+            if found:
+                nearest = nearest_pole(target, found)
+                row.figures["pz_mhz"] = abs(nearest) / 1e6
+                row.ratios["pz"] = abs(nearest) / abs(target)
+    return row
+
+
+# command
+
+def register(subparsers):
+    sub = subparsers.add_parser("check-model", help="hold the equation model to ngspice (GBW, p2, zero, .pz)")
+    sub.add_argument("block", choices=["opamp"])
+    sub.add_argument("--design", dest="designs", action="append", default=None,
+                     help=f"design file, repeatable (default: {' and '.join(DESIGNS)}, each that exists)")
+    sub.add_argument("--limits", default=LIMITS)
+    sub.add_argument("--work", default=WORK)
+    sub.add_argument("--workers", type=int, default=MAX_WORKERS,
+                     help=f"corners run at once, at most {MAX_WORKERS}")
+    sub.set_defaults(run=command)
+
+
+def _design_paths(named):
+    if named:
+        paths = [Path(path) for path in named]
+        for path in paths:
+            if not path.is_file():
+                raise CheckError(f"{path}: design file is missing")
+        return paths
+    paths = [Path(path) for path in DESIGNS if Path(path).is_file()]
+    if not paths:
+        raise CheckError(f"no design file: none of {', '.join(DESIGNS)} exists")
+    return paths
+
+
+def _line(row):
+    def shown(name):
+        value = row.ratios.get(name)
+        return f"{name} {value:6.3f}" if value is not None else f"{name}    --- "
+
+    text = "  ".join(shown(name) for name in JUDGED + ["pz"])
+    simple = row.ratios.get("p2_simple")
+    text += f"  (p2_simple {simple:.3f})" if simple is not None else "  (p2_simple ---)"
+    text = f"{row.design:<20} {row.corner:<8} {text}  {row.verdict}"
+    if row.misses:
+        text += f": {', '.join(row.misses)}"
+    if row.problems:
+        text += ": " + " | ".join(row.problems)
+    return text
+
+
+def run_check(design_paths, limits_path, work, workers=MAX_WORKERS, out=None):
+    out = out or sys.stdout
+    limits = spec.read(limits_path)
+    designs = [(Path(path), opamp.load(path)) for path in design_paths]
+    work = Path(work)
+    jobs = []
+    stems = set()
+    for path, design in designs:
+        stem = path.stem
+        while stem in stems:
+            stem += "_"
+        stems.add(stem)
+        folder = work / stem
+        netlists = write_netlists(design, folder)
+        for corner in limits.corners:
+            jobs.append((path.name, design, corner, netlists, folder / corner["name"]))
+
+    workers = max(1, min(workers or MAX_WORKERS, MAX_WORKERS))
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        rows = list(pool.map(lambda job: check_corner(*job), jobs))
+
+    print(f"model/ngspice at IBIAS {opamp.IBIAS * 1e6:g} uA: gbw, p2 and z within 1/{RATIO_BOUND:g} to "
+          f"{RATIO_BOUND:g}, pz within {PZ_TOLERANCE:.0%} (p2_simple not judged)", file=out)
+    for row in rows:
+        print(_line(row), file=out)
+    report = [{"design": row.design, "corner": row.corner, "verdict": row.verdict, "ratios": row.ratios,
+               "figures": row.figures, "problems": row.problems} for row in rows]
+    work.mkdir(parents=True, exist_ok=True)
+    (work / "report.json").write_text(json.dumps(report, indent=1) + "\n")
+    return rows
+
+
+def command(args):
+    try:
+        rows = run_check(_design_paths(args.designs), args.limits, args.work, args.workers)
+    except (CheckError, spec.SpecError, opamp.DesignError, kit.KitError, ngspice.SimulationError) as error:
+        print(f"klasize check-model: {error}", file=sys.stderr)
+        print("CHECK-MODEL FAILED")
+        return 2
+    failed = [row for row in rows if row.verdict == "failed"]
+    missed = [row for row in rows if row.verdict == "miss"]
+    if failed:
+        print(f"CHECK-MODEL FAILED: {len(failed)} of {len(rows)} runs did not complete")
+        return 2
+    if missed:
+        print(f"CHECK-MODEL MISS: {len(missed)} of {len(rows)} outside the bounds")
+        return 1
+    print(f"CHECK-MODEL PASS: {len(rows)} design and corner pairs")
+    return 0

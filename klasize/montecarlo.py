@@ -1,0 +1,198 @@
+import math
+import re
+import statistics
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from . import kit, ngspice, spec
+from .blocks import opamp
+
+
+class MonteCarloError(Exception):
+    pass
+
+
+def offset_deck(netlist_path, corner, samples, seed):
+    """The dc bench with one follower a sample, drawn from the mismatch library under a fixed seed."""
+    if samples < 2:
+        raise MonteCarloError("a sigma needs at least 2 samples")
+    copies = [(f"s{index:04d}", opamp.BLOCK, None) for index in range(samples)]
+    deck = opamp.BENCHES["dc"].deck(copies)
+    # set rndseed does not repeat a draw; .option seed does
+    header = kit.corner_header(corner, mismatch=True)
+    header += f".option seed={seed}\n.param ibias=10u\n.include {Path(netlist_path).resolve()}\n"
+    return ngspice.with_header(deck, header), [tag for tag, _cell, _ibias in copies]
+
+
+def offsets(netlist_path, corner, samples, seed, folder):
+    deck, tags = offset_deck(netlist_path, corner, samples, seed)
+    result = ngspice.run(deck, folder, timeout=3600)
+    copies, shared = ngspice.split(result, tags, ["vos_mv"])
+    if shared:
+        raise MonteCarloError(f"Monte Carlo deck failed: {'; '.join(shared)}")
+    failed = {tag: reason for tag, reason in copies.items() if isinstance(reason, str)}
+    if failed:
+        tag, reason = next(iter(failed.items()))
+        raise MonteCarloError(f"{len(failed)} of {samples} samples failed, first {tag}: {reason}")
+    return [copies[tag]["vos_mv"] for tag in tags]
+
+
+def sigma(values):
+    """Sample standard deviation and its standard error."""
+    if len(values) < 2 or not all(math.isfinite(value) for value in values):
+        raise MonteCarloError("a sigma needs at least 2 finite samples")
+    spread = statistics.stdev(values)
+    return spread, spread / math.sqrt(2 * (len(values) - 1))
+
+
+# calibration run of the offset model
+SIGMA_MAX_MV = 1.8
+MODEL_TOLERANCE = 0.05
+DECK_SAMPLES = 100
+MAX_DECKS_AT_ONCE = 2
+# share of distinct sample values below which mismatch or the seed is taken as not in effect
+DISTINCT_MIN = 0.99
+
+SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)((?:\s+\S+)*)\s*$", re.I | re.M)
+
+
+def check_netlist(path):
+    """The file must hold the block's subcircuit with the schematic's port order."""
+    path = Path(path)
+    if not path.is_file():
+        raise MonteCarloError(f"{path}: netlist is missing")
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise MonteCarloError(f"{path}: cannot be read: {error}") from None
+    found = [(name, ports.split()) for name, ports in SUBCKT.findall(text) if name.lower() == opamp.BLOCK]
+    if len(found) != 1:
+        raise MonteCarloError(f"{path}: expected one .subckt {opamp.BLOCK}, found {len(found)}")
+    ports = [port.upper() for port in found[0][1]]
+    if ports != opamp.PORTS:
+        raise MonteCarloError(f"{path}: ports {' '.join(ports)} are not {' '.join(opamp.PORTS)}")
+    if not re.search(rf"^\s*\.ends\b", text, re.I | re.M):
+        raise MonteCarloError(f"{path}: .subckt {opamp.BLOCK} has no .ends")
+    return path
+
+
+def deck_seeds(seed, samples, per_deck=DECK_SAMPLES):
+    """Sample count and fixed seed of each deck of a split run."""
+    if samples < 2 or per_deck < 2:
+        raise MonteCarloError("a sigma needs at least 2 samples a deck")
+    counts = []
+    left = samples
+    while left > 0:
+        count = min(per_deck, left)
+        counts.append(count)
+        left -= count
+    # a short last deck is merged so that every deck can give a sigma
+    if len(counts) > 1 and counts[-1] < 2:
+        counts[-2] += counts.pop()
+    return [(count, seed * 1000 + index) for index, count in enumerate(counts)]
+
+
+def split_offsets(netlist_path, corner, samples, seed, folder, per_deck=DECK_SAMPLES, workers=MAX_DECKS_AT_ONCE):
+    """Offsets of every sample over several decks, each with its own fixed seed."""
+    netlist_path = check_netlist(netlist_path)
+    plan = deck_seeds(seed, samples, per_deck)
+    folder = Path(folder)
+
+    def one(job):
+        index, (count, deck_seed) = job
+        return offsets(netlist_path, corner, count, deck_seed, folder / f"deck{index:02d}")
+
+    workers = max(1, min(workers, MAX_DECKS_AT_ONCE))
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        groups = list(pool.map(one, enumerate(plan)))
+    values = [value for group in groups for value in group]
+    check_distinct(values)
+    return values, plan
+
+
+def check_distinct(values):
+    distinct = len(set(values))
+    if distinct < DISTINCT_MIN * len(values):
+        raise MonteCarloError(f"only {distinct} of {len(values)} samples differ: mismatch or the seed is not in effect")
+
+
+def model_sigma_mv(design, corner, folder):
+    """The offset model on the schematic's operating point at the design's IBIAS."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist_path = folder / "opamp.spice"
+    netlist_path.write_text(opamp.netlist(design, generator="klasize mc opamp"))
+    op = opamp.operating_point(design, corner, netlist_path, folder / "op", ibias=design.ibias_ua * 1e-6)
+    return opamp.offset_sigma(design, op) * 1e3
+
+
+def judge(measured_mv, model_mv):
+    """Misses of the Monte Carlo sigma and of the model against it; an unusable figure is a miss."""
+    misses = []
+    if not (math.isfinite(measured_mv) and measured_mv > 0):
+        return [f"Monte Carlo sigma {measured_mv} mV is not a spread"]
+    if not (math.isfinite(model_mv) and model_mv > 0):
+        return [f"model figure {model_mv} mV is not a sigma"]
+    if measured_mv > SIGMA_MAX_MV:
+        misses.append(f"sigma {measured_mv:.4g} mV is over {SIGMA_MAX_MV:g} mV")
+    ratio = model_mv / measured_mv
+    if abs(ratio - 1) > MODEL_TOLERANCE:
+        misses.append(f"model/sigma {ratio:.4f} is outside 1 +- {MODEL_TOLERANCE:g}")
+    return misses
+
+
+def command(args):
+    started = time.monotonic()
+    try:
+        limits = spec.read(args.limits)
+        corners = {corner["name"]: corner for corner in limits.points()}
+        if args.corner not in corners:
+            raise MonteCarloError(f"corner {args.corner!r} is not in {args.limits}")
+        corner = corners[args.corner]
+        design = opamp.load(args.design)
+        work = Path(args.work)
+        values, plan = split_offsets(args.netlist, corner, args.samples, args.seed, work / "samples",
+                                     args.per_deck, args.workers)
+        measured, error = sigma(values)
+        model_mv = model_sigma_mv(design, corner, work / "model")
+    except (MonteCarloError, spec.SpecError, opamp.DesignError, kit.KitError, ngspice.SimulationError) as error:
+        print(f"klasize mc: {error}", file=sys.stderr)
+        print("MC FAILED")
+        return 2
+    elapsed = time.monotonic() - started
+
+    misses = judge(measured, model_mv)
+    mean = statistics.fmean(values)
+    lines = [
+        f"netlist {args.netlist}, corner {args.corner}, IBIAS {design.ibias_ua:g} uA",
+        f"samples {len(values)} in {len(plan)} decks, seeds {' '.join(str(seed) for _count, seed in plan)}",
+        f"vos_mv sigma {measured:.4f} mV, standard error {error:.4f} mV, mean {mean:.4f} mV",
+        f"offset model {model_mv:.4f} mV",
+        f"model/sigma {model_mv / measured:.4f} (limit 1 +- {MODEL_TOLERANCE:g}), sigma limit {SIGMA_MAX_MV:g} mV",
+        f"run time {elapsed:.0f} s",
+    ]
+    verdict = "MC PASS" if not misses else "MC MISS: " + "; ".join(misses)
+    text = "\n".join(lines + [verdict]) + "\n"
+    work.mkdir(parents=True, exist_ok=True)
+    (work / "report.txt").write_text(f"# written by klasize mc {args.block}\n" + text)
+    (work / "values.txt").write_text(f"# written by klasize mc {args.block}: vos_mv of each sample\n"
+                                     + "\n".join(f"{value:.7g}" for value in values) + "\n")
+    print(text, end="")
+    return 1 if misses else 0
+
+
+def register(subparsers):
+    sub = subparsers.add_parser("mc", help="offset sigma by Monte Carlo mismatch, held against the offset model")
+    sub.add_argument("block", choices=[opamp.BLOCK])
+    sub.add_argument("--netlist", default="build/extracted/opamp.spice")
+    sub.add_argument("--samples", type=int, default=500)
+    sub.add_argument("--seed", type=int, default=1)
+    sub.add_argument("--corner", default="tt")
+    sub.add_argument("--limits", default="signoff/opamp.limits.toml")
+    sub.add_argument("--design", default="designs/opamp.toml")
+    sub.add_argument("--work", default="build/mc500")
+    sub.add_argument("--per-deck", type=int, default=DECK_SAMPLES)
+    sub.add_argument("--workers", type=int, default=MAX_DECKS_AT_ONCE, help=f"decks at once, at most {MAX_DECKS_AT_ONCE}")
+    sub.set_defaults(run=command)

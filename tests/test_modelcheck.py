@@ -1,0 +1,221 @@
+import argparse
+import io
+import math
+import shutil
+
+import numpy as np
+import pytest
+
+from klasize import modelcheck, ngspice, spec
+from klasize.blocks import opamp
+
+needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
+
+GBW_HZ = 16.6e6
+
+
+def check_model(*argv):
+    top = argparse.ArgumentParser(prog="klasize")
+    modelcheck.register(top.add_subparsers(dest="command", required=True))
+    args = top.parse_args(["check-model", "opamp", *argv])
+    return args.run(args)
+
+
+def corners(root):
+    return spec.read(root / "signoff" / "opamp.limits.toml").corners
+
+
+# rational fit
+
+def test_fit_returns_known_poles_and_zeros():
+    gain, p1, p2, p3 = 1400.0, 13e3, 50e6, 110e6
+    z_rhp, z_input, z_lhp = 170e6, 185e6, -300e6
+    frequency = np.logspace(1, 9, 321)
+    s = 2j * math.pi * frequency
+    response = gain * (1 - s / (2 * math.pi * z_rhp)) * (1 - s / (2 * math.pi * z_input))
+    response *= (1 - s / (2 * math.pi * z_lhp))
+    response /= (1 + s / (2 * math.pi * p1)) * (1 + s / (2 * math.pi * p2)) * (1 + s / (2 * math.pi * p3))
+
+    result = modelcheck.fit(frequency, response)
+    figures = modelcheck.loop_figures(result)
+    assert result.error < 1e-6
+    assert figures["a0"] == pytest.approx(gain, rel=0.02)
+    assert figures["p1_mhz"] == pytest.approx(p1 / 1e6, rel=0.02)
+    assert figures["p2_mhz"] == pytest.approx(p2 / 1e6, rel=0.02)
+    assert figures["z_mhz"] == pytest.approx(z_rhp / 1e6, rel=0.02)
+    poles = sorted(abs(pole) for pole in result.poles_hz())
+    zeros = sorted(result.zeros_hz(), key=abs)
+    assert poles[2] == pytest.approx(p3, rel=0.02)
+    assert zeros[2].real == pytest.approx(z_lhp, rel=0.02)
+
+
+@pytest.mark.parametrize("fixed, moving", [(268e6, 516e6), (516e6, 268e6)])
+def test_zero_of_cc_is_the_one_that_moves(fixed, moving):
+    zeros = [complex(fixed, 0), complex(moving, 0)]
+    scaled = [complex(fixed * 1.01, 0), complex(moving / 1.09, 0)]
+    assert modelcheck.cc_zero(zeros, scaled, 1.1) == complex(moving, 0)
+    assert modelcheck.cc_zero(zeros[::-1], scaled[::-1], 1.1) == complex(moving, 0)
+
+
+def test_close_zeros_are_paired_one_to_one():
+    zeros = [complex(169.4e6, 0), complex(175.5e6, 0)]
+    scaled = [complex(148.4e6, 0), complex(183.5e6, 0)]
+    assert modelcheck.cc_zero(zeros, scaled, 1.1) == zeros[0]
+    assert modelcheck.cc_zero(zeros[::-1], scaled[::-1], 1.1) == zeros[0]
+    assert modelcheck.cc_zero(zeros, scaled + [complex(900e6, 0)], 1.1) == zeros[0]
+
+
+def test_no_zero_moving_with_cc_is_a_failed_run():
+    zeros = [complex(268e6, 0), complex(516e6, 0)]
+    with pytest.raises(ngspice.SimulationError, match="moves with Cc"):
+        modelcheck.cc_zero(zeros, [complex(266e6, 0), complex(516e6 / 1.02, 0)], 1.1)
+    assert modelcheck.cc_zero(zeros, [complex(266e6, 0), complex(516e6 / 1.03, 0)], 1.1) == zeros[1]
+
+
+def test_cc_is_scaled_in_area(root):
+    text = (root / "cells" / "opamp.spice").read_text()
+    scaled = modelcheck.scale_cc(text, 2.25)
+    line = next(line for line in scaled.splitlines() if line.startswith("XCC"))
+    original = next(line for line in text.splitlines() if line.startswith("XCC"))
+    width = float(original.split("w=")[1].split("u")[0])
+    assert f"w={width * 1.5:.4g}u" in line
+    with pytest.raises(modelcheck.CheckError):
+        modelcheck.scale_cc(text.replace("XCC", "XCX"), 1.5)
+
+
+def test_closed_loop_poles_are_the_roots_of_one_plus_t():
+    gain, p1, p2, z = 1000.0, 20e3, 60e6, 200e6
+    frequency = np.logspace(1, 9, 161)
+    s = 2j * math.pi * frequency
+    response = gain * (1 - s / (2 * math.pi * z)) / ((1 + s / (2 * math.pi * p1)) * (1 + s / (2 * math.pi * p2)))
+    result = modelcheck.fit(frequency, response, zeros=1, poles=2)
+
+    # (1 + s/p1)(1 + s/p2) + A0 (1 - s/z) in s/(2 pi), highest power first
+    expected = np.roots([1 / (p1 * p2), 1 / p1 + 1 / p2 - gain / z, 1 + gain])
+    found = result.closed_loop_poles_hz()
+    for root in expected:
+        assert min(abs(found - root)) < 1e-3 * abs(root)
+
+
+# netlist copy
+
+def test_rz_is_replaced_by_a_zero_volt_source(root):
+    text = opamp.netlist(opamp.load(root / "designs" / "opamp.toml"))
+    shorted = modelcheck.short_rz(text)
+    assert "rppd" not in shorted
+    assert "VRZ n1 nz 0" in shorted
+    assert shorted.replace("VRZ n1 nz 0\n", "") == "".join(
+        line + "\n" for line in text.splitlines() if not line.startswith("XRZ "))
+
+
+def test_netlist_without_rz_is_refused():
+    with pytest.raises(modelcheck.CheckError, match="XRZ"):
+        modelcheck.short_rz(".subckt opamp INP INN OUT IBIAS VDD VSS\n.ends opamp\n")
+
+
+# pz reader
+
+def test_pz_give_up_is_a_failed_run(cases):
+    # ngspice 45 on the committed design at tt, Rz shorted
+    result = ngspice.parse((cases / "pz_iteration_limit.out").read_text())
+    with pytest.raises(ngspice.SimulationError, match="giving up"):
+        modelcheck.read_pz(result, GBW_HZ)
+
+
+def test_pz_without_a_pole_between_gbw_and_ten_gbw_is_a_failed_run(cases):
+    # written printout, poles at 9.5 MHz and from 1.2 GHz up only
+    result = ngspice.parse((cases / "pz_no_pole_in_band.out").read_text())
+    with pytest.raises(ngspice.SimulationError, match="no pole between GBW"):
+        modelcheck.read_pz(result, GBW_HZ)
+
+
+def test_pz_with_right_half_plane_poles_is_a_failed_run(cases):
+    # ngspice 45 on the committed design at ss_hot: no warning, 60 of 87 poles in the right half plane
+    result = ngspice.parse((cases / "pz_spurious_poles.out").read_text())
+    with pytest.raises(ngspice.SimulationError, match="right half plane"):
+        modelcheck.read_pz(result, 11.3e6)
+
+
+def test_pz_in_band_pair_is_read_and_matched(cases):
+    # written printout with the pair and real pole of the fitted closed loop at tt
+    result = ngspice.parse((cases / "pz_clean.out").read_text())
+    found = modelcheck.read_pz(result, GBW_HZ)
+    assert sorted(round(abs(pole) / 1e6, 1) for pole in found) == [27.5, 129.9]
+    fitted = [complex(-9.7591e7, 1.42622e8) / (2 * math.pi), complex(-9.7591e7, -1.42622e8) / (2 * math.pi),
+              complex(-8.16188e8, 0) / (2 * math.pi)]
+    target = modelcheck.fitted_target(fitted, GBW_HZ)
+    nearest = modelcheck.nearest_pole(target, found)
+    assert abs(nearest) / abs(target) == pytest.approx(1.0, abs=0.01)
+
+
+# bad input
+
+def test_missing_design_fails(root, tmp_path, capsys):
+    status = check_model("--design", str(tmp_path / "absent.toml"), "--work", str(tmp_path / "work"),
+                         "--limits", str(root / "signoff" / "opamp.limits.toml"))
+    assert status != 0
+    assert "design file is missing" in capsys.readouterr().err
+
+
+def test_garbled_design_fails(root, tmp_path, capsys):
+    design = tmp_path / "opamp.toml"
+    design.write_text('block = "opamp"\n[device.M1\n')
+    status = check_model("--design", str(design), "--work", str(tmp_path / "work"),
+                         "--limits", str(root / "signoff" / "opamp.limits.toml"))
+    assert status != 0
+    assert "cannot be read as TOML" in capsys.readouterr().err
+
+
+def test_missing_limits_fails(root, tmp_path, capsys):
+    status = check_model("--design", str(root / "designs" / "opamp.toml"), "--work", str(tmp_path / "work"),
+                         "--limits", str(tmp_path / "absent.limits.toml"))
+    assert status != 0
+    assert "limits file is missing" in capsys.readouterr().err
+
+
+def test_failed_pz_is_never_a_pass():
+    row = modelcheck.Row("opamp.toml", "tt", ratios={"gbw": 1.0, "p2": 1.0, "z": 1.0, "p2_simple": 1.3},
+                         problems=["pz: giving up"])
+    assert row.verdict == "failed"
+    row = modelcheck.Row("opamp.toml", "tt", ratios={"gbw": 1.0, "p2": 1.0, "z": 1.0, "p2_simple": 1.3})
+    assert row.verdict == "failed"
+    row.ratios["pz"] = 1.25
+    assert row.verdict == "miss"
+    row.ratios["pz"] = 1.1
+    assert row.verdict == "pass"
+
+
+# against ngspice
+
+@needs_ngspice
+@pytest.mark.parametrize("name", ["opamp.hand.toml", "opamp.toml"])
+def test_design_ratios_at_every_locked_corner(root, tmp_path, name):
+    design = opamp.load(root / "designs" / name)
+    netlists = modelcheck.write_netlists(design, tmp_path)
+    for corner in corners(root):
+        row = modelcheck.check_corner(name, design, corner, netlists, tmp_path / corner["name"], pz=False)
+        assert not row.problems, row.problems
+        for name in modelcheck.JUDGED:
+            assert 1 / 1.5 <= row.ratios[name] <= 1.5, (corner["name"], name, row.ratios[name])
+
+
+@needs_ngspice
+@pytest.mark.xfail(strict=True, reason="ngspice 45 .pz on the closed follower gives up (iteration limit) or "
+                                       "returns dozens of right-half-plane poles at every locked corner")
+def test_committed_design_passes_at_every_locked_corner(root, tmp_path):
+    out = io.StringIO()
+    rows = modelcheck.run_check([root / "designs" / "opamp.toml"], root / "signoff" / "opamp.limits.toml",
+                                tmp_path, out=out)
+    assert len(rows) == len(corners(root))
+    assert all(row.verdict == "pass" for row in rows), out.getvalue()
+
+
+@needs_ngspice
+def test_m6_at_one_micron_needs_c1_in_p2(root, cases, tmp_path):
+    design = opamp.load(cases / "opamp_m6_1um.toml")
+    netlists = modelcheck.write_netlists(design, tmp_path)
+    tt = corners(root)[0]
+    row = modelcheck.check_corner("opamp_m6_1um.toml", design, tt, netlists, tmp_path / "tt", pz=False)
+    assert not row.problems, row.problems
+    assert not 1 / 1.5 <= row.ratios["p2_simple"] <= 1.5
+    assert 1 / 1.5 <= row.ratios["p2"] <= 1.5

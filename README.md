@@ -30,8 +30,11 @@ PDK_ROOT must hold ihp-sg13g2 (the Makefile defaults to /opt/pdk), and every sim
 | Step | Command | Output |
 |---|---|---|
 | kit tables | `klasize tables` | build/tables/*.npz (gm/ID, gm/gds, ID/W and capacitances against L and VGS at tt) |
-| hand sizing | `klasize size opamp --hand` | designs/opamp.toml, build/size/opamp/paper.md |
+| hand sizing | `klasize size opamp --hand` | designs/opamp.hand.toml, build/size/opamp/paper.md |
+| optimisation | `make size` (`klasize size opamp --trials 400 --batch 16 --seed 1`) | designs/opamp.toml, build/size/opamp/report.md |
 | on-paper budget | `klasize budget opamp` | the equation model of the committed design at every point |
+| model agreement | `klasize check-model opamp` | the model's GBW, p2 and z against ngspice at every corner |
+| sizer benchmark | `make bench-sizer` | build/perf/sizer.txt (`speedup = X`) |
 | netlist | `klasize netlist opamp` | cells/opamp.spice |
 | benches | `klasize benches opamp` | benches/opamp/*.sp |
 | layout | `make layouts` (`klayout -zz -r layout/opamp.py`) | build/gds/opamp.gds |
@@ -54,4 +57,4 @@ cells/, benches/ and designs/ are generated and committed, and each file names i
 
 ## Packages
 
-The plan names numpy, scipy, optuna, pytest and klayout.db. The sizing built so far imports numpy only, and the tests use pytest. Both are installed from PyPI into .venv. The layout scripts run in KLayout's own Python.
+The plan names numpy, scipy, optuna, pytest and klayout.db. The tool imports numpy and optuna, and the tests use pytest. They are installed from PyPI into .venv. scipy is not needed so far. The layout scripts run in KLayout's own Python.
