@@ -34,6 +34,10 @@ build/gds/%.gds: designs/%.toml layout/%.py layout/common.py
 	mkdir -p build/gds
 	$(KLAYOUT) -zz -r layout/$*.py -rd design=designs/$*.toml -rd out=$@
 
+.PHONY: rules
+rules: install layouts
+	$(KLASIZE) rules $(foreach block,$(BLOCKS),build/gds/$(block).gds)
+
 signoff: netlists benches layouts
 	$(foreach block,$(BLOCKS),signoff run signoff/$(block).toml &&) true
 
@@ -58,6 +62,23 @@ bench-sizer: install
 
 budget: install
 	$(KLASIZE) budget opamp
+
+# offset model against 500 mismatch samples on the extracted netlist, five seeded decks of 100
+.PHONY: mc500
+mc500: install cells/opamp.spice build/gds/opamp.gds
+	signoff extract signoff/opamp.toml
+	$(KLASIZE) mc opamp --samples 500 --seed 1 --netlist build/extracted/opamp.spice --work build/mc500
+
+.PHONY: picture
+picture: doc/opamp_layout.png
+
+doc/opamp_layout.png: build/gds/opamp.gds layout/snapshot.py
+	$(KLAYOUT) -zz -r layout/snapshot.py -rd gds=build/gds/opamp.gds -rd out=$@
+
+# weak and strong inversion beta multipliers at the 27 points of the reference's iout row
+.PHONY: study-biasgen
+study-biasgen: install
+	$(KLASIZE) study biasgen --work build/study-biasgen
 
 clean:
 	rm -rf build spec

@@ -39,7 +39,7 @@ First review
      - The mismatch library gives one device's sigma, so a pair's difference is sqrt(2) larger, and a 40-sample sigma is too noisy to size on.
      - blocks sign-off
      - The offset model counts both pairs with sqrt(2) and the current-factor term, and the hand point holds it at or below 1.6 mV at every point.
-     - tests/test_model.py (offset model against a hand calculation), ``klasize budget opamp``, and the offset_sigma row of the sign-off run (40 samples). The 500-sample calibration is not built yet (pending: sizing:mc500).
+     - tests/test_model.py (offset model against a hand calculation), ``klasize budget opamp``, and the offset_sigma row of the sign-off run (40 samples). ``make mc500`` on the extracted netlist at commit 1fac8e7 gave a sigma of 1.497 mV over 500 samples against 1.530 mV from the model, a ratio of 1.022.
    * - R6
      - Leaving C1 out of the second pole puts p2 off by a factor of 2 once M6 is longer than about 1 um.
      - wrong result
@@ -49,12 +49,12 @@ First review
      - ngspice exits 0 after a failed measure and after a .pz that gives up.
      - wrong result
      - The reader holds every expected figure and treats a failed measure, a give-up warning, an unparsed value or a non-finite figure as a failed run.
-     - tests/test_ngspice.py. The .pz deck itself is not built yet (pending: sizing:model_agreement).
+     - tests/test_ngspice.py and tests/test_modelcheck.py (a give-up output, right-half-plane poles and no pole in band each fail). ``klasize check-model opamp`` runs the .pz deck on the closed follower, and it gives up or returns right-half-plane poles at every locked corner, so the check fails (pending: sizing:model_agreement).
    * - R8
      - The gain at ff, 125 C, 1.14 V was up to 1.1 dB below ss_hot.
      - costly
      - ff_hot is a locked corner, and the hand point holds every binding row on paper at all seven points with 1 dB of gain and 3 degrees of phase margin kept for extraction.
-     - ``klasize budget opamp`` and tests/test_tables.py. The crossing table on the extracted netlist is not built yet (pending: crossings:opamp).
+     - ``klasize budget opamp`` and tests/test_tables.py. doc/crossings.rst holds the loop and dc testbenches at ss_cold, ss_bcs and ff_wcs on the extracted netlist, where every binding row holds.
 
 Second review
 -------------

@@ -34,56 +34,56 @@ Ports
 Devices
 -------
 
-Every NMOS body is on VSS and every PMOS body on VDD. A device split into units is drawn as that many PCell instances with the width given, and the schematic repeats the instance. The sizes below are those of designs/opamp.toml.
+Every NMOS body is on VSS and every PMOS body on VDD. A device split into units is drawn as that many PCell instances with the width given, and the schematic repeats the instance. The hand point is designs/opamp.hand.toml and the sized point, which is built and signed off, is designs/opamp.toml. Widths and lengths are in um, and Rz and Cc are given at the typical corner.
 
 .. list-table::
    :header-rows: 1
 
    * - Device
      - Kind
-     - W/L (um)
-     - Fingers x units
+     - Hand point W/L, fingers x units
+     - Sized point W/L, fingers x units
      - Role
    * - M1, M2
      - sg13_lv_nmos
-     - 9.71/3
-     - 1 x 2
+     - 9.71/3, 1 x 2
+     - 3.63/2.55, 1 x 2
      - input pair, common-centroid (ABBA)
    * - M3, M4
      - sg13_lv_pmos
-     - 2.93/1
-     - 1 x 2
+     - 2.93/1, 1 x 2
+     - 5.7/1.15, 1 x 2
      - mirror load, interdigitated, M3 diode-connected
    * - M5
      - sg13_lv_nmos
-     - 3.06/3
-     - 1 x 1
+     - 3.06/3, 1 x 1
+     - 1.68/3.95, 1 x 1
      - tail current source
    * - M8
      - sg13_lv_nmos
-     - 3.06/3
-     - 1 x 1
+     - 3.06/3, 1 x 1
+     - 1.68/3.95, 1 x 1
      - bias diode on IBIAS
    * - M6
      - sg13_lv_pmos
-     - 54.78/0.5
-     - 11 x 1
+     - 54.78/0.5, 11 x 1
+     - 53.76/0.19, 8 x 1
      - second stage
    * - M7
      - sg13_lv_nmos
-     - 18.36/3
-     - 6 x 1
-     - second-stage load, six fingers of M8's width
+     - 18.36/3, 6 x 1
+     - 11.76/3.95, 7 x 1
+     - second-stage load, fingers of M8's width
    * - Rz
      - rppd
-     - 0.5/14.2
-     - 1
-     - nulling resistor, 7.4 kohm at typ
+     - 0.5/14.2 (7.38 kohm)
+     - 0.5/14.1 (7.33 kohm)
+     - nulling resistor
    * - Cc
      - cap_cmim
-     - 23.2/23.2
-     - 1
-     - Miller capacitor, 0.81 pF at typ, top plate on nz
+     - 23.2/23.2 (0.81 pF)
+     - 15.6/15.6 (0.37 pF)
+     - Miller capacitor, top plate on nz
 
 Hand point
 ----------
@@ -156,6 +156,100 @@ On paper the hand point keeps the following worst margins over the seven points 
 
 At tt and 10 uA the budget is 62.8 dB of gain, 19.4 MHz of GBW, 81.5 uA of supply current (10 uA of IBIAS, 9.7 uA in the tail and 61.7 uA in the second stage), 12.1 V/us of slew and 24.7 nV/rtHz at 1 MHz. The model's phase margin is 3 to 4 degrees above that of the loop bench on the schematic at tt, ss_hot and ff_hot, so the 3 degrees kept for extraction are held on the bench's figure as well.
 
+Sized point
+-----------
+
+The sized point in designs/opamp.toml is the result of ``make size`` (``klasize size opamp --trials 400 --batch 16 --seed 1``), an Optuna study that starts from the hand point. The objective is the drawn area, which is the Activ of every MOS PCell (the four dummies included), the MIM area of Cc and the rppd body. A trial counts as feasible when the loop and dc benches on the schematic meet the gain, GBW, phase margin and supply-current rows at all seven points and at IBIAS of 9, 10 and 12 uA, with 1 dB of gain and 3 degrees of phase margin kept for extraction. The offset model must stay at or below 1.6 mV and the floorplan estimate at or below 5100 um2. Sixteen candidates share each corner's deck, and sizes are snapped to the PCell grid. The study is kept in Optuna's journal under build/size/opamp/, so an interrupted run resumes where it stopped.
+
+The committed sizes are those of trial 381, the least feasible area of the 400 trials.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Area (um2)
+     - Hand point
+     - Sized point
+   * - drawn area (objective)
+     - 924.5
+     - 483.0
+   * - floorplan estimate
+     - 2983
+     - 2244
+   * - layout bounding box
+     - 1950
+     - 1829
+
+The drawn area halves, but the bounding box shrinks by only 6 percent, because the wells, the two tap rings, the guard ring and the clearances around Rz and Cc do not shrink with the devices. The floorplan estimate is 23 percent above the drawn box.
+
+Two constraints bind on the sized point. In the study's report the loop bench on the schematic gives 57.55 dB of gain at ss_hot and 12 uA against the 57 dB held, and the offset model gives 1.575 mV at ss_hot against 1.6 mV. One of the two is the least margin at every point. The optimiser cut Cc to 0.37 pF and shortened M6 to 0.19 um, so GBW at tt rose from 19.7 to 27.3 MHz and the phase margin fell by about 10 degrees. The stretch rows psrr and noise, which are not constraints of the study, were met on the hand point and are missed on the sized point (see Results).
+
+The run was repeated from an empty journal (``klasize size opamp --trials 400 --batch 16 --seed 1 --work build/size/repro --workers 4`` on the tree of commit 1fac8e7) and gave the same trial and the same sizes. Of the 400 trials, 168 met every constraint and one had a failed simulation, and the run took 556 s with four workers.
+
+Model agreement
+---------------
+
+``klasize check-model opamp`` holds the equation model to ngspice on every sized point, the hand point and the optimiser's result. At each locked corner it runs the open-loop response (loop broken at DC) and fits a rational function to it. GBW is read off the response, and p2 and the zero of Rz and Cc come from the fit. The zero is taken from a second run with Rz shorted, where the model gives z = gm6/Cc. The sized point has a second right-half-plane zero that does not depend on Cc (268 MHz at ff_hot, below gm6/Cc at 516 MHz), so a third run with the Cc area scaled by 1.1 picks out the zero of Cc as the one that moves down by about that factor.
+
+The ratios below are model over ngspice from ``klasize check-model opamp`` at commit 1fac8e7. Every ratio lies within the factor of 1.5 that the check allows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Corner
+     - GBW
+     - p2
+     - z
+   * - sized
+     - tt
+     - 1.163
+     - 1.442
+     - 1.018
+   * - sized
+     - ss_hot
+     - 1.153
+     - 1.433
+     - 0.894
+   * - sized
+     - ff_cold
+     - 1.197
+     - 1.443
+     - 1.105
+   * - sized
+     - ff_hot
+     - 1.234
+     - 1.401
+     - 0.954
+   * - hand
+     - tt
+     - 0.983
+     - 1.043
+     - 1.002
+   * - hand
+     - ss_hot
+     - 1.028
+     - 1.041
+     - 0.974
+   * - hand
+     - ff_cold
+     - 0.955
+     - 1.046
+     - 1.030
+   * - hand
+     - ff_hot
+     - 1.100
+     - 1.041
+     - 1.104
+
+The second simulation, ngspice .pz alone in its own deck on the closed unity follower, does not complete. At every locked corner on both points it either stops at its iteration limit or returns dozens of poles in the right half plane, so the command exits non-zero and the row sizing:model_agreement stays in signoff/pending. The simple estimate p2 = gm6/(2 pi CL), printed beside each line, is 1.61 to 1.68 times above ngspice on the sized point. tests/cases/opamp_m6_1um.toml (M6 at 1 um) is the case where the simple estimate falls outside 1.5 and the model with C1 stays inside.
+
+Sizer speed
+-----------
+
+``make bench-sizer`` (``klasize bench-sizer opamp --candidates 16 --seed 1``) evaluates the same 16 candidates twice with one worker, once batched and once with one deck per candidate, on the loop and dc benches at the seven points and three IBIAS currents. On the tree of commit 1fac8e7 the batched run took 134.3 CPU-seconds and the single decks 89.7, a ratio of 0.67. The goal of 8 times fewer CPU-seconds per candidate is not met, and batching is slower than single decks.
+
+Batching can only save the work of loading the kit's models, which is small. A deck that loads the corner libraries and the OSDI models and solves one resistor takes 0.1 s, against 0.4 s for a single-candidate deck, so sharing the load cannot gain more than about 1.3 times. The 16-copy deck loses more than that on its larger matrix. On the 16-copy tt loop deck, ``.options klu`` cut the time from 10.2 s to 8.6 s against the default Sparse 1.3 solver, which is not enough to change the result, and the runner does not use it. The miss is listed in signoff/pending (miss:make_bench-sizer).
+
 Benches
 -------
 
@@ -190,12 +284,17 @@ Layout
 
 layout/opamp.py places the kit's SG13_dev PCells from designs/opamp.toml and is run by ``make layouts``. The bias row (M8, M5, M7) and the input pair share one ptap ring. The pair is drawn M1 M2 M2 M1 between two shorted dummies. The mirror is drawn M3 M4 M4 M3 between two shorted dummies in an NWell with an ntap ring, and M6 stands beside it in the same well. Rz and Cc are placed to the right of the wells. Cc is reached by a via stack from Metal3 to its Metal5 plate (OUT) and by a TopMetal1 tab from the Rz stack to its top plate (nz). A ptap guard ring on VSS surrounds the whole block. Routing uses Metal1 to Metal3, and every port is a labelled pin in the top cell.
 
-The bounding box is 66.0 x 29.6 um (1950 um2), and extraction adds 80.4 fF of wiring capacitance.
+.. image:: opamp_layout.png
+   :alt: layout of the op-amp on the sized point
+
+The picture is written by ``make picture`` (layout/snapshot.py) from build/gds/opamp.gds.
+
+On the sized point the bounding box is 66.57 x 27.48 um (1829 um2), and extraction adds 65.6 fF of wiring capacitance. The hand point's layout was 66.0 x 29.6 um (1950 um2) with 80.4 fF.
 
 Results
 -------
 
-The table gives every row at every corner after extraction ("rc"), from ``signoff run signoff/opamp.toml`` at commit 8d0834c, which ended in SIGNOFF PASS. The offset sigma is taken over 40 Monte Carlo samples at tt. Rows gain_high, slew, psrr and noise are stretch rows.
+The table gives every row of the sized point at every corner after extraction ("rc"), from ``signoff run signoff/opamp.toml`` on a clean clone of commit 1fac8e7, which ended in SIGNOFF PASS. The offset sigma is taken over 40 Monte Carlo samples at tt. Rows gain_high, slew, psrr and noise are stretch rows.
 
 .. list-table::
    :header-rows: 1
@@ -208,66 +307,66 @@ The table gives every row at every corner after extraction ("rc"), from ``signof
      - ff_hot
    * - gain (dB)
      - at least 56
-     - 62.73
-     - 60.45
-     - 64.58
-     - 60.75
+     - 59.96
+     - 58.03
+     - 61.28
+     - 58.12
    * - gbw (MHz)
      - at least 10
-     - 19.69
-     - 12.61
-     - 29.02
-     - 15.06
+     - 27.34
+     - 17.03
+     - 38.29
+     - 21.67
    * - pm (deg)
      - at least 60
-     - 83.7
-     - 86.0
-     - 78.1
-     - 75.5
+     - 73.0
+     - 75.9
+     - 68.6
+     - 66.3
    * - idd (uA)
      - at most 150
-     - 81.5
-     - 80.4
-     - 82.9
-     - 81.6
+     - 89.4
+     - 87.3
+     - 90.7
+     - 89.0
    * - offset_sigma (mV)
      - at most 2
-     - 1.00
+     - 1.19
      -
      -
      -
    * - area (um2)
      - at most 6000
-     - 1950
+     - 1829
      -
      -
      -
    * - gain_high (dB), stretch
      - at least 66
-     - 62.73
-     - 60.45
-     - 64.58
-     - 60.75
+     - 59.96
+     - 58.03
+     - 61.28
+     - 58.12
    * - slew (V/us), stretch
      - at least 5
-     - 10.76
-     - 9.29
-     - 12.20
-     - 11.65
+     - 20.54
+     - 16.60
+     - 23.40
+     - 20.93
    * - psrr (dB), stretch
      - at least 60
-     - 75.8
-     - 66.5
-     - 87.3
-     - 66.6
+     - 60.4
+     - 57.4
+     - 60.6
+     - 64.9
    * - noise (nV/rtHz), stretch
      - at most 40
-     - 24.8
-     - 34.2
-     - 18.8
-     - 33.2
+     - 32.3
+     - 46.0
+     - 24.6
+     - 43.6
 
-The stretch row gain_high is missed at every corner, by 5.6 dB at ss_hot. The NMOS devices at 3 um set the gain, and more would need longer or cascoded devices. The offset model gives 1.07 mV at tt against the 1.00 mV sigma of the 40 samples, within the 11 percent spread of a 40-sample sigma.
+The stretch row gain_high is missed at every corner, by 8.0 dB at ss_hot. The NMOS devices near 3 um set the gain, and more would need longer or cascoded devices. The stretch rows psrr (57.4 dB at ss_hot) and noise (46.0 nV/rtHz at ss_hot and 43.6 at ff_hot) are missed as well. The smaller input pair of the sized point raises the noise, and the study holds neither row. The offset model gives 1.53 mV at tt against the 1.19 mV sigma of the 40 samples.
 
 The project's rows at the ends of the IBIAS range were met in the same run.
 
@@ -280,17 +379,114 @@ The project's rows at the ends of the IBIAS range were met in the same run.
      - Worst at 12 uA
    * - gain_ibias (dB)
      - at least 56
-     - 60.59 (ss_hot)
-     - 60.17 (ss_hot)
+     - 58.25 (ss_hot)
+     - 57.52 (ss_hot)
    * - gbw_ibias (MHz)
      - at least 10
-     - 11.52 (ss_hot)
-     - 14.82 (ss_hot)
+     - 16.15 (ss_hot)
+     - 18.55 (ss_hot)
    * - pm_ibias (deg)
      - at least 60
-     - 74.7 (ff_hot)
-     - 76.8 (ff_hot)
+     - 65.6 (ff_hot)
+     - 67.5 (ff_hot)
    * - idd_ibias (uA)
      - at most 150
-     - 74.9 (ff_cold)
-     - 98.8 (ff_cold)
+     - 81.9 (ff_cold)
+     - 108.4 (ff_cold)
+
+The hand point, signed off at commit 8d0834c, is compared below by the worst value of each binding row over the four corners and the least margin to its limit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Hand point (8d0834c)
+     - Sized point (1fac8e7)
+   * - gain (dB)
+     - at least 56
+     - 60.45 (ss_hot), margin 4.45
+     - 58.03 (ss_hot), margin 2.03
+   * - gbw (MHz)
+     - at least 10
+     - 12.61 (ss_hot), margin 2.61
+     - 17.03 (ss_hot), margin 7.03
+   * - pm (deg)
+     - at least 60
+     - 75.5 (ff_hot), margin 15.5
+     - 66.3 (ff_hot), margin 6.3
+   * - idd (uA)
+     - at most 150
+     - 82.9 (ff_cold), margin 67.1
+     - 90.7 (ff_cold), margin 59.3
+   * - offset_sigma (mV)
+     - at most 2
+     - 1.00 (tt), margin 1.00
+     - 1.19 (tt), margin 0.81
+   * - area (um2)
+     - at most 6000
+     - 1950, margin 4050
+     - 1829, margin 4171
+
+Offset over 500 samples
+-----------------------
+
+``make mc500`` extracts the layout (``signoff extract signoff/opamp.toml``) and runs the dc testbench at tt over 500 mismatch samples, as five decks of 100 with seeds 1000 to 1004. It fails when the sigma exceeds 1.8 mV or when the offset model at tt and 10 uA is more than 5 percent away from it. On the tree of commit 1fac8e7 it passed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - Sigma (mV)
+     - Standard error (mV)
+     - Model (mV)
+     - Model/sigma
+   * - extracted
+     - 1.497
+     - 0.047
+     - 1.530
+     - 1.022
+   * - schematic
+     - 1.529
+     - 0.048
+     - 1.530
+     - 1.001
+
+The 40 samples of the sign-off row give 1.185 mV, which is 2.7 standard errors of a 40-sample sigma below the 500-sample figure. ``signoff sim signoff/opamp.toml dc --corner tt --samples 500`` gave 1.512 mV, so the low figure is the spread of a 40-sample draw. A 500-sample sigma has a standard error of 3.2 percent, so a correct model misses the 5 percent window about one run in eight.
+
+Faults
+------
+
+signoff/opamp.toml plants three faults in a copy of the project, and the faults check of ``signoff run signoff/opamp.toml`` must see each one caught. Each patch is under tests/faults/.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Change in layout and schematic
+     - Caught by
+     - Figure with the fault
+   * - rz_short
+     - Rz shorted by a Metal2 strap, both ends on n1
+     - spec:pm
+     - 46.99 deg at ff_cold (52.50 at tt)
+   * - cc_half
+     - Cc drawn 15.6 x 7.8 um
+     - spec:pm
+     - 40.95 deg at ff_cold (46.56 at tt)
+   * - guard_ring_gap
+     - right side of the substrate guard ring left out
+     - ``make rules`` (guard_ring)
+     - a 25.86 um gap in the right side
+
+The figures come from ``signoff run signoff/opamp.toml --only faults`` on the tree of commit 1fac8e7 with the three entries added. The clean design keeps 66.3 degrees at ff_hot. Halving Cc raises GBW, to 42.3 MHz at tt, so no GBW row can catch it.
+
+Own layout rules
+----------------
+
+``make rules`` runs ``klasize rules`` on every built GDS. It checks LU.b (every N+ area outside NWell within 20 um of a substrate tie), the wide-line spacing rules on Metal1 to Metal5 and TopMetal2, and that the substrate guard ring is one closed loop around every device. On the sized op-amp it found nothing. A one-off script on the same functions, not the command, put the farthest N+ point 3.9 um from a tie and the least Metal1 space beside a wide line at 0.37 um against 0.22 um.
+
+Crossings
+---------
+
+doc/crossings.rst gives the loop and dc testbenches at the crossings ss_cold, ss_bcs and ff_wcs on the extracted netlist. Every binding row holds there, with 57.52 dB of gain at ss_bcs and 12 uA as the least margin.

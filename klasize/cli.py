@@ -4,11 +4,12 @@ import os
 import sys
 from pathlib import Path
 
-from . import kit, modelcheck, montecarlo, ngspice, spec, tables
-from .blocks import opamp
+from . import kit, modelcheck, montecarlo, ngspice, spec, study_biasgen, tables
+from .blocks import biasgen, opamp
 from .optimize import OptimiserError
+from .optimize_biasgen import OptimiserError as BiasgenOptimiserError
 
-BLOCKS = {"opamp": opamp}
+BLOCKS = {"opamp": opamp, "biasgen": biasgen}
 
 
 def _block(name):
@@ -61,6 +62,8 @@ def command_size(args):
     limits = spec.read(args.limits)
     if not args.hand:
         return command_optimise(args, block, limits)
+    if block is biasgen:
+        raise SystemExit("klasize: the biasgen hand point designs/biasgen.hand.toml is written by hand")
     tables_dir = Path(args.tables)
     if not (tables_dir / "sg13_lv_nmos_tt.npz").is_file():
         tables.build(tables_dir)
@@ -71,8 +74,31 @@ def command_size(args):
     return status
 
 
+def command_optimise_biasgen(args, block, limits):
+    from . import optimize_biasgen
+
+    start = block.load(args.start)
+    work = Path(args.work)
+    study = optimize_biasgen.run(limits, start, args.trials, args.batch, args.seed, work,
+                                 workers=_workers(args.workers))
+    best = optimize_biasgen.best_trial(study)
+    command = f"klasize size {args.block} --trials {args.trials} --batch {args.batch} --seed {args.seed}"
+    _write(work / "report.md", optimize_biasgen.report(study, start, command))
+    if best is None:
+        print("klasize: no trial meets every constraint; designs are left as they are", file=sys.stderr)
+        return 1
+    design = optimize_biasgen.design_from(best.params, start)
+    design.run = {"seed": args.seed, "trials": args.trials, "batch": args.batch, "trial": best.number,
+                  "start": str(args.start)}
+    _write(args.out, block.dump(design, command))
+    return 0
+
+
 def command_optimise(args, block, limits):
     from . import optimize
+
+    if block is biasgen:
+        return command_optimise_biasgen(args, block, limits)
 
     start = block.load(args.start)
     work = Path(args.work)
@@ -134,6 +160,12 @@ def command_benches(args):
     return 0
 
 
+def command_rules(args):
+    from . import rules
+
+    return rules.run(args.gds)
+
+
 def command_bench_sizer(args):
     from . import optimize
 
@@ -185,6 +217,8 @@ def parser():
     sub.set_defaults(run=command_budget)
 
     modelcheck.register(commands)
+    montecarlo.register(commands)
+    study_biasgen.register(commands)
 
     sub = commands.add_parser("bench-sizer", help="CPU-seconds of the batched runner against one deck a candidate")
     sub.add_argument("block")
@@ -206,6 +240,10 @@ def parser():
     sub.add_argument("block")
     sub.add_argument("--out", default=None)
     sub.set_defaults(run=command_benches)
+
+    sub = commands.add_parser("rules", help="the project's own layout rules (LU.b, wide-line spacing, guard ring)")
+    sub.add_argument("gds", nargs="+", help="a built GDS with one top cell")
+    sub.set_defaults(run=command_rules)
     return top
 
 
@@ -235,8 +273,8 @@ def main(argv=None):
     args = _defaults(parser().parse_args(argv))
     try:
         return args.run(args)
-    except (spec.SpecError, kit.KitError, opamp.DesignError, tables.TableError,
-            ngspice.SimulationError, OptimiserError) as error:
+    except (spec.SpecError, kit.KitError, opamp.DesignError, biasgen.DesignError, tables.TableError,
+            ngspice.SimulationError, OptimiserError, BiasgenOptimiserError) as error:
         print(f"klasize: {error}", file=sys.stderr)
         return 2
 

@@ -50,12 +50,13 @@ def sigma(values):
 # calibration run of the offset model
 SIGMA_MAX_MV = 1.8
 MODEL_TOLERANCE = 0.05
+CALIBRATION_SAMPLES = 500
 DECK_SAMPLES = 100
 MAX_DECKS_AT_ONCE = 2
 # share of distinct sample values below which mismatch or the seed is taken as not in effect
 DISTINCT_MIN = 0.99
 
-SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)((?:\s+\S+)*)\s*$", re.I | re.M)
+SUBCKT = re.compile(r"^[ \t]*\.subckt[ \t]+(\S+)((?:[ \t]+\S+)*)[ \t]*$", re.I | re.M)
 
 
 def check_netlist(path):
@@ -73,7 +74,7 @@ def check_netlist(path):
     ports = [port.upper() for port in found[0][1]]
     if ports != opamp.PORTS:
         raise MonteCarloError(f"{path}: ports {' '.join(ports)} are not {' '.join(opamp.PORTS)}")
-    if not re.search(rf"^\s*\.ends\b", text, re.I | re.M):
+    if not re.search(r"^[ \t]*\.ends\b", text, re.I | re.M):
         raise MonteCarloError(f"{path}: .subckt {opamp.BLOCK} has no .ends")
     return path
 
@@ -90,7 +91,8 @@ def deck_seeds(seed, samples, per_deck=DECK_SAMPLES):
         left -= count
     # a short last deck is merged so that every deck can give a sigma
     if len(counts) > 1 and counts[-1] < 2:
-        counts[-2] += counts.pop()
+        last = counts.pop()
+        counts[-1] += last
     return [(count, seed * 1000 + index) for index, count in enumerate(counts)]
 
 
@@ -128,13 +130,15 @@ def model_sigma_mv(design, corner, folder):
     return opamp.offset_sigma(design, op) * 1e3
 
 
-def judge(measured_mv, model_mv):
+def judge(measured_mv, model_mv, samples):
     """Misses of the Monte Carlo sigma and of the model against it; an unusable figure is a miss."""
     misses = []
+    if samples < CALIBRATION_SAMPLES:
+        misses.append(f"{samples} samples are too few to calibrate the model, {CALIBRATION_SAMPLES} are needed")
     if not (math.isfinite(measured_mv) and measured_mv > 0):
-        return [f"Monte Carlo sigma {measured_mv} mV is not a spread"]
+        return misses + [f"Monte Carlo sigma {measured_mv} mV is not a spread"]
     if not (math.isfinite(model_mv) and model_mv > 0):
-        return [f"model figure {model_mv} mV is not a sigma"]
+        return misses + [f"model figure {model_mv} mV is not a sigma"]
     if measured_mv > SIGMA_MAX_MV:
         misses.append(f"sigma {measured_mv:.4g} mV is over {SIGMA_MAX_MV:g} mV")
     ratio = model_mv / measured_mv
@@ -163,7 +167,7 @@ def command(args):
         return 2
     elapsed = time.monotonic() - started
 
-    misses = judge(measured, model_mv)
+    misses = judge(measured, model_mv, len(values))
     mean = statistics.fmean(values)
     lines = [
         f"netlist {args.netlist}, corner {args.corner}, IBIAS {design.ibias_ua:g} uA",

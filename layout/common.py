@@ -45,6 +45,7 @@ MIN_CONTACT_POLY = 0.30
 STRIP_PAD_WIDTH, STRIP_PAD_HEIGHT = 0.32, 0.31
 MIN_GATE_METAL = 0.36
 WIRE = 0.30
+ROW_GAP = 0.5
 
 
 def snap(value):
@@ -97,9 +98,9 @@ class Part:
 class Placed:
     """A placed PCell instance with its geometry in the top cell's coordinates."""
 
-    def __init__(self, block, part, x, y):
+    def __init__(self, block, part, x, y, rotation=0):
         x, y = snap(x), snap(y)
-        move = pya.DTrans(x, y)
+        move = pya.DTrans(rotation, False, x, y)
         block.top.insert(pya.DCellInstArray(part.cell.cell_index(), move))
         self.block = block
         self.activ = move * part.activ
@@ -172,8 +173,18 @@ class Block:
             self.parts[key] = Part(self, name, params)
         return self.parts[key]
 
-    def place(self, part, x, y):
-        return Placed(self, part, x, y)
+    def place(self, part, x, y, rotation=0):
+        """An instance of part at (x, y), turned by rotation quarter turns anticlockwise about its origin."""
+        return Placed(self, part, x, y, rotation)
+
+    def row(self, parts, left, level, align, gap=ROW_GAP):
+        """Place parts left to right with their Activ tops (or bottoms) on one level."""
+        placed = []
+        for part in parts:
+            y = level - (part.activ.top if align == "top" else part.activ.bottom)
+            placed.append(self.place(part, left - part.activ.left, y))
+            left = placed[-1].activ.right + gap
+        return placed
 
     # wires
 
@@ -214,6 +225,14 @@ class Block:
         top = min(bottom + STRIP_PAD_HEIGHT, strip.top)
         self.rect("metal1", x - STRIP_PAD_WIDTH / 2, bottom, x + STRIP_PAD_WIDTH / 2, top)
         self.via("metal1", x, y, lower_pad=False, upper_pad=False)
+
+    def track(self, strips, y, extra=()):
+        """Via1 on every strip and one Metal2 track through them at y, reaching the x positions in extra too."""
+        xs = list(extra)
+        for strip in strips:
+            self.strip_via(strip, y)
+            xs.append(strip.center().x)
+        return self.hwire("metal2", min(xs), max(xs), y)
 
     def extend(self, strip, y):
         if y > strip.top:
@@ -256,6 +275,10 @@ class Block:
     def pin(self, net, layer, shape):
         """A port: its pin shape and its label, on the purposes that the kit's LVS reads."""
         self.fill(layer, shape, PIN)
+        self.label(net, layer, shape)
+
+    def label(self, net, layer, shape):
+        """A net name on metal that is no port, so the extracted netlist keeps the name for probes."""
         center = shape.center()
         number, _ = LAYERS[layer]
         self.top.shapes(self.layout.layer(number, LABEL)).insert(pya.DText(net, center.x, center.y))
