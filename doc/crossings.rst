@@ -305,3 +305,26 @@ With that file saved outside the repository as CONFIG, the two runs were:
    signoff sim CONFIG loop dc --corner tt,ss_hot,ff_cold,ff_hot,ff_wcs_hot --samples 0 -j 2 --out build/crossings/locked
 
 IBIAS of 9 and 12 uA come from the ``at`` settings of the gain_ibias, gbw_ibias, pm_ibias and idd_ibias rows in signoff/opamp.toml. An ``--out`` folder is emptied first, so it must not be build/signoff/opamp, where the sign-off run keeps its report.
+
+Reference crossing points
+-------------------------
+
+The reference's iout row already runs every corner at -40, 27 and 125 C, so ss at -40 C is part of ss_hot. The two other crossings pair ss MOS with bcs passives (ss_bcs) and ff MOS with wcs passives (ff_wcs), each at the supply and temperature combinations of the iout and startup rows. They were run with ``signoff sim build/crossings-biasgen/biasgen_crossings.toml dc startup --corner ss_bcs,ff_wcs`` on the extracted netlist, on the tree of commit e731bdc with the sized reference. The configuration includes signoff/biasgen.toml and adds the two corners (ss_bcs: ss, bcs, 125 C, 1.14 V; ff_wcs: ff, wcs, -40 C, 1.26 V).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - iout (uA), 18 values
+     - startup (uA), 8 values
+     - Rows 9 to 11 uA and at least 9 uA
+   * - ss_bcs
+     - 12.343 to 12.758
+     - 12.387 to 12.761
+     - iout missed
+   * - ff_wcs
+     - 7.692 to 8.288
+     - 7.712 to 8.290
+     - iout and startup missed
+
+Both rows fail at both crossings. The summed current is centred by pairing the slow NMOS, whose larger VGS raises the CTAT term, with the high resistance that lowers both terms. With the pairing reversed the two effects add. No sizing of a current referred to one rppd can meet the window at these points, because the resistor spread alone is the 11/9 ratio of the window. The case is listed in signoff/pending (crossings:biasgen).

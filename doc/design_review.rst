@@ -69,12 +69,12 @@ Second review
      - Test or run
    * - 1
      - Least-area sizing of the reference has no mismatch constraint, so small core and mirror devices can put about one output in ten below 9 uA while both rows pass without samples.
-     - Not built yet. The rule is in doc/biasgen.rst.
-     - Pending: biasgen:mismatch.
+     - Fixed. The optimiser holds both outputs, moved by three sigma of an operating-point mismatch model, inside 9 to 11 uA at all 27 points, and a Monte Carlo run checks the model and the window at the points nearest the window's ends.
+     - ``make mismatch-biasgen`` at commit e731bdc with the sized design: 200 samples a point on the extracted netlist gave 1.19 to 1.33 percent against 1.22 to 1.28 percent from the model, and 9.07 to 10.97 uA at three sigma.
    * - 2
      - A 9.5 uA floor on the lowest current leaves a highest-to-lowest ratio of 1.158 where the window allows 1.222, so a design that could meet the iout row would be recorded as out of reach.
-     - Not built yet. The rule in doc/biasgen.rst drops the floor and centres the current in the window.
-     - Pending: biasgen:centring.
+     - Fixed. The reference sums a PTAT and a CTAT current and is sized with no raised floor, centred by the window and the mismatch spread alone.
+     - ``signoff run signoff/biasgen.toml`` at commit e731bdc with the sized design: 9.40 to 10.55 uA over every corner, temperature and supply, and at least 9.35 uA in the startup row.
    * - 3
      - The op-amp was to be sized and signed off at exactly 10 uA, while its reference can supply from about 9 to 11.6 uA, and the gain falls as the bias current rises.
      - Fixed. The hand point holds every binding row on paper at IBIAS of 9, 10 and 12 uA, and signoff/opamp.toml has rows gain_ibias, gbw_ibias, pm_ibias and idd_ibias at 9 and 12 uA.

@@ -445,3 +445,58 @@ def mc_outputs(netlist_path, corner, samples, seed, folder, temp=None, vdd=None)
     if failed:
         raise ngspice.SimulationError(f"{len(failed)} of {samples} samples failed, first {failed[0]}: {copies[failed[0]]}")
     return [copies[tag]["iout_ua"] for tag in tags]
+
+
+# mismatch check at the worst points
+
+MC_POINTS = [
+    ("tt", 27.0, 1.2),
+    ("ss_hot", 125.0, 1.14),
+    ("ff_cold", -40.0, 1.26),
+]
+MC_MODEL_TOLERANCE = 0.20
+
+
+def mismatch_check(design, netlist_path, corners, samples, seed, work_dir, sigmas=3.0, low=9.0, high=11.0,
+                   model_netlist=None):
+    """Monte Carlo sigma of one output against the model at each point, and the window at three sigma.
+
+    Returns the table rows and a list of failures; a sigma outside the model's tolerance or an output
+    that leaves the window at three sigma is a failure.
+    """
+    by_name = {corner["name"]: corner for corner in corners}
+    rows, failures = [], []
+    for name, temp, vdd in MC_POINTS:
+        if name not in by_name:
+            raise DesignError(f"corner {name} is not in the limits")
+        corner = by_name[name]
+        folder = Path(work_dir) / f"{name}_{temp:g}_{vdd:g}"
+        # an extracted netlist renumbers the devices, so the model reads its operating point off the schematic
+        point = operating_point(design, corner, model_netlist or netlist_path, folder / "op", temp=temp, vdd=vdd)
+        model = output_sigma(design, point, corner.get("res", "typ"), temp)
+        nominal = simulate("dc", corner, netlist_path, folder / "dc", temp=temp, vdd=vdd)[0]
+        values = mc_outputs(netlist_path, corner, samples, seed, folder / "mc", temp=temp, vdd=vdd)
+        if len(set(values)) < 0.99 * len(values):
+            raise ngspice.SimulationError(f"{name}: samples repeat, so mismatch is not in effect")
+        mean = sum(values) / len(values)
+        spread = math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1)) / mean
+        rows.append((name, temp, vdd, nominal, spread, model,
+                     nominal * (1 - sigmas * spread), nominal * (1 + sigmas * spread)))
+    return rows, judge_mismatch(rows, low, high, sigmas)
+
+
+def judge_mismatch(rows, low, high, sigmas=3.0, tolerance=MC_MODEL_TOLERANCE):
+    """Failures among (name, temp, vdd, nominal, sigma, model, lowest, highest) rows."""
+    if not rows:
+        return ["no Monte Carlo point was run"]
+    failures = []
+    for name, temp, vdd, nominal, spread, model, lowest, highest in rows:
+        where = f"{name} {temp:g}C {vdd:g}V"
+        if not all(math.isfinite(value) for value in (nominal, spread, model, lowest, highest)) or spread <= 0:
+            failures.append(f"{where}: no finite sigma")
+            continue
+        if abs(model / spread - 1) > tolerance:
+            failures.append(f"{where}: model {100 * model:.2f}% against {100 * spread:.2f}%")
+        if lowest < low or highest > high:
+            failures.append(f"{where}: {lowest:.3f} to {highest:.3f} uA at {sigmas:g} sigma")
+    return failures
