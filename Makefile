@@ -7,7 +7,7 @@ export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 export KLAYOUT_PATH := $(PDK_ROOT)/$(PDK)/libs.tech/klayout
 
-BLOCKS := opamp
+BLOCKS := opamp biasgen
 
 .PHONY: all install netlists benches layouts signoff test size size-hand tables budget check-model bench-sizer clean
 
@@ -30,15 +30,21 @@ benches: install
 
 layouts: $(foreach block,$(BLOCKS),build/gds/$(block).gds)
 
+# the kit's PCell library writes its modules to fixed names in the temporary folder, so two KLayout
+# runs at once (the faults check builds copies side by side) each get a folder of their own
 build/gds/%.gds: designs/%.toml layout/%.py layout/common.py
-	mkdir -p build/gds
-	$(KLAYOUT) -zz -r layout/$*.py -rd design=designs/$*.toml -rd out=$@
+	mkdir -p build/gds build/tmp/$*
+	TMPDIR=$(CURDIR)/build/tmp/$* $(KLAYOUT) -zz -r layout/$*.py -rd design=designs/$*.toml -rd out=$@
 
 .PHONY: rules
 rules: install layouts
 	$(KLASIZE) rules $(foreach block,$(BLOCKS),build/gds/$(block).gds)
 
-signoff: netlists benches layouts
+.PHONY: lefs
+lefs: install layouts
+	$(foreach block,$(BLOCKS),$(KLASIZE) lef $(block) &&) true
+
+signoff: netlists benches layouts lefs
 	$(foreach block,$(BLOCKS),signoff run signoff/$(block).toml &&) true
 
 test: install
@@ -53,6 +59,16 @@ size-hand: install
 # the committed sizes come from this run; the journal in build/size/opamp/ lets it resume
 size: install
 	$(KLASIZE) size opamp --trials 400 --batch 16 --seed 1
+
+# the committed reference comes from this run; a journal left in its work folder by other settings must be removed first
+.PHONY: size-biasgen
+size-biasgen: install
+	$(KLASIZE) size biasgen --trials 800 --batch 16 --seed 1
+
+.PHONY: mismatch-biasgen
+mismatch-biasgen: install layouts
+	signoff extract signoff/biasgen.toml
+	$(KLASIZE) mismatch biasgen --samples 200 --seed 1 --netlist build/extracted/biasgen.spice
 
 check-model: install
 	$(KLASIZE) check-model opamp
@@ -70,15 +86,28 @@ mc500: install cells/opamp.spice build/gds/opamp.gds
 	$(KLASIZE) mc opamp --samples 500 --seed 1 --netlist build/extracted/opamp.spice --work build/mc500
 
 .PHONY: picture
-picture: doc/opamp_layout.png
+picture: doc/opamp_layout.png doc/biasgen_layout.png
 
 doc/opamp_layout.png: build/gds/opamp.gds layout/snapshot.py
 	$(KLAYOUT) -zz -r layout/snapshot.py -rd gds=build/gds/opamp.gds -rd out=$@
+
+doc/biasgen_layout.png: build/gds/biasgen.gds layout/snapshot.py
+	$(KLAYOUT) -zz -r layout/snapshot.py -rd gds=build/gds/biasgen.gds -rd out=$@
 
 # weak and strong inversion beta multipliers at the 27 points of the reference's iout row
 .PHONY: study-biasgen
 study-biasgen: install
 	$(KLASIZE) study biasgen --work build/study-biasgen
+
+# reads the figures of the last sign-off run, so run signoff on the same layout first
+.PHONY: va
+va: install build/gds/opamp.gds
+	$(KLASIZE) va opamp
+
+# reads each block's last sign-off run, so run signoff first; the op-amp's plots simulate the extracted netlist
+.PHONY: datasheets
+datasheets: install
+	$(foreach block,$(BLOCKS),signoff extract signoff/$(block).toml && $(KLASIZE) datasheet $(block) &&) true
 
 clean:
 	rm -rf build spec

@@ -4,7 +4,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import kit, modelcheck, montecarlo, ngspice, spec, study_biasgen, tables
+from . import datasheet, kit, modelcheck, montecarlo, ngspice, spec, study_biasgen, tables, va
 from .blocks import biasgen, opamp
 from .optimize import OptimiserError
 from .optimize_biasgen import OptimiserError as BiasgenOptimiserError
@@ -63,7 +63,7 @@ def command_size(args):
     if not args.hand:
         return command_optimise(args, block, limits)
     if block is biasgen:
-        raise SystemExit("klasize: the biasgen hand point designs/biasgen.hand.toml is written by hand")
+        raise SystemExit("klasize: biasgen has no --hand sizing; its start point designs/biasgen.hand.toml is not generated")
     tables_dir = Path(args.tables)
     if not (tables_dir / "sg13_lv_nmos_tt.npz").is_file():
         tables.build(tables_dir)
@@ -160,10 +160,46 @@ def command_benches(args):
     return 0
 
 
+def command_mismatch(args):
+    design = biasgen.load(args.design)
+    limits = spec.read(args.limits)
+    row = limits.row("iout")
+    rows, failures = biasgen.mismatch_check(design, args.netlist, limits.corners, args.samples, args.seed,
+                                            Path(args.work), low=row.min, high=row.max,
+                                            model_netlist=args.model_netlist)
+    lines = [f"# klasize mismatch biasgen --samples {args.samples} --seed {args.seed} --netlist {args.netlist}"
+             f" --model-netlist {args.model_netlist}",
+             "| Point | Nominal (uA) | Sigma (%) | Model (%) | Low at 3 sigma (uA) | High at 3 sigma (uA) |",
+             "|---|---|---|---|---|---|"]
+    for name, temp, vdd, nominal, spread, model, lowest, highest in rows:
+        lines.append(f"| {name} {temp:g}C {vdd:g}V | {nominal:.3f} | {100 * spread:.2f} | {100 * model:.2f} "
+                     f"| {lowest:.3f} | {highest:.3f} |")
+    _write(Path(args.work) / "report.md", "\n".join(lines) + "\n")
+    print("\n".join(lines[1:]))
+    for failure in failures:
+        print(f"fail: {failure}")
+    print("MISMATCH PASS" if not failures else f"MISMATCH FAIL: {len(failures)} of {2 * len(rows)} checks")
+    return 0 if not failures else 1
+
+
 def command_rules(args):
     from . import rules
 
     return rules.run(args.gds)
+
+
+def command_lef(args):
+    from . import lef
+
+    block = _block(args.block)
+    gds = args.gds or f"build/gds/{args.block}.gds"
+    try:
+        text = lef.abstract(gds, args.block, lef.ports(args.block, block.PORTS))
+    except lef.LefError as error:
+        print(f"klasize lef: {error}", file=sys.stderr)
+        return 2
+    _write(args.lef or f"build/lef/{args.block}.lef", text)
+    return 0
 
 
 def command_bench_sizer(args):
@@ -219,6 +255,8 @@ def parser():
     modelcheck.register(commands)
     montecarlo.register(commands)
     study_biasgen.register(commands)
+    va.register(commands)
+    datasheet.register(commands)
 
     sub = commands.add_parser("bench-sizer", help="CPU-seconds of the batched runner against one deck a candidate")
     sub.add_argument("block")
@@ -241,9 +279,27 @@ def parser():
     sub.add_argument("--out", default=None)
     sub.set_defaults(run=command_benches)
 
+    sub = commands.add_parser("mismatch", help="Monte Carlo of the reference's output against its mismatch model")
+    sub.add_argument("block", choices=["biasgen"])
+    sub.add_argument("--samples", type=int, default=200)
+    sub.add_argument("--seed", type=int, default=1)
+    sub.add_argument("--netlist", default="build/extracted/biasgen.spice")
+    sub.add_argument("--model-netlist", default="cells/biasgen.spice",
+                     help="netlist whose operating point feeds the mismatch model")
+    sub.add_argument("--design", default=None)
+    sub.add_argument("--limits", default=None)
+    sub.add_argument("--work", default="build/mismatch/biasgen")
+    sub.set_defaults(run=command_mismatch)
+
     sub = commands.add_parser("rules", help="the project's own layout rules (LU.b, wide-line spacing, guard ring)")
     sub.add_argument("gds", nargs="+", help="a built GDS with one top cell")
     sub.set_defaults(run=command_rules)
+
+    sub = commands.add_parser("lef", help="LEF abstract of a block from its built GDS")
+    sub.add_argument("block")
+    sub.add_argument("--gds", default=None, help="default build/gds/BLOCK.gds")
+    sub.add_argument("--out", dest="lef", default=None, help="default build/lef/BLOCK.lef")
+    sub.set_defaults(run=command_lef)
     return top
 
 

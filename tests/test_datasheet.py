@@ -1,0 +1,305 @@
+import json
+
+import pytest
+
+from klasize import cli, datasheet, spec
+
+LIMITS = """kind = "analog"
+kit = "ihp-sg13g2"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.2
+temp = 27
+
+[[corner]]
+name = "ss_hot"
+process = "ss"
+vdd = 1.14
+temp = 125
+
+[[spec]]
+name = "gain"
+figure = "loop.gain_db"
+min = 56
+unit = "dB"
+about = "DC loop gain"
+
+[[spec]]
+name = "idd"
+figure = "dc.idd_ua"
+max = 150
+unit = "uA"
+
+[[spec]]
+name = "noise"
+figure = "noise.vn_nv"
+max = 40
+unit = "nV/rtHz"
+stretch = true
+"""
+
+CONFIG = """include = "limits.toml"
+
+[[spec]]
+name = "pm_ibias"
+figure = "loop.pm_deg"
+min = 60
+unit = "deg"
+about = "phase margin at the ends of the bias range"
+"""
+
+
+def write_values(folder, rows):
+    path = folder / "spec" / "values.csv"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    lines = ["row,where,value,unit,netlist"] + [f"{name},{where},{value},{unit},layout" for name, where, value, unit in rows]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def write_report(folder, statuses, verdict="PASS", name="opamp"):
+    items = [{"name": row, "status": status, "text": f"{row} {status}"} for row, status in statuses.items()]
+    report = {"name": name, "verdict": verdict, "figures": {"opamp.area_um2": 1829.3}, "inputs": {},
+              "checks": {"spec": {"status": "pass", "items": items, "notes": []}}}
+    if verdict is None:
+        del report["verdict"]
+    path = folder / "report.json"
+    path.write_text(json.dumps(report))
+    return path
+
+
+@pytest.fixture
+def specs(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text(LIMITS)
+    config = tmp_path / "config.toml"
+    config.write_text(CONFIG)
+    return limits, config
+
+
+def good_rows(gain=(58.0, 57.0), idd=(90.0, 95.0), noise=(30.0, 45.0), pm=(66.0, 70.0)):
+    rows = []
+    for name, unit, pair in (("gain", "dB", gain), ("idd", "uA", idd), ("noise", "nV/rtHz", noise),
+                             ("pm_ibias", "deg", pm)):
+        rows += [(name, "tt", pair[0], unit), (name, "ss_hot", pair[1], unit)]
+    return rows
+
+
+def lines_by_name(tmp_path, specs, rows, statuses):
+    values = datasheet.read_values(write_values(tmp_path, rows))
+    report = datasheet.read_report(write_report(tmp_path, statuses))
+    _limits, lines = datasheet.lines_of(*specs, values, report)
+    return {line.row.name: line for line in lines}
+
+
+PASSING = {"gain": "pass", "idd": "pass", "pm_ibias": "pass"}
+
+
+# worst value
+
+@pytest.mark.parametrize("order", [(57.0, 58.0), (58.0, 57.0)])
+def test_min_row_picks_the_least(order):
+    row = spec.Row(name="gain", figure="loop.gain_db", min=56)
+    values = [datasheet.Value(where, value, "dB", "layout") for where, value in zip(("a", "b"), order)]
+    assert datasheet.worst(row, values).value == 57.0
+
+
+@pytest.mark.parametrize("order", [(95.0, 90.0), (90.0, 95.0)])
+def test_max_row_picks_the_greatest(order):
+    row = spec.Row(name="idd", figure="dc.idd_ua", max=150)
+    values = [datasheet.Value(where, value, "uA", "layout") for where, value in zip(("a", "b"), order)]
+    assert datasheet.worst(row, values).value == 95.0
+
+
+@pytest.mark.parametrize("order", [(9.3, 10.8), (10.8, 9.3)])
+def test_two_sided_row_picks_the_nearer_edge(order):
+    row = spec.Row(name="iout", figure="dc.iout_ua", min=9, max=11)
+    values = [datasheet.Value(where, value, "uA", "layout") for where, value in zip(("a", "b"), order)]
+    assert datasheet.worst(row, values).value == 10.8
+
+
+def test_worst_value_and_place_reach_the_table(tmp_path, specs):
+    lines = lines_by_name(tmp_path, specs, good_rows(gain=(58.0, 57.0), idd=(95.0, 90.0)), PASSING)
+    assert (lines["gain"].worst.value, lines["gain"].worst.where) == (57.0, "ss_hot")
+    assert (lines["idd"].worst.value, lines["idd"].worst.where) == (95.0, "tt")
+    assert lines["gain"].count == 2
+
+
+# met and missed
+
+def test_value_just_inside_is_met(tmp_path, specs):
+    lines = lines_by_name(tmp_path, specs, good_rows(gain=(56.001, 60.0), idd=(149.999, 90.0)), PASSING)
+    assert lines["gain"].status == "met" and lines["gain"].met
+    assert lines["idd"].status == "met" and lines["idd"].met
+
+
+def test_value_just_past_is_missed(tmp_path, specs):
+    statuses = {"gain": "fail", "idd": "fail", "pm_ibias": "pass"}
+    lines = lines_by_name(tmp_path, specs, good_rows(gain=(55.999, 60.0), idd=(150.001, 90.0)), statuses)
+    assert lines["gain"].status == "missed" and not lines["gain"].met
+    assert lines["idd"].status == "missed" and not lines["idd"].met
+
+
+def test_value_past_the_limit_is_missed_even_where_the_item_passed(tmp_path, specs):
+    lines = lines_by_name(tmp_path, specs, good_rows(gain=(55.999, 60.0)), PASSING)
+    assert not lines["gain"].met
+    assert lines["gain"].status.startswith("missed")
+
+
+def test_failed_item_is_missed_even_where_the_values_hold(tmp_path, specs):
+    lines = lines_by_name(tmp_path, specs, good_rows(), {"gain": "fail", "idd": "error", "pm_ibias": "pass"})
+    assert lines["gain"].status == "missed"
+    assert lines["idd"].status == "not met (error)"
+    assert not lines["gain"].met and not lines["idd"].met
+
+
+def test_missing_item_is_not_met(tmp_path, specs):
+    lines = lines_by_name(tmp_path, specs, good_rows(), {"gain": "pass", "idd": "pass"})
+    assert not lines["pm_ibias"].met
+    assert "not judged" in lines["pm_ibias"].status
+
+
+def test_printed_value_never_equals_a_limit_it_misses():
+    assert datasheet.number(55.99999, 56) != "56"
+    assert float(datasheet.number(150.000001, 150)) > 150
+    assert datasheet.number(56.0, 56) == "56"
+
+
+def test_stretch_rows_are_marked(tmp_path, specs):
+    lines = lines_by_name(tmp_path, specs, good_rows(noise=(30.0, 45.0)), PASSING)
+    assert lines["noise"].status == "missed (stretch)"
+    lines = lines_by_name(tmp_path, specs, good_rows(noise=(30.0, 39.0)), PASSING)
+    assert lines["noise"].status == "met (stretch)"
+
+
+def test_project_rows_follow_the_limits(tmp_path, specs):
+    lines = lines_by_name(tmp_path, specs, good_rows(), PASSING)
+    assert list(lines) == ["gain", "idd", "noise", "pm_ibias"]
+    assert lines["pm_ibias"].about == "phase margin at the ends of the bias range"
+
+
+# inputs that must fail
+
+def test_row_without_a_value_fails(tmp_path, specs):
+    rows = [row for row in good_rows() if row[0] != "idd"]
+    with pytest.raises(datasheet.DatasheetError, match="idd has no value"):
+        lines_by_name(tmp_path, specs, rows, PASSING)
+
+
+def test_missing_values_file_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="missing"):
+        datasheet.read_values(tmp_path / "spec" / "values.csv")
+
+
+def test_missing_report_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="missing"):
+        datasheet.read_report(tmp_path / "report.json")
+
+
+@pytest.mark.parametrize("text", ["", "row,where,value\ngain,tt,58\n", "row,where,value,unit,netlist\ngain,tt,fast,dB,layout\n",
+                                  "row,where,value,unit,netlist\ngain,tt,58,dB\n", "row,where,value,unit,netlist\n"])
+def test_garbled_values_file_fails(tmp_path, text):
+    path = tmp_path / "values.csv"
+    path.write_text(text)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_values(path)
+
+
+@pytest.mark.parametrize("text", ["{\"verdict\": \"PASS\",", "[]", "{\"verdict\": \"PASS\", \"figures\": {}, \"inputs\": {}}",
+                                  "{\"verdict\": \"PASS\", \"figures\": {}, \"inputs\": {}, \"checks\": {\"spec\": {\"items\": []}}}"])
+def test_garbled_report_fails(tmp_path, text):
+    path = tmp_path / "report.json"
+    path.write_text(text)
+    with pytest.raises(datasheet.DatasheetError, match="garbled"):
+        datasheet.read_report(path)
+
+
+def test_report_without_verdict_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="no verdict"):
+        datasheet.read_report(write_report(tmp_path, PASSING, verdict=None))
+
+
+def test_partial_run_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="PARTIAL"):
+        datasheet.read_report(write_report(tmp_path, PASSING, verdict="PARTIAL"))
+
+
+def test_changed_input_fails(tmp_path):
+    (tmp_path / "deck.sp").write_text("title\n")
+    report = {"inputs": {"deck.sp": "0" * 64}}
+    with pytest.raises(datasheet.DatasheetError, match="changed since"):
+        datasheet.check_inputs(report, "report.json", "signoff/opamp.toml", tmp_path)
+
+
+# block documents and the Monte Carlo report
+
+@pytest.mark.parametrize("block", ["opamp", "biasgen"])
+def test_ports_come_from_the_block_document(root, block):
+    _title, paragraph, ports = datasheet.block_text(block, root / "doc" / f"{block}.rst")
+    assert [port for port, _direction, _description in ports] == datasheet.BLOCKS[block].PORTS
+    assert paragraph
+
+
+def test_mismatch_report_is_judged(tmp_path):
+    row = spec.Row(name="iout", figure="dc.iout_ua", min=9, max=11)
+    path = tmp_path / "report.md"
+    header = ["# klasize mismatch biasgen --samples 200 --seed 1 --netlist x.spice",
+              "| Point | Nominal (uA) | Sigma (%) | Model (%) | Low at 3 sigma (uA) | High at 3 sigma (uA) |",
+              "|---|---|---|---|---|---|"]
+    path.write_text("\n".join(header + ["| tt 27C 1.2V | 10.000 | 1.00 | 1.00 | 9.700 | 10.300 |"]) + "\n")
+    command, table, failures = datasheet.mismatch_table(path, row)
+    assert command.startswith("klasize mismatch biasgen") and len(table) == 3 and not failures
+    path.write_text("\n".join(header + ["| ss_hot 125C 1.14V | 9.400 | 2.00 | 2.00 | 8.836 | 9.964 |"]) + "\n")
+    assert datasheet.mismatch_table(path, row)[2]
+    path.write_text("\n".join(header + ["| ss_hot 125C 1.14V | 9.400 | wide | 2.00 | 8.836 | 9.964 |"]) + "\n")
+    with pytest.raises(datasheet.DatasheetError, match="garbled"):
+        datasheet.mismatch_table(path, row)
+
+
+# the command
+
+def biasgen_run(folder, drop=None):
+    rows = []
+    for corner, offset in (("tt", 0.0), ("ss_hot", -0.4), ("ff_cold", 0.4)):
+        for temp in (-40, 27, 125):
+            for vdd in (1.14, 1.2, 1.26):
+                rows += [("iout", f"{corner} temp={temp} vdd={vdd}", 10.0 + offset, "uA")] * 2
+        for temp in (-40, 125):
+            for vdd in (1.14, 1.26):
+                rows += [("startup", f"{corner} temp={temp} vdd={vdd}", 9.9 + offset, "uA")] * 2
+    write_values(folder, [row for row in rows if row[0] != drop])
+    path = write_report(folder, {"iout": "pass", "startup": "pass"}, name="biasgen")
+    report = json.loads(path.read_text())
+    report["figures"] = {"biasgen.area_um2": 1721.0}
+    report["checks"]["drc"] = {"status": "pass", "items": [{"name": "biasgen", "status": "pass", "text": "no violation"}]}
+    report["checks"]["lvs"] = {"status": "pass", "items": [{"name": "biasgen", "status": "pass", "text": "30 devices"}]}
+    path.write_text(json.dumps(report))
+
+
+def test_command_writes_the_biasgen_sheet(root, tmp_path, monkeypatch):
+    monkeypatch.chdir(root)
+    biasgen_run(tmp_path / "run")
+    out = tmp_path / "sheet" / "biasgen.md"
+    assert cli.main(["datasheet", "biasgen", "--run", str(tmp_path / "run"), "--out", str(out)]) == 0
+    text = out.read_text()
+    assert text.startswith("<!-- generated by klasize datasheet biasgen")
+    assert "| iout | each bias output into 0.55 V | 9 to 11 uA | 9.6 uA | ss_hot temp=-40 vdd=1.14 | 54 | met |" in text
+    assert "Verdict: **PASS**" in text
+    assert (tmp_path / "sheet" / "biasgen_iout.png").stat().st_size < 100_000
+
+
+def test_command_fails_on_a_missing_row(root, tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(root)
+    biasgen_run(tmp_path / "run", drop="startup")
+    out = tmp_path / "sheet" / "biasgen.md"
+    assert cli.main(["datasheet", "biasgen", "--run", str(tmp_path / "run"), "--out", str(out)]) != 0
+    assert "startup has no value" in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_command_fails_on_a_missing_run(root, tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(root)
+    assert cli.main(["datasheet", "biasgen", "--run", str(tmp_path / "none"), "--out", str(tmp_path / "b.md")]) != 0
+    assert "missing" in capsys.readouterr().err

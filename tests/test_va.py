@@ -1,0 +1,274 @@
+import math
+import os
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from klasize import cli, ngspice, spec, va
+
+ROOT = Path(__file__).resolve().parent.parent
+
+HEADER = "row,where,value,unit,netlist\n"
+
+# one-pole model with the second pole and the zero out of the way
+A0 = 1000.0
+P1_HZ = 20e3
+FAR_HZ = 1e12
+
+
+def one_pole(a0=A0, p1=P1_HZ):
+    return va.Parameters(a0=a0, p1=p1, p2=FAR_HZ, z=va.NO_ZERO_HZ, idd=80e-6, rbias=50e3)
+
+
+def values_file(path, rows):
+    path.write_text(HEADER + "".join(f"{row}\n" for row in rows))
+    return path
+
+
+def both_rows(corner, gain=60.0, gbw=20.0, netlist="layout"):
+    return [f"gain,{corner},{gain},dB,{netlist}", f"gbw,{corner},{gbw},MHz,{netlist}"]
+
+
+@pytest.fixture(scope="module")
+def osdi(tmp_path_factory):
+    if shutil.which("openvaf") is None:
+        pytest.fail("openvaf is not on PATH: the macromodel cannot be compiled, so it cannot be checked")
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH: the macromodel cannot be run")
+    return va.compile_model(ROOT / va.SOURCE, tmp_path_factory.mktemp("va") / "opamp.osdi")
+
+
+@pytest.fixture
+def tt(root):
+    return spec.read(root / va.LIMITS).corners[0]
+
+
+def loop(root, tt, parameters, folder, osdi):
+    params = va.write_params(parameters, "tt", folder / "opamp_tt.params")
+    return va.run_model(root / va.LOOP_BENCH, tt, params, osdi, folder / "run")
+
+
+# model through ngspice
+
+def test_one_pole_gbw_is_a0_times_p1(root, tt, tmp_path, osdi):
+    figures = loop(root, tt, one_pole(), tmp_path, osdi)
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(A0), abs=0.01)
+    assert figures["gbw_mhz"] == pytest.approx(A0 * P1_HZ / 1e6, rel=0.005)
+    assert figures["pm_deg"] == pytest.approx(90, abs=1)
+
+
+def _off(row, factor):
+    if row == "gbw":
+        return one_pole(p1=P1_HZ * factor)
+    # the gain in dB scaled, with p1 moved to keep the GBW
+    a0 = A0 ** factor
+    return one_pole(a0=a0, p1=A0 * P1_HZ / a0)
+
+
+@pytest.mark.parametrize("row", ["gain", "gbw"])
+@pytest.mark.parametrize("factor, inside", [(1.25, False), (0.75, False), (1.15, True), (0.85, True)])
+def test_parameter_set_off_by_a_share(root, tt, tmp_path, osdi, row, factor, inside):
+    figures = loop(root, tt, _off(row, factor), tmp_path, osdi)
+    extracted = va.read_values(values_file(tmp_path / "values.csv", both_rows("tt")), ["tt"])
+    model = {"tt": {name: figures[va.COMPARED[name][0]] for name in va.COMPARED}}
+    comparisons = va.compare(model, extracted)
+    judged = next(item for item in comparisons if item.row == row)
+    assert judged.ratio == pytest.approx(factor, rel=0.01)
+    assert judged.inside is inside
+    assert va.passes(comparisons) is inside
+
+
+def test_output_stays_within_the_rails(tmp_path, osdi):
+    params = va.write_params(one_pole(), "tt", tmp_path / "opamp_tt.params")
+    deck = "\n".join([
+        "rails of the macromodel",
+        f".include {params}",
+        "Vdd vdd 0 1.2",
+        "Ibias vdd ibias 10u",
+        "Vp inp 0 0.6",
+        "Vn inn 0 0.6",
+        "xdut inp inn out ibias vdd 0 opamp",
+        ".control",
+        f"pre_osdi {osdi}",
+        "dc Vp 0.2 1.0 0.4",
+        "let low = v(out)[0]",
+        "let middle = v(out)[1]",
+        "let high = v(out)[2]",
+        "print low middle high",
+        ".endc",
+        ".end",
+        "",
+    ])
+    figures = ngspice.expect(ngspice.run(deck, tmp_path / "run"), ["low", "middle", "high"])
+    assert -1e-3 < figures["low"] < 0.01
+    assert figures["middle"] == pytest.approx(0.6, abs=1e-3)
+    assert 1.19 < figures["high"] < 1.2 + 1e-3
+
+
+def test_unknown_model_parameter_fails(root, tt, tmp_path, osdi):
+    params = va.write_params(one_pole(), "tt", tmp_path / "opamp_tt.params")
+    params.write_text(params.read_text().replace("rbias=", "bogus=1 rbias="))
+    with pytest.raises(va.ModelError, match="unrecognized parameter"):
+        va.run_model(root / va.LOOP_BENCH, tt, params, osdi, tmp_path / "run")
+
+
+def test_missing_compiled_model_fails(root, tt, tmp_path):
+    params = va.write_params(one_pole(), "tt", tmp_path / "opamp_tt.params")
+    with pytest.raises(va.ModelError, match="compiled model is missing"):
+        va.run_model(root / va.LOOP_BENCH, tt, params, tmp_path / "none.osdi", tmp_path / "run")
+
+
+def test_missing_openvaf_fails(root, tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(va.ModelError, match="openvaf is not on PATH"):
+        va.compile_model(root / va.SOURCE, tmp_path / "opamp.osdi")
+
+
+# fit
+
+def test_fit_recovers_a_known_response():
+    a0, p1, p2, z = 900.0, 25e3, 120e6, -350e6
+    frequency = np.logspace(1, 9, 321)
+    s = 2j * math.pi * frequency
+    response = a0 * (1 + s / (2 * math.pi * z)) / ((1 + s / (2 * math.pi * p1)) * (1 + s / (2 * math.pi * p2)))
+    fitted = va.fit_response(frequency, response)
+    assert fitted.a0 == pytest.approx(a0, rel=1e-3)
+    assert fitted.p1 == pytest.approx(p1, rel=0.01)
+    assert fitted.p2 == pytest.approx(p2, rel=0.02)
+    assert fitted.z == pytest.approx(z, rel=0.02)
+
+
+def test_fit_refuses_an_inverted_loop():
+    frequency = np.logspace(1, 9, 321)
+    response = -1000 / (1 + 1j * frequency / 20e3)
+    with pytest.raises(va.ModelError, match="positive real"):
+        va.fit_response(frequency, response)
+
+
+def test_fit_refuses_a_loop_below_unity():
+    frequency = np.logspace(1, 9, 321)
+    response = 0.5 / (1 + 1j * frequency / 20e3)
+    with pytest.raises(va.ModelError, match="unity"):
+        va.fit_response(frequency, response)
+
+
+def test_parameter_file_round_trip(tmp_path):
+    written = va.Parameters(a0=995.9, p1=28.1e3, p2=128.7e6, z=-353e6, idd=79.4e-6, rbias=58.8e3)
+    read = va.read_params(va.write_params(written, "tt", tmp_path / "opamp_tt.params"))
+    for name in va.PARAMETERS:
+        assert getattr(read, name) == pytest.approx(getattr(written, name), rel=1e-5)
+
+
+def test_garbled_parameter_file_fails(tmp_path):
+    path = va.write_params(one_pole(), "tt", tmp_path / "opamp_tt.params")
+    path.write_text(path.read_text().replace("p2=", "p2=x"))
+    with pytest.raises(va.ModelError, match="unparsed"):
+        va.read_params(path)
+
+
+def test_bench_with_two_control_sections_fails(tt, tmp_path):
+    bench = "title\n.control\nop\n.endc\n.control\nop\n.endc\n.end\n"
+    with pytest.raises(va.ModelError, match="one .control"):
+        va.model_deck(bench, tt, tmp_path / "p", tmp_path / "o")
+
+
+# comparison
+
+@pytest.mark.parametrize("factor, inside", [(1.19, True), (1.21, False), (0.81, True), (0.79, False)])
+@pytest.mark.parametrize("row", ["gain", "gbw"])
+def test_limit_is_twenty_percent(row, factor, inside):
+    extracted = {"tt": {"gain": 60.0, "gbw": 20.0}}
+    model = {"tt": dict(extracted["tt"])}
+    model["tt"][row] *= factor
+    comparisons = va.compare(model, extracted)
+    assert va.passes(comparisons) is inside
+
+
+@pytest.mark.parametrize("first, second, expected", [(1.1, 1.3, "ss_hot"), (1.3, 1.1, "tt"),
+                                                      (0.7, 1.2, "tt"), (1.2, 0.7, "ss_hot")])
+@pytest.mark.parametrize("row", ["gain", "gbw"])
+def test_worst_corner(row, first, second, expected):
+    extracted = {"tt": {"gain": 60.0, "gbw": 20.0}, "ss_hot": {"gain": 58.0, "gbw": 17.0}}
+    model = {corner: dict(rows) for corner, rows in extracted.items()}
+    model["tt"][row] *= first
+    model["ss_hot"][row] *= second
+    comparisons = va.compare(model, extracted)
+    assert va.worst(comparisons, row).corner == expected
+    assert not va.passes(comparisons)
+
+
+def test_non_finite_model_figure_fails_and_is_worst():
+    extracted = {"tt": {"gain": 60.0, "gbw": 20.0}, "ss_hot": {"gain": 58.0, "gbw": 17.0}}
+    model = {"tt": {"gain": 60.0, "gbw": math.nan}, "ss_hot": {"gain": 58.0, "gbw": 30.0}}
+    comparisons = va.compare(model, extracted)
+    assert va.worst(comparisons, "gbw").corner == "tt"
+    assert not va.passes(comparisons)
+
+
+def test_missing_model_corner_fails():
+    with pytest.raises(va.ModelError, match="no model gbw at ss_hot"):
+        va.compare({"tt": {"gain": 60.0, "gbw": 20.0}, "ss_hot": {"gain": 58.0}},
+                   {"tt": {"gain": 60.0, "gbw": 20.0}, "ss_hot": {"gain": 58.0, "gbw": 17.0}})
+
+
+# sign-off values
+
+CORNERS = ["tt", "ss_hot", "ff_cold", "ff_hot"]
+
+
+def test_values_of_every_corner_are_read(tmp_path):
+    rows = [row for corner in CORNERS for row in both_rows(corner)]
+    rows += ["gain_ibias,tt ibias=9u,60.1,dB,layout", "pm,tt,73.0,deg,layout"]
+    found = va.read_values(values_file(tmp_path / "values.csv", rows), CORNERS)
+    assert found == {corner: {"gain": 60.0, "gbw": 20.0} for corner in CORNERS}
+
+
+def test_missing_values_file_fails(tmp_path):
+    with pytest.raises(va.ModelError, match="signoff run"):
+        va.read_values(tmp_path / "values.csv", CORNERS)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "not,a,table\n1,2,3\n",
+    HEADER + "gain,tt,sixty,dB,layout\n",
+    HEADER + "gain,tt,nan,dB,layout\n",
+    HEADER + "gain,tt,60,MHz,layout\n",
+    HEADER + "gain,tt,60,dB,schematic\n",
+    HEADER + "gain,tt,60,dB,layout\ngain,tt,61,dB,layout\n",
+    "\x00\x01\x02garbage",
+])
+def test_garbled_values_file_fails(tmp_path, text):
+    path = tmp_path / "values.csv"
+    path.write_text(text)
+    with pytest.raises(va.ModelError):
+        va.read_values(path, ["tt"])
+
+
+@pytest.mark.parametrize("dropped", ["gain,ff_hot", "gbw,ss_hot"])
+def test_missing_corner_row_fails(tmp_path, dropped):
+    rows = [row for corner in CORNERS for row in both_rows(corner) if not row.startswith(dropped + ",")]
+    row, corner = dropped.split(",")
+    with pytest.raises(va.ModelError, match=f"no value for {row} at {corner}"):
+        va.read_values(values_file(tmp_path / "values.csv", rows), CORNERS)
+
+
+def test_values_older_than_the_layout_fail(tmp_path):
+    values = values_file(tmp_path / "values.csv", both_rows("tt"))
+    layout = tmp_path / "opamp.gds"
+    layout.write_bytes(b"")
+    os.utime(values, (1000, 1000))
+    os.utime(layout, (2000, 2000))
+    with pytest.raises(va.ModelError, match="older than"):
+        va.check_fresh(values, layout)
+    os.utime(values, (3000, 3000))
+    va.check_fresh(values, layout)
+
+
+def test_command_without_values_fails(root, tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(root)
+    status = cli.main(["va", "opamp", "--values", str(tmp_path / "values.csv"), "--work", str(tmp_path / "va")])
+    assert status == 2
+    assert "signoff run signoff/opamp.toml" in capsys.readouterr().err

@@ -17,10 +17,12 @@ On a fresh machine with the tools below installed, two commands are needed:
 
 | Tool | Used for |
 |---|---|
-| Python 3.11 with venv | the klasize package (numpy, pytest) |
+| Python 3.11 with venv | the klasize package (numpy, optuna, klayout, pytest) |
 | ngspice 45 | every simulation, with the kit's OSDI models |
 | KLayout with the IHP SG13G2 PDK under PDK_ROOT | layout from the kit's SG13_dev PCells |
 | Magic and Netgen | extraction and LVS, run by `signoff` |
+| xschem | netlisting test of the symbols |
+| OpenVAF | compiles the op-amp's Verilog-A macromodel |
 | `signoff` | the project's sign-off: DRC, LVS, extraction and the specification over corners and mismatch |
 
 PDK_ROOT must hold ihp-sg13g2 (the Makefile defaults to /opt/pdk), and every simulation runs with PDK=ihp-sg13g2. `signoff` is required, and only its last line `SIGNOFF PASS` counts as signed off.
@@ -30,17 +32,25 @@ PDK_ROOT must hold ihp-sg13g2 (the Makefile defaults to /opt/pdk), and every sim
 | Step | Command | Output |
 |---|---|---|
 | kit tables | `klasize tables` | build/tables/*.npz (gm/ID, gm/gds, ID/W and capacitances against L and VGS at tt) |
-| hand sizing | `klasize size opamp --hand` | designs/opamp.hand.toml, build/size/opamp/paper.md |
-| optimisation | `make size` (`klasize size opamp --trials 400 --batch 16 --seed 1`) | designs/opamp.toml, build/size/opamp/report.md |
-| on-paper budget | `klasize budget opamp` | the equation model of the committed design at every point |
-| model agreement | `klasize check-model opamp` | the model's GBW, p2 and z against ngspice at every corner |
+| op-amp hand sizing | `klasize size opamp --hand` | designs/opamp.hand.toml, build/size/opamp/paper.md |
+| op-amp optimisation | `make size` (`klasize size opamp --trials 400 --batch 16 --seed 1`) | designs/opamp.toml, build/size/opamp/report.md |
+| reference optimisation | `make size-biasgen` (`klasize size biasgen --trials 800 --batch 16 --seed 1`) | designs/biasgen.toml, build/size/biasgen/report.md |
+| on-paper budget | `klasize budget opamp` | the equation model of the committed op-amp at every point |
+| model agreement | `make check-model` | the op-amp model's GBW, p2 and z against ngspice at every corner |
 | sizer benchmark | `make bench-sizer` | build/perf/sizer.txt (`speedup = X`) |
-| netlist | `klasize netlist opamp` | cells/opamp.spice |
-| benches | `klasize benches opamp` | benches/opamp/*.sp |
-| layout | `make layouts` (`klayout -zz -r layout/opamp.py`) | build/gds/opamp.gds |
-| sign-off | `signoff run signoff/opamp.toml` | build/signoff/opamp/report.json |
+| netlists | `make netlists` (`klasize netlist BLOCK`) | cells/BLOCK.spice |
+| benches | `make benches` (`klasize benches BLOCK`) | benches/BLOCK/*.sp |
+| layouts | `make layouts` (`klayout -zz -r layout/BLOCK.py`) | build/gds/BLOCK.gds |
+| own layout rules | `make rules` (`klasize rules GDS`) | LU.b, wide-line spacing and guard-ring findings |
+| LEF | `make lefs` (`klasize lef BLOCK`) | build/lef/BLOCK.lef, held equal to lef/BLOCK.lef |
+| sign-off | `signoff run signoff/BLOCK.toml` | build/signoff/BLOCK/report.json |
+| op-amp offset over 500 samples | `make mc500` | the sigma on the extracted netlist against the offset model |
+| reference mismatch | `make mismatch-biasgen` | Monte Carlo of the outputs against the mismatch model, build/mismatch/biasgen/report.md |
+| reference study | `make study-biasgen` | the plain beta-multiplier attempts of doc/biasgen_study.rst |
+| macromodel | `make va` (`klasize va opamp`) | va/opamp.va compiled by OpenVAF, fitted and compared with the sign-off figures |
+| layout pictures | `make picture` | doc/*_layout.png |
 
-cells/, benches/ and designs/ are generated and committed, and each file names its generator in its first line. A test holds the committed netlist and benches equal to a fresh generation.
+cells/, benches/, designs/ and lef/ are generated and committed, and each file names its generator in its first line. The one exception is the reference's start point designs/biasgen.hand.toml, which no command writes: its sizes were taken from ngspice sweeps of the summed current. A test holds the committed netlists and benches equal to a fresh generation. symbols/ holds the xschem symbols of both blocks, and va/ the op-amp's Verilog-A macromodel.
 
 ## Repository
 
@@ -57,4 +67,4 @@ cells/, benches/ and designs/ are generated and committed, and each file names i
 
 ## Packages
 
-The plan names numpy, scipy, optuna, pytest and klayout.db. The tool imports numpy and optuna, and the tests use pytest. They are installed from PyPI into .venv. scipy is not needed so far. The layout scripts run in KLayout's own Python.
+The plan names numpy, scipy, optuna, pytest and klayout.db. The tool imports numpy, optuna and the klayout module (for the own layout rules and the LEF writer), and the tests use pytest. They are installed from PyPI into .venv. scipy is not needed so far. The layout scripts run in KLayout's own Python.
