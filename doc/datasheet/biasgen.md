@@ -14,7 +14,7 @@ The reference supplies two bias currents of 10 uA, sourced from VDD into a load 
 
 ## Specification
 
-Sign-off judges the rows at the corners below on the extracted layout netlist. The Where column gives the corner and any condition that the row adds, and Values counts the values judged. The worst value is the one nearest to or furthest past a limit, over build/signoff/biasgen/spec/values.csv from `signoff run signoff/biasgen.toml` on the working tree on top of commit e731bdc, with uncommitted changes. A stretch row is recorded and gates nothing.
+Sign-off judges the rows at the corners below on the extracted layout netlist. The Where column gives the corner and any condition that the row adds, and Values counts the values judged. The worst value is the one nearest to or furthest past a limit, over build/signoff/biasgen/spec/values.csv from `signoff run signoff/biasgen.toml` on the commit e0639c6. A stretch row is recorded and gates nothing.
 
 | Corner | Process | VDD (V) | Temperature (C) | Resistors | Capacitors |
 |---|---|---|---|---|---|
@@ -29,7 +29,15 @@ Sign-off judges the rows at the corners below on the extracted layout netlist. T
 
 ## Monte Carlo
 
-Monte Carlo mismatch was not run for this block: build/mismatch/biasgen/report.md is missing. `make mismatch-biasgen` makes it.
+The table below is read from build/mismatch/biasgen/report.md, written by `klasize mismatch biasgen --samples 200 --seed 1 --netlist build/extracted/biasgen.spice --model-netlist cells/biasgen.spice`. Its commit is not recorded in that report. The output must stay within 9 to 11 uA at three sigma.
+
+| Point | Nominal (uA) | Sigma (%) | Model (%) | Low at 3 sigma (uA) | High at 3 sigma (uA) |
+|---|---|---|---|---|---|
+| tt 27C 1.2V | 9.933 | 1.26 | 1.23 | 9.559 | 10.307 |
+| ss_hot 125C 1.14V | 9.401 | 1.19 | 1.22 | 9.066 | 9.736 |
+| ff_cold -40C 1.26V | 10.546 | 1.33 | 1.28 | 10.123 | 10.968 |
+
+Every point of the table holds at three sigma and agrees with the mismatch model.
 
 ## Plots
 
@@ -37,7 +45,7 @@ Monte Carlo mismatch was not run for this block: build/mismatch/biasgen/report.m
 
 ![Output current against temperature](biasgen_iout.png)
 
-Values of the iout row from build/signoff/biasgen/spec/values.csv (`signoff run signoff/biasgen.toml`). The line is the mean of IOUT1 and IOUT2 at VDD 1.2 V, the band covers both outputs at every supply of the row, and the dashed lines are the limits of 9 to 11 uA. The row sets temperature and supply itself, so a corner contributes only its device and passive models. Made by `klasize datasheet biasgen` on the working tree on top of commit e731bdc, with uncommitted changes.
+Values of the iout row from build/signoff/biasgen/spec/values.csv (`signoff run signoff/biasgen.toml`). The line is the mean of IOUT1 and IOUT2 at VDD 1.2 V, the band covers both outputs at every supply of the row, and the dashed lines are the limits of 9 to 11 uA. The row sets temperature and supply itself, so a corner contributes only its device and passive models. Made by `klasize datasheet biasgen` on the commit e0639c6.
 
 ## Layout
 
@@ -51,15 +59,15 @@ The layout's bounding box is 1721 um2 (biasgen.area_um2 of the LVS check).
 | lvs | biasgen | pass | 30 devices and 4 ports match |
 | lvs | biasgen/port_order | pass | as the configuration's ports |
 | pex | biasgen | pass | 89.95 fF and 623 resistors of wiring in build/signoff/biasgen/netlists/biasgen.spice |
+| lef | biasgen/size | pass | 49.54 by 34.74 um |
+| lef | biasgen/pins | pass | 4 pins |
 
 ## Sign-off
 
-Verdict: **PASS**, from `signoff run signoff/biasgen.toml` on the working tree on top of commit e731bdc, with uncommitted changes.
+Verdict: **PASS**, from `signoff run signoff/biasgen.toml` on the commit e0639c6.
 
 Checks and items that did not pass or had nothing to judge:
 
-- lef: not applicable, no block is handed over with a LEF
-- rebuilt: not applicable, no [[rebuilt]] view is listed
 - goals: not applicable, biasgen.area_um2 = 1721, with no bound; no [[goal]] has a bound
 
 Notes of the run:
