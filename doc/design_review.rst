@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, and its findings R1 to R8 were folded into the plan. A second review of the plan and the specification raised three more cases. This table keeps each finding with the fix in the project and the test or run that covers it. Where that test belongs to a part that is not built yet, the row says so, and signoff/pending holds the part.
+The plan comes with a design review whose findings R1 to R8 are folded into it. A second review of the plan and the specification raised three more cases. This table keeps each finding with the fix in the project and the test or run that covers it. Where that test belongs to a part that is not built yet, the row says so, and signoff/pending holds the part.
 
 First review
 ------------

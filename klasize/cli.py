@@ -7,7 +7,6 @@ from pathlib import Path
 from . import datasheet, kit, modelcheck, montecarlo, ngspice, spec, study_biasgen, tables, va
 from .blocks import biasgen, opamp
 from .optimize import OptimiserError
-from .optimize_biasgen import OptimiserError as BiasgenOptimiserError
 
 BLOCKS = {"opamp": opamp, "biasgen": biasgen}
 
@@ -74,43 +73,20 @@ def command_size(args):
     return status
 
 
-def command_optimise_biasgen(args, block, limits):
-    from . import optimize_biasgen
-
-    start = block.load(args.start)
-    work = Path(args.work)
-    study = optimize_biasgen.run(limits, start, args.trials, args.batch, args.seed, work,
-                                 workers=_workers(args.workers))
-    best = optimize_biasgen.best_trial(study)
-    command = f"klasize size {args.block} --trials {args.trials} --batch {args.batch} --seed {args.seed}"
-    _write(work / "report.md", optimize_biasgen.report(study, start, command))
-    if best is None:
-        print("klasize: no trial meets every constraint; designs are left as they are", file=sys.stderr)
-        return 1
-    design = optimize_biasgen.design_from(best.params, start)
-    design.run = {"seed": args.seed, "trials": args.trials, "batch": args.batch, "trial": best.number,
-                  "start": str(args.start)}
-    _write(args.out, block.dump(design, command))
-    return 0
-
-
 def command_optimise(args, block, limits):
-    from . import optimize
+    from . import optimize, optimize_biasgen
 
-    if block is biasgen:
-        return command_optimise_biasgen(args, block, limits)
-
+    sizer = optimize_biasgen if block is biasgen else optimize
     start = block.load(args.start)
     work = Path(args.work)
-    study = optimize.run(limits, start, args.trials, args.batch, args.seed, work,
-                         workers=_workers(args.workers))
+    study = sizer.run(limits, start, args.trials, args.batch, args.seed, work, workers=_workers(args.workers))
     best = optimize.best_trial(study)
     command = f"klasize size {args.block} --trials {args.trials} --batch {args.batch} --seed {args.seed}"
-    _write(work / "report.md", optimize.report(study, start, limits, command))
+    _write(work / "report.md", sizer.report(study, start, limits, command))
     if best is None:
         print("klasize: no trial meets every constraint; designs are left as they are", file=sys.stderr)
         return 1
-    design = optimize.design_from(best.params, start.ibias_range_ua)
+    design = sizer.best_design(best, start)
     design.run = {"seed": args.seed, "trials": args.trials, "batch": args.batch, "trial": best.number,
                   "start": str(args.start)}
     _write(args.out, block.dump(design, command))
@@ -330,7 +306,7 @@ def main(argv=None):
     try:
         return args.run(args)
     except (spec.SpecError, kit.KitError, opamp.DesignError, biasgen.DesignError, tables.TableError,
-            ngspice.SimulationError, OptimiserError, BiasgenOptimiserError) as error:
+            ngspice.SimulationError, OptimiserError) as error:
         print(f"klasize: {error}", file=sys.stderr)
         return 2
 

@@ -242,9 +242,9 @@ def binding_at_points(evaluation, limits):
 
 # study
 
-def _suggest(trial):
+def suggest(trial, space=None):
     params = {}
-    for name, (low, high, step) in SPACE.items():
+    for name, (low, high, step) in (space or SPACE).items():
         if step is None:
             params[name] = trial.suggest_int(name, low, high)
         else:
@@ -252,8 +252,8 @@ def _suggest(trial):
     return params
 
 
-def run(limits, start, trials, batch, seed, work_dir, workers=2, log=sys.stdout):
-    """Least drawn area over every point, from the start design, with a fixed trial count and seed."""
+def open_study(name, start_params, trials, batch, seed, work_dir):
+    """The Optuna study in work_dir's journal, new with the start point queued first or resumed."""
     import optuna
     from optuna.storages import JournalStorage
     from optuna.storages.journal import JournalFileBackend
@@ -266,17 +266,25 @@ def run(limits, start, trials, batch, seed, work_dir, workers=2, log=sys.stdout)
     storage = JournalStorage(JournalFileBackend(str(work_dir / "study.journal")))
     sampler = optuna.samplers.TPESampler(seed=seed, multivariate=True, constant_liar=True,
                                          n_startup_trials=min(32, trials))
-    study = optuna.create_study(study_name=STUDY, storage=storage, sampler=sampler,
+    study = optuna.create_study(study_name=name, storage=storage, sampler=sampler,
                                 direction="minimize", load_if_exists=True)
     recorded = study.user_attrs.get("settings")
-    settings = {"seed": seed, "batch": batch, "start": params_of(start)}
+    settings = {"seed": seed, "batch": batch, "start": start_params}
     if recorded is None:
         study.set_user_attr("settings", settings)
         study.enqueue_trial(settings["start"])
     elif recorded != json.loads(json.dumps(settings)):
         raise OptimiserError(f"{work_dir / 'study.journal'} holds a study with other settings {recorded}: "
                              "remove it or pass --work to a new folder")
+    return study
 
+
+def run(limits, start, trials, batch, seed, work_dir, workers=2, log=sys.stdout):
+    """Least drawn area over every point, from the start design, with a fixed trial count and seed."""
+    import optuna
+
+    study = open_study(STUDY, params_of(start), trials, batch, seed, work_dir)
+    work_dir = Path(work_dir)
     points = limits.points()
     currents = sorted({start.ibias_ua, *start.ibias_range_ua})
     finished = [t for t in study.trials if t.state == optuna.trial.TrialState.COMPLETE]
@@ -284,7 +292,7 @@ def run(limits, start, trials, batch, seed, work_dir, workers=2, log=sys.stdout)
     while len(finished) < trials:
         count = min(batch, trials - len(finished))
         asked = [study.ask() for _ in range(count)]
-        designs = [design_from(_suggest(trial), start.ibias_range_ua) for trial in asked]
+        designs = [design_from(suggest(trial), start.ibias_range_ua) for trial in asked]
         number = len(finished) // batch
         evaluations = evaluate(designs, points, currents, work_dir / "runs" / f"batch{number:03d}", workers)
         for trial, design, evaluation in zip(asked, designs, evaluations):
@@ -303,6 +311,10 @@ def run(limits, start, trials, batch, seed, work_dir, workers=2, log=sys.stdout)
         print(f"trials {len(finished)}/{trials}, {time.monotonic() - begun:.0f} s, least feasible area {shown}",
               file=log, flush=True)
     return study
+
+
+def best_design(trial, start):
+    return design_from(trial.params, start.ibias_range_ua)
 
 
 def best_trial(study):

@@ -1,4 +1,3 @@
-import json
 import math
 import sys
 import time
@@ -6,8 +5,9 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import kit, ngspice
+from . import kit, ngspice, optimize
 from .blocks import biasgen
+from .optimize import OptimiserError
 
 # search space: low, high, step (None for an integer)
 SPACE = {
@@ -24,10 +24,6 @@ SPACE = {
 STUDY = "biasgen"
 SIGMAS = 3.0
 PMOS_ROW = ["M3", "M4", "M5", "M6", "M9", "M11", "M12"]
-
-
-class OptimiserError(Exception):
-    pass
 
 
 def design_from(params, start):
@@ -194,58 +190,23 @@ def constraints(evaluation, limits, sigmas=SIGMAS):
 
 # study
 
-def _suggest(trial):
-    params = {}
-    for name, (low, high, step) in SPACE.items():
-        if step is None:
-            params[name] = trial.suggest_int(name, low, high)
-        else:
-            params[name] = trial.suggest_float(name, low, high, step=step)
-    return params
-
-
-def best_trial(study):
-    import optuna
-
-    feasible = [t for t in study.trials if t.state == optuna.trial.TrialState.COMPLETE
-                and all(value <= 0 for value in t.user_attrs.get("constraints", [1.0]))]
-    if not feasible:
-        return None
-    return min(feasible, key=lambda t: (t.value, t.number))
+def best_design(trial, start):
+    return design_from(trial.params, start)
 
 
 def run(limits, start, trials, batch, seed, work_dir, workers=2, log=sys.stdout):
     """Least drawn area with the output window held over every corner, temperature, supply and mismatch."""
     import optuna
-    from optuna.storages import JournalStorage
-    from optuna.storages.journal import JournalFileBackend
 
-    if trials < 1 or batch < 1:
-        raise OptimiserError("trials and batch must be at least 1")
+    study = optimize.open_study(STUDY, params_of(start), trials, batch, seed, work_dir)
     work_dir = Path(work_dir)
-    work_dir.mkdir(parents=True, exist_ok=True)
-    optuna.logging.set_verbosity(optuna.logging.WARNING)
-    storage = JournalStorage(JournalFileBackend(str(work_dir / "study.journal")))
-    sampler = optuna.samplers.TPESampler(seed=seed, multivariate=True, constant_liar=True,
-                                         n_startup_trials=min(32, trials))
-    study = optuna.create_study(study_name=STUDY, storage=storage, sampler=sampler,
-                                direction="minimize", load_if_exists=True)
-    recorded = study.user_attrs.get("settings")
-    settings = {"seed": seed, "batch": batch, "start": params_of(start)}
-    if recorded is None:
-        study.set_user_attr("settings", settings)
-        study.enqueue_trial(settings["start"])
-    elif recorded != json.loads(json.dumps(settings)):
-        raise OptimiserError(f"{work_dir / 'study.journal'} holds a study with other settings {recorded}: "
-                             "remove it or pass --work to a new folder")
-
     point_list = points(limits)
     finished = [t for t in study.trials if t.state == optuna.trial.TrialState.COMPLETE]
     begun = time.monotonic()
     while len(finished) < trials:
         count = min(batch, trials - len(finished))
         asked = [study.ask() for _ in range(count)]
-        designs = [design_from(_suggest(trial), start) for trial in asked]
+        designs = [design_from(optimize.suggest(trial, SPACE), start) for trial in asked]
         number = len(finished) // batch
         evaluations = evaluate(designs, point_list, work_dir / "runs" / f"batch{number:03d}", workers)
         for trial, design, evaluation in zip(asked, designs, evaluations):
@@ -261,20 +222,20 @@ def run(limits, start, trials, batch, seed, work_dir, workers=2, log=sys.stdout)
                 trial.set_user_attr("sigma", max(evaluation.sigma.values()))
             study.tell(trial, design.drawn_area_um2())
         finished = [t for t in study.trials if t.state == optuna.trial.TrialState.COMPLETE]
-        best = best_trial(study)
+        best = optimize.best_trial(study)
         shown = f"{best.value:.1f} um2 (trial {best.number})" if best else "none feasible yet"
         print(f"trials {len(finished)}/{trials}, {time.monotonic() - begun:.0f} s, least feasible area {shown}",
               file=log, flush=True)
     return study
 
 
-def report(study, start, command):
+def report(study, start, limits, command):
     import optuna
 
     completed = [t for t in study.trials if t.state == optuna.trial.TrialState.COMPLETE]
     feasible = [t for t in completed if all(value <= 0 for value in t.user_attrs.get("constraints", [1.0]))]
     failed = [t for t in completed if t.user_attrs.get("failure")]
-    best = best_trial(study)
+    best = optimize.best_trial(study)
     lines = [f"# Sizing of {biasgen.BLOCK}", "", f"Command: `{command}`.", "",
              "| Item | Value |", "|---|---|",
              f"| trials | {len(completed)} |",
