@@ -131,7 +131,7 @@ Every NMOS body is on VSS and every PMOS body on VDD. A device of several units 
 Operation
 ---------
 
-In weak inversion the core current is n UT ln(K)/RS, which rises by 1.71 times from -40 to 125 C and goes as 1/R over the resistor corners. In strong inversion it is 2 (1 - 1/sqrt(K))^2/(beta RS^2). The CTAT current is VGS7/R2, where VGS7 falls by about 1 mV/K at the core's current. Both terms go as 1/R, and the rppd sheet resistance at wcs over bcs is 286/234, exactly the 11/9 ratio that the window allows. The locked corners pair the slow MOS corner with the high resistance (ss_hot) and the fast one with the low resistance (ff_cold). A slow NMOS has a larger VGS, so the CTAT term moves against the resistor, and the sum fits in the window. klasize/blocks/biasgen.py holds these equations (ptat_weak, ptat_strong, ctat and summed), and tests/test_biasgen.py compares the weak-inversion current with a hand calculation.
+In weak inversion the core current is n UT ln(K)/RS, which rises by 1.71 times from -40 to 125 C and goes as 1/R over the resistor corners. In strong inversion it is 2 (1 - 1/sqrt(K))^2/(beta RS^2). The CTAT current is VGS7/R2. On the sized design at tt, VGS7 falls from 0.268 V at -40 C to 0.199 V at 125 C (about 0.42 mV/K, from the dc testbench with v(nx) printed, on the schematic at commit 5ba9b50). Both terms go as 1/R, and the rppd sheet resistance at wcs over bcs is 286/234, exactly the 11/9 ratio that the window allows. The locked corners pair the slow MOS corner with the high resistance (ss_hot) and the fast one with the low resistance (ff_cold). A slow NMOS has a larger VGS, so the CTAT term moves against the resistor, and the sum fits in the window. klasize/blocks/biasgen.py holds these equations (ptat_weak, ptat_strong, ctat and summed), and tests/test_biasgen.py compares the weak-inversion current with a hand calculation.
 
 doc/biasgen_study.rst records the study of the iout row. Plain beta multipliers, centred in the window, span 5.90 to 14.11 uA in weak inversion and 5.40 to 14.61 uA in strong inversion (``make study-biasgen``), so only the summed current can meet the row.
 
