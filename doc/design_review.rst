@@ -49,7 +49,7 @@ First review
      - ngspice exits 0 after a failed measure and after a .pz that gives up.
      - wrong result
      - The reader holds every expected figure and treats a failed measure, a give-up warning, an unparsed value or a non-finite figure as a failed run.
-     - tests/test_ngspice.py and tests/test_modelcheck.py (a give-up output, right-half-plane poles and no pole in band each fail). ``klasize check-model opamp`` runs the .pz deck on the closed follower, and it gives up or returns right-half-plane poles at every locked corner, so the check fails (pending: sizing:model_agreement).
+     - tests/test_ngspice.py and tests/test_modelcheck.py (a give-up output, right-half-plane poles and no pole in band each fail). On the kit's PSP devices .pz gives up or returns right-half-plane poles at every locked corner, so ``klasize check-model opamp`` runs it on the closed follower linearised at the operating point, whose open-loop response must lie within 2 percent of the real one up to 10 GBW. On the working tree on top of commit 22e56ea the command passes at every locked corner on both points.
    * - R8
      - The gain at ff, 125 C, 1.14 V was up to 1.1 dB below ss_hot.
      - costly

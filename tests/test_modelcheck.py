@@ -148,6 +148,173 @@ def test_pz_in_band_pair_is_read_and_matched(cases):
     assert abs(nearest) / abs(target) == pytest.approx(1.0, abs=0.01)
 
 
+# linearised follower
+
+DEVICE = {
+    "gm": 1e-4, "gmb": 2e-5, "gds": 1e-6, "cgsol": 2e-15, "cgdol": 1e-15, "cjd": 3e-15, "cjs": 4e-15,
+    "cdg": 12e-15, "cds": -10e-15, "cdb": 2e-15,
+    "cgd": 2e-15, "cgs": 40e-15, "cgb": 6e-15,
+    "csd": 1e-15, "csg": 30e-15, "csb": 5e-15,
+    "cbd": 1e-15, "cbg": 8e-15, "cbs": 3e-15,
+}
+
+
+def test_linear_device_lines():
+    lines, sensed = modelcheck.linear_element_lines("XM1A", ("n2", "INN", "tail", "VSS"), DEVICE)
+    assert lines == [
+        "GXM1A_gm n2 tail INN tail 0.0001",
+        "GXM1A_gmb n2 tail VSS tail 2e-05",
+        "GXM1A_gds n2 tail n2 tail 1e-06",
+        "CXM1A_dg n2 INN 8e-15",
+        "CXM1A_ds n2 tail -4.5e-15",
+        "CXM1A_db n2 VSS 4.5e-15",
+        "CXM1A_gs INN tail 3.7e-14",
+        "CXM1A_gb INN VSS 7e-15",
+        "CXM1A_sb tail VSS 8e-15",
+        "FXM1A_dg n2 0 VS_INN -0.005",
+        "FXM1A_ds n2 0 VS_tail 0.0055",
+        "FXM1A_db n2 0 VS_VSS -0.0005",
+        "FXM1A_gd INN 0 VS_n2 0.005",
+        "FXM1A_gs INN 0 VS_tail -0.005",
+        "FXM1A_gb INN 0 VS_VSS 0.001",
+        "FXM1A_sd tail 0 VS_n2 -0.0055",
+        "FXM1A_sg tail 0 VS_INN 0.005",
+        "FXM1A_sb tail 0 VS_VSS -0.001",
+        "FXM1A_bd VSS 0 VS_n2 0.0005",
+        "FXM1A_bg VSS 0 VS_INN -0.001",
+        "FXM1A_bs VSS 0 VS_tail 0.001",
+    ]
+    assert sensed == ["INN", "tail", "VSS", "n2"]
+
+
+def test_linear_device_on_shared_nodes_has_no_element_across_one_node():
+    lines, sensed = modelcheck.linear_element_lines("XM3A", ("n2", "n2", "VDD", "VDD"), DEVICE)
+    assert [line.split()[0] for line in lines] == [
+        "GXM3A_gm", "GXM3A_gds", "CXM3A_ds", "CXM3A_db", "CXM3A_gs", "CXM3A_gb",
+        "FXM3A_ds", "FXM3A_db", "FXM3A_gs", "FXM3A_gb", "FXM3A_sd", "FXM3A_sg", "FXM3A_bd", "FXM3A_bg"]
+    assert "GXM3A_gm n2 VDD n2 VDD 0.0001" in lines
+    assert "CXM3A_ds n2 VDD -4.5e-15" in lines
+    assert sensed == ["VDD", "n2"]
+
+
+def point_of(design, skip=None):
+    devices = {}
+    for name in opamp.TOPOLOGY:
+        for instance in design.devices[name].instances():
+            devices[instance] = {quantity: value for quantity, value in DEVICE.items() if (instance, quantity) != skip}
+    return {"cc_ohm": 0.055, "cc_farad": 3.675e-13, "devices": devices}
+
+
+def test_linear_netlist_holds_every_instance(root):
+    design = opamp.load(root / "designs" / "opamp.toml")
+    text = modelcheck.linear_netlist(design, point_of(design))
+    instances = [instance for device in design.devices.values() for instance in device.instances()]
+    for instance in instances:
+        assert f"G{instance}_gds " in text
+    assert "rppd" not in text and "cap_cmim" not in text and "sg13_lv" not in text
+    assert "VRZ n1 nz 0\nRCC nz ncc 0.055\nCCC ncc OUT 3.675e-13\n.ends opamp\n" in text
+    for node in ("INN", "tail", "n1", "n2", "OUT", "IBIAS"):
+        assert f"VS_{node} zs_{node} 0 0" in text
+
+
+def test_missing_operating_point_quantity_fails(root):
+    design = opamp.load(root / "designs" / "opamp.toml")
+    with pytest.raises(modelcheck.CheckError, match="XM6: the operating point has no cgdol"):
+        modelcheck.linear_netlist(design, point_of(design, skip=("XM6", "cgdol")))
+    point = point_of(design)
+    del point["cc_farad"]
+    with pytest.raises(modelcheck.CheckError, match="Cc: the operating point has no cc_farad"):
+        modelcheck.linear_netlist(design, point)
+    point = point_of(design)
+    point["devices"]["XM7"]["cbs"] = math.nan
+    with pytest.raises(modelcheck.CheckError, match="XM7: cbs is not a finite number"):
+        modelcheck.linear_netlist(design, point)
+
+
+def test_missing_quantity_in_the_operating_point_printout_fails(root, tmp_path, monkeypatch):
+    design = opamp.load(root / "designs" / "opamp.toml")
+    deck = modelcheck.linear_op_deck(design)
+    printed = [line.split()[1] for line in deck.splitlines() if line.startswith("print ")]
+    assert "xm1a_cdg" in printed and "cc_farad" in printed
+    text = "\n".join(f"{name} = 1e-15" for name in printed if name != "xm4b_cjd")
+    monkeypatch.setattr(ngspice, "run", lambda deck, folder: ngspice.parse(text))
+    with pytest.raises(ngspice.SimulationError, match="xm4b_cjd: missing"):
+        modelcheck.linear_point(design, corners(root)[0], tmp_path / "opamp.spice", tmp_path)
+
+
+def single_pole(gain, pole_hz, scale=1.0):
+    frequency = np.logspace(1, 9, 321)
+    return frequency, scale * gain / (1 + 1j * frequency / pole_hz)
+
+
+@pytest.mark.parametrize("scale", [1.019, 1 / 1.019])
+def test_linear_loop_just_inside_two_percent_is_held(scale):
+    real = single_pole(1000, 20e3)
+    gbw_hz = modelcheck.unity_hz(*real)
+    crossing, deviation = modelcheck.hold_to_real(real, single_pole(1000, 20e3, scale), gbw_hz)
+    assert crossing / gbw_hz == pytest.approx(scale, rel=1e-3)
+    assert deviation == pytest.approx(abs(scale - 1), rel=1e-6)
+
+
+@pytest.mark.parametrize("scale", [1.021, 1 / 1.021])
+def test_linear_gbw_just_past_two_percent_fails(scale):
+    real = single_pole(1000, 20e3)
+    with pytest.raises(ngspice.SimulationError, match="GBW"):
+        modelcheck.hold_to_real(real, single_pole(1000, 20e3, scale), modelcheck.unity_hz(*real))
+
+
+def test_linear_response_off_below_ten_gbw_fails():
+    real = single_pole(1000, 20e3)
+    gbw_hz = modelcheck.unity_hz(*real)
+    frequency, response = real
+
+    # a pole at 8 GBW leaves the crossing in place but not the response below 10 GBW
+    extra = response / (1 + 1j * frequency / (8 * gbw_hz))
+    with pytest.raises(ngspice.SimulationError, match="differs from the real one"):
+        modelcheck.hold_to_real(real, (frequency, extra), gbw_hz)
+
+    # the same pole at 1000 GBW is only 1 percent off at 10 GBW
+    above = response / (1 + 1j * frequency / (1000 * gbw_hz))
+    crossing, deviation = modelcheck.hold_to_real(real, (frequency, above), gbw_hz)
+    assert deviation < 0.02
+
+
+def test_linear_response_on_another_sweep_fails():
+    real = single_pole(1000, 20e3)
+    frequency, response = real
+    with pytest.raises(ngspice.SimulationError, match="different sweeps"):
+        modelcheck.hold_to_real(real, (frequency[:-1], response[:-1]), modelcheck.unity_hz(*real))
+
+
+@needs_ngspice
+def test_linear_pz_on_an_rc_ladder(tmp_path):
+    # INP to OUT through 10k, 1p, 10k, with the deck's 2 pF on OUT and INP held by
+    # the pz input: s^2 R1 R2 C1 C2 + s (R1 C1 + R2 C2 + R1 C2) + 1 = 0 gives
+    # -2.1922e7 and -2.2808e8 rad/s (3.4889 and 36.300 MHz)
+    ladder = tmp_path / "ladder.spice"
+    ladder.write_text("\n".join([
+        "* rc ladder in place of the op-amp",
+        ".subckt opamp INP INN OUT IBIAS VDD VSS",
+        "R1 INP mid 10k",
+        "C1 mid VSS 1p",
+        "R2 mid OUT 10k",
+        "RB IBIAS VSS 1k",
+        ".ends opamp",
+        "",
+    ]))
+    result = ngspice.run(modelcheck.pz_deck(ladder), tmp_path / "pz")
+    poles = [complex(float(real), float(imaginary)) / (2 * math.pi)
+             for real, imaginary in modelcheck.POLE_LINE.findall(result.log)]
+    assert not result.failures, result.failures
+    assert len(poles) == 2
+    expected = np.roots([1e8 * 2e-24, 1e-8 + 2e-8 + 2e-8, 1]) / (2 * math.pi)
+    for found, root in zip(sorted(poles, key=abs), sorted(expected, key=abs)):
+        assert abs(found.imag) < 1e-6 * abs(root)
+        assert found.real == pytest.approx(root, rel=2e-4)
+    band = modelcheck.read_pz(result, 3e6)
+    assert [round(abs(pole) / 1e6, 3) for pole in band] == [3.489]
+
+
 # bad input
 
 def test_missing_design_fails(root, tmp_path, capsys):
@@ -200,8 +367,6 @@ def test_design_ratios_at_every_locked_corner(root, tmp_path, name):
 
 
 @needs_ngspice
-@pytest.mark.xfail(strict=True, reason="ngspice 45 .pz on the closed follower gives up (iteration limit) or "
-                                       "returns dozens of right-half-plane poles at every locked corner")
 def test_committed_design_passes_at_every_locked_corner(root, tmp_path):
     out = io.StringIO()
     rows = modelcheck.run_check([root / "designs" / "opamp.toml"], root / "signoff" / "opamp.limits.toml",
