@@ -4,11 +4,10 @@ import tomllib
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from common import GATE_METAL_FAR, PADS, WIRE, Block, box, snap, span, um  # noqa: E402
+from common import GATE_METAL_FAR, PADS, ROW_GAP, WIRE, Block, box, snap, span, um  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
-ROW_GAP = 0.5
 MIRROR_TO_OUTPUT = 1.2
 PTAP, NTAP = 0.78, 1.0
 NMOS_CLEAR = 0.6
@@ -43,28 +42,12 @@ def mos(name):
     return block.part(device["kind"], w=um(device["w"]), l=um(device["l"]), ng=str(device["ng"]))
 
 
-def row(parts, left, level, align):
-    """Place parts left to right with their Activ tops (or bottoms) on one level."""
-    placed = []
-    for part in parts:
-        y = level - (part.activ.top if align == "top" else part.activ.bottom)
-        placed.append(block.place(part, left - part.activ.left, y))
-        left = placed[-1].activ.right + ROW_GAP
-    return placed
-
-
 def row_width(parts):
     return sum(part.activ.width() for part in parts) + ROW_GAP * (len(parts) - 1)
 
 
 def drain_track(devices_on_track, y, extra=()):
-    """Via1 on every drain and one Metal2 track through them at y."""
-    xs = list(extra)
-    for device in devices_on_track:
-        for strip in device.drains:
-            block.strip_via(strip, y)
-            xs.append(strip.center().x)
-    return block.hwire("metal2", min(xs), max(xs), y)
+    return block.track([strip for device in devices_on_track for strip in device.drains], y, extra)
 
 
 def join_up(strips, level):
@@ -74,7 +57,7 @@ def join_up(strips, level):
 
 # bias row: M8, M5, M7 with their gates on one IBIAS bar
 
-m8, m5, m7 = row([mos("M8"), mos("M5"), mos("M7")], 0.0, 0.0, "top")
+m8, m5, m7 = block.row([mos("M8"), mos("M5"), mos("M7")], 0.0, 0.0, "top")
 bias_heads = [device.gate_head("top") for device in (m8, m5, m7)]
 ibias_bar = block.fill("metal1", span(bias_heads))
 join_up(m8.drains, ibias_bar.bottom)
@@ -85,7 +68,7 @@ pair_level = GATE_METAL_FAR + 0.23 + WIRE + 0.18
 pair_parts = [mos("M1"), mos("M1"), mos("M2"), mos("M2"), mos("M1"), mos("M1")]
 bias_center = (m8.activ.left + m7.activ.right) / 2
 pair_left = snap(bias_center - row_width(pair_parts) / 2)
-pair_dummy_left, m1a, m2a, m2b, m1b, pair_dummy_right = row(pair_parts, pair_left, pair_level, "bottom")
+pair_dummy_left, m1a, m2a, m2b, m1b, pair_dummy_right = block.row(pair_parts, pair_left, pair_level, "bottom")
 pair_devices = [pair_dummy_left, m1a, m2a, m2b, m1b, pair_dummy_right]
 pair_top = max(device.activ.top for device in pair_devices)
 pair_center = (m1a.activ.left + m1b.activ.right) / 2
@@ -129,8 +112,8 @@ for dummy in (pair_dummy_left, pair_dummy_right):
 mirror_level = nmos_outer.top + WELL_TO_PTAP + WELL_OVER_TAP + NTAP + PMOS_CLEAR
 mirror_parts = [mos("M3"), mos("M3"), mos("M4"), mos("M4"), mos("M3"), mos("M3")]
 mirror_left = snap(pair_center - row_width(mirror_parts) / 2)
-mirror_dummy_left, m3a, m4a, m4b, m3b, mirror_dummy_right = row(mirror_parts, mirror_left, mirror_level, "bottom")
-(m6,) = row([mos("M6")], mirror_dummy_right.activ.right + MIRROR_TO_OUTPUT, mirror_level, "bottom")
+mirror_dummy_left, m3a, m4a, m4b, m3b, mirror_dummy_right = block.row(mirror_parts, mirror_left, mirror_level, "bottom")
+(m6,) = block.row([mos("M6")], mirror_dummy_right.activ.right + MIRROR_TO_OUTPUT, mirror_level, "bottom")
 pmos_devices = [mirror_dummy_left, m3a, m4a, m4b, m3b, mirror_dummy_right, m6]
 
 # one pSD over the mirror row, as the gaps between the PCells' own pSD would break pSD.b
