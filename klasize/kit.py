@@ -1,6 +1,7 @@
 import math
 import os
 import shutil
+import tomllib
 from pathlib import Path
 
 KIT = "ihp-sg13g2"
@@ -140,3 +141,17 @@ def cmim_farad(w_um, l_um, scale=1.0):
 
 def rppd_ohm(w_um, l_um, corner="typ"):
     return RPPD_SHEET[corner] * l_um / w_um
+
+
+def read_design(path, block, error):
+    """The parsed design file of a block; a missing, unreadable or foreign file raises error."""
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"{path}: design file is missing")
+    try:
+        data = tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error_read:
+        raise error(f"{path}: cannot be read as TOML: {error_read}") from None
+    if data.get("block") != block:
+        raise error(f"{path}: block is {data.get('block')!r}, not {block!r}")
+    return data

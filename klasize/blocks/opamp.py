@@ -1,5 +1,4 @@
 import math
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -150,14 +149,7 @@ def snapped_mos(name, w, l, ng=1, units=1):
 
 def load(path):
     path = Path(path)
-    if not path.is_file():
-        raise DesignError(f"{path}: design file is missing")
-    try:
-        data = tomllib.loads(path.read_text())
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise DesignError(f"{path}: cannot be read as TOML: {error}") from None
-    if data.get("block") != BLOCK:
-        raise DesignError(f"{path}: block is {data.get('block')!r}, not {BLOCK!r}")
+    data = kit.read_design(path, BLOCK, DesignError)
     try:
         devices = {}
         for name, entry in data["device"].items():
