@@ -56,7 +56,8 @@ tables: install
 size-hand: install
 	$(KLASIZE) size opamp --hand
 
-# the committed sizes come from this run; the journal in build/size/opamp/ lets it resume
+# the committed sizes come from this run; the journal in build/size/opamp/ lets it resume, and
+# --storage with a database URL shares the study with other processes
 size: install
 	$(KLASIZE) size opamp --trials 400 --batch 16 --seed 1
 
@@ -75,6 +76,11 @@ check-model: install
 
 bench-sizer: install
 	$(KLASIZE) bench-sizer opamp
+
+# every bench of both blocks on the flat models against the kit's subcircuits; rewrites klasize/flat_proof.toml
+.PHONY: prove-flat
+prove-flat: install
+	$(KLASIZE) prove-flat
 
 budget: install
 	$(KLASIZE) budget opamp

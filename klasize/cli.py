@@ -4,7 +4,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import datasheet, kit, modelcheck, montecarlo, ngspice, spec, study_biasgen, tables, va
+from . import datasheet, flat, flatproof, kit, modelcheck, montecarlo, ngspice, spec, study_biasgen, tables, va
 from .blocks import biasgen, opamp
 from .optimize import OptimiserError
 
@@ -79,9 +79,12 @@ def command_optimise(args, block, limits):
     sizer = optimize_biasgen if block is biasgen else optimize
     start = block.load(args.start)
     work = Path(args.work)
-    study = sizer.run(limits, start, args.trials, args.batch, args.seed, work, workers=_workers(args.workers))
+    study = sizer.run(limits, start, args.trials, args.batch, args.seed, work, workers=_workers(args.workers),
+                      storage=args.storage)
     best = optimize.best_trial(study)
     command = f"klasize size {args.block} --trials {args.trials} --batch {args.batch} --seed {args.seed}"
+    if args.storage:
+        command += f" --storage {optimize.storage_for(args.storage, work).render_as_string(hide_password=True)}"
     _write(work / "report.md", sizer.report(study, start, limits, command))
     if best is None:
         print("klasize: no trial meets every constraint; designs are left as they are", file=sys.stderr)
@@ -179,9 +182,11 @@ def command_lef(args):
 
 
 def command_bench_sizer(args):
-    from . import optimize
+    from . import flat, optimize
 
     block = _block(args.block)
+    if block is not opamp:
+        raise SystemExit("klasize: bench-sizer measures the op-amp's runner only")
     limits = spec.read(args.limits)
     start = block.load(args.start)
     designs = optimize.sample_designs(start, args.candidates, args.seed)
@@ -189,12 +194,18 @@ def command_bench_sizer(args):
     figures = optimize.benchmark(designs, limits.points(), currents, Path(args.work))
     lines = [
         f"# klasize bench-sizer {args.block} --candidates {args.candidates} --seed {args.seed}",
-        f"# loop and dc benches at {len(limits.points())} points and {len(currents)} IBIAS currents, one worker",
+        "# production: flat models, one candidate, point and current a deck; baseline: the same decks on the"
+        " kit's own subcircuits; one worker each, CPU-seconds of klasize and ngspice",
+        f"# largest figure difference at {figures.pop('worst_at') or 'none'}",
     ]
     lines += [f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}"
               for name, value in figures.items()]
     _write(args.out, "\n".join(lines) + "\n")
     print("\n".join(lines[2:]))
+    if not figures["worst_difference_percent"] <= flat.TOLERANCE_PERCENT:
+        print(f"klasize: a figure differs by more than {flat.TOLERANCE_PERCENT} percent between the runners",
+              file=sys.stderr)
+        return 1
     return 0
 
 
@@ -218,6 +229,8 @@ def parser():
     sub.add_argument("--out", default=None)
     sub.add_argument("--work", default=None)
     sub.add_argument("--workers", type=int, default=0)
+    sub.add_argument("--storage", default=None,
+                     help="an Optuna RDB URL shared by several processes (default: the journal in the work folder)")
     sub.set_defaults(run=command_size)
 
     sub = commands.add_parser("budget", help="the equation model of a committed design at every point")
@@ -233,8 +246,9 @@ def parser():
     study_biasgen.register(commands)
     va.register(commands)
     datasheet.register(commands)
+    flatproof.register(commands)
 
-    sub = commands.add_parser("bench-sizer", help="CPU-seconds of the batched runner against one deck a candidate")
+    sub = commands.add_parser("bench-sizer", help="CPU-seconds of the sizer's runner against the plain baseline")
     sub.add_argument("block")
     sub.add_argument("--limits", default=None)
     sub.add_argument("--start", default=None)
@@ -306,7 +320,7 @@ def main(argv=None):
     try:
         return args.run(args)
     except (spec.SpecError, kit.KitError, opamp.DesignError, biasgen.DesignError, tables.TableError,
-            ngspice.SimulationError, OptimiserError) as error:
+            ngspice.SimulationError, OptimiserError, flat.FlatError) as error:
         print(f"klasize: {error}", file=sys.stderr)
         return 2
 

@@ -167,6 +167,9 @@ def judge(row, about, values, report):
     """A table line for one row; met only when the worst value holds and sign-off passed the item."""
     found = values.get(row.name)
     if not found:
+        entry = item(report, "spec", row.name)
+        if entry is not None and entry["status"] == "fail" and "pending" in entry:
+            return Line(row, about, None, 0, f"open (pending: {entry['pending']})", False)
         raise DatasheetError(f"row {row.name} has no value in values.csv")
     pick = worst(row, found)
     holds = all(margin(row, value.value) >= 0 for value in found)
@@ -492,6 +495,10 @@ def monte_carlo(block, limits, lines, mismatch_path, source):
     text = ["## Monte Carlo", ""]
     sampled = [line for line in lines if line.row.samples]
     for line in sampled:
+        if line.worst is None:
+            text.append(f"In {source} the {line.row.name} row ({line.about or line.row.figure}) has no value, and "
+                        f"it is {line.status}.")
+            continue
         value = number(line.worst.value, nearest_limit(line.row, line.worst.value))
         text.append(f"In {source} the {line.row.name} row ({line.about or line.row.figure}) is {value} "
                     f"{line.row.unit} ({line.worst.where}). Its limit is {limit_text(line.row)} {line.row.unit}, "
@@ -585,6 +592,10 @@ def render(block, title, paragraph, ports, limits, lines, report, sources, run, 
     text += ["", "| Row | Description | Limit | Worst value | Where | Values | Status |",
              "|---|---|---|---|---|---|---|"]
     for line in lines:
+        if line.worst is None:
+            text.append(f"| {line.row.name} | {_cell(line.about or line.row.figure)} | {limit_text(line.row)} "
+                        f"{line.row.unit} | none | not built | 0 | {_cell(line.status)} |")
+            continue
         where = line.worst.where if line.worst.netlist == "layout" else f"{line.worst.where} ({line.worst.netlist} netlist)"
         value = number(line.worst.value, nearest_limit(line.row, line.worst.value))
         text.append(f"| {line.row.name} | {_cell(line.about or line.row.figure)} | {limit_text(line.row)} {line.row.unit} "

@@ -100,6 +100,11 @@ def split(result, tags, names):
     return copies, shared
 
 
+def stepped(result):
+    """1 if the run's operating point needed dynamic gmin stepping, else 0."""
+    return int("dynamic gmin stepping" in result.log)
+
+
 def with_header(deck, header):
     """Insert model and netlist lines after a deck's title line."""
     title, _, body = deck.partition("\n")

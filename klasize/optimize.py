@@ -1,12 +1,15 @@
 import json
 import math
+import shutil
 import sys
+import threading
 import time
+import warnings
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import kit, ngspice
+from . import flat, kit, ngspice
 from .blocks import opamp
 
 # search space: low, high, step (None for an integer)
@@ -76,12 +79,7 @@ def params_of(design):
     return params
 
 
-# batched evaluation
-
-def cell_text(design, cell):
-    text = opamp.netlist(design, generator="klasize size opamp")
-    return text.replace(f".subckt {opamp.BLOCK} ", f".subckt {cell} ").replace(f".ends {opamp.BLOCK}", f".ends {cell}")
-
+# evaluation
 
 def offset_probes(design):
     """Operating-point lines that the offset model needs, printed under each copy's tag."""
@@ -90,10 +88,10 @@ def offset_probes(design):
         for quantity, name in (("gm", "M1"), ("gm", "M3"), ("ids", "M1")):
             device = design.devices[name]
             terms = " + ".join(
-                f"abs(@n.xdut_{tag}.{instance.lower()}.n{opamp.MODELS[device.kind]}[{quantity}])"
+                f"abs(@n.{opamp._node('xdut', tag)}.{instance.lower()}.n{opamp.MODELS[device.kind]}[{quantity}])"
                 for instance in device.instances())
-            out.append(f"let {tag}_{quantity}_{name.lower()} = {terms}")
-            out.append(f"print {tag}_{quantity}_{name.lower()}")
+            figure = opamp._figure(f"{quantity}_{name.lower()}", tag)
+            out += [f"let {figure} = {terms}", f"print {figure}"]
         return out
     return lines
 
@@ -113,27 +111,8 @@ def offset_from(design, figures):
 class Evaluation:
     figures: dict = field(default_factory=dict)
     failure: str = ""
-
-
-def _tag(candidate, current):
-    return f"c{candidate:03d}i{current}"
-
-
-def _deck(bench, point, designs, indices, currents):
-    copies = []
-    cells = []
-    for index in indices:
-        cell = f"{opamp.BLOCK}_c{index:03d}"
-        cells.append(cell_text(designs[index], cell))
-        for position, current in enumerate(currents):
-            copies.append((_tag(index, position), cell, current * 1e-6))
-    extra = None
-    if bench == "dc":
-        probes = {index: offset_probes(designs[index]) for index in indices}
-        extra = lambda tag: probes[int(tag[1:4])](tag)
-    deck = opamp.BENCHES[bench].deck(copies, extra=extra)
-    header = kit.corner_header(point) + "".join(cells)
-    return ngspice.with_header(deck, header), [tag for tag, _cell, _ibias in copies]
+    runs: int = 0
+    stepped: int = 0
 
 
 def _names(bench):
@@ -143,49 +122,50 @@ def _names(bench):
     return names
 
 
-def _run_job(bench, point, designs, indices, currents, folder):
-    """One corner's bench for several candidates, retried one candidate a deck if the deck fails whole."""
-    deck, tags = _deck(bench, point, designs, indices, currents)
-    result = ngspice.run(deck, folder)
-    copies, shared = ngspice.split(result, tags, _names(bench))
-    if not shared:
-        return copies
-    if len(indices) == 1:
-        reason = "; ".join(shared)
-        return {tag: f"deck failed: {reason}" for tag in tags}
-    copies = {}
-    for index in indices:
-        copies.update(_run_job(bench, point, designs, [index], currents, Path(f"{folder}_c{index:03d}")))
-    return copies
+def evaluate(designs, points, currents, work_dir, workers=2, library=None):
+    """Loop and dc benches of every candidate at every point and IBIAS current, one run each.
 
-
-def evaluate(designs, points, currents, work_dir, workers=2):
-    """Loop and dc benches of every candidate at every point and IBIAS current, one corner a deck."""
+    Each run is the committed bench deck with the candidate's netlist. The library gives the model
+    lines: flat models by default, or the kit's own subcircuits for the plain baseline. The folder
+    of a run that succeeds is removed, and a failed run's folder is kept.
+    """
     work_dir = Path(work_dir)
-    indices = list(range(len(designs)))
-    jobs = [(bench, point) for point in points for bench in BENCHES]
+    own = library is None
+    library = library or flat.Library(work_dir / "models", generator="klasize size opamp")
+    jobs = [(index, point, current, bench) for index in range(len(designs)) for point in points
+            for current in currents for bench in BENCHES]
 
     def one(job):
-        bench, point = job
-        folder = work_dir / f"{point['name']}_{bench}"
-        return job, _run_job(bench, point, designs, indices, currents, folder)
+        index, point, current, bench = job
+        deck = opamp.BENCHES[bench].deck(extra=offset_probes(designs[index]) if bench == "dc" else None)
+        deck = deck.replace(".param ibias=10u\n", f".param ibias={current:g}u\n")
+        header = library.header(point, opamp.netlist(designs[index], generator="klasize size opamp"))
+        folder = work_dir / f"c{index:03d}_{point['name']}_{current:g}uA_{bench}"
+        result = ngspice.run(ngspice.with_header(deck, header), folder)
+        try:
+            outcome = ngspice.expect(result, _names(bench))
+            shutil.rmtree(folder)
+        except ngspice.SimulationError as error:
+            outcome = str(error)
+        return bench, point["name"], index, current, outcome, ngspice.stepped(result)
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        done = list(pool.map(one, jobs))
+        outcomes = list(pool.map(one, jobs))
+    if own:
+        library.clear()
 
     evaluations = [Evaluation() for _ in designs]
-    for (bench, point), copies in done:
-        for index in indices:
-            for position, current in enumerate(currents):
-                outcome = copies[_tag(index, position)]
-                key = (point["name"], current)
-                if isinstance(outcome, str):
-                    evaluations[index].failure = evaluations[index].failure or f"{bench} at {point['name']} {current:g}uA: {outcome}"
-                    continue
-                figures = evaluations[index].figures.setdefault(key, {})
-                figures.update(outcome)
-                if bench == "dc":
-                    figures["offset_mv"] = offset_from(designs[index], outcome)
+    for bench, point, index, current, outcome, stepped in outcomes:
+        evaluation = evaluations[index]
+        evaluation.runs += 1
+        evaluation.stepped += stepped
+        if isinstance(outcome, str):
+            evaluation.failure = evaluation.failure or f"{bench} at {point} {current:g}uA: {outcome}"
+            continue
+        figures = evaluation.figures.setdefault((point, current), {})
+        figures.update(outcome)
+        if bench == "dc":
+            figures["offset_mv"] = offset_from(designs[index], outcome)
     return evaluations
 
 
@@ -252,65 +232,192 @@ def suggest(trial, space=None):
     return params
 
 
-def open_study(name, start_params, trials, batch, seed, work_dir):
-    """The Optuna study in work_dir's journal, new with the start point queued first or resumed."""
+# heartbeat of an RDB study's running trials, so that those of a process that died are failed and asked again
+HEARTBEAT_S = 30
+GRACE_S = 300
+# wait between looks at a study whose last trials run in other processes
+POLL_S = 10
+CONNECT_TRIES = 5
+
+
+def storage_for(url, work_dir):
+    """The Optuna storage that --storage names: the journal in work_dir by default, or an RDB URL.
+
+    A URL is read before anything is written, so a garbled one fails with nothing created.
+    """
+    if url is None:
+        return None
+    from sqlalchemy.engine import make_url
+    from sqlalchemy.exc import ArgumentError, NoSuchModuleError
+
+    try:
+        parsed = make_url(url)
+        parsed.get_dialect()
+    except (ArgumentError, NoSuchModuleError, ValueError) as error:
+        raise OptimiserError(f"--storage {url!r} is not a database URL (such as sqlite:///build/size/opamp.db "
+                             f"or postgresql://user@host/klasize): {error}") from None
+    return parsed
+
+
+def _connect(parsed):
+    import optuna
+    from sqlalchemy.exc import SQLAlchemyError
+
+    if parsed.get_backend_name() == "sqlite" and parsed.database not in (None, "", ":memory:"):
+        Path(parsed.database).parent.mkdir(parents=True, exist_ok=True)
+    url = parsed.render_as_string(hide_password=False)
+    # processes started together race to create the tables; the losers find them made at the next try
+    for attempt in range(CONNECT_TRIES):
+        try:
+            with warnings.catch_warnings():
+                warnings.simplefilter("ignore", optuna.exceptions.ExperimentalWarning)
+                return optuna.storages.RDBStorage(url, heartbeat_interval=HEARTBEAT_S, grace_period=GRACE_S)
+        except ImportError as error:
+            raise OptimiserError(f"the database driver for {parsed.drivername} is not installed: {error}") from None
+        except SQLAlchemyError as error:
+            if attempt == CONNECT_TRIES - 1:
+                raise OptimiserError(f"cannot open the study storage {parsed!r}: {error}") from None
+            time.sleep(1 + attempt)
+
+
+def open_study(name, start_params, trials, batch, seed, work_dir, storage=None):
+    """The Optuna study, new with the start point queued first, or joined or resumed.
+
+    The journal in work_dir serves one process, so trials that it holds as running were left by an
+    interrupted run and are failed. An RDB storage serves several processes, each with its own seed.
+    """
     import optuna
     from optuna.storages import JournalStorage
     from optuna.storages.journal import JournalFileBackend
 
     if trials < 1 or batch < 1:
         raise OptimiserError("trials and batch must be at least 1")
+    parsed = storage_for(storage, work_dir)
     work_dir = Path(work_dir)
-    work_dir.mkdir(parents=True, exist_ok=True)
     optuna.logging.set_verbosity(optuna.logging.WARNING)
-    storage = JournalStorage(JournalFileBackend(str(work_dir / "study.journal")))
+    if parsed is None:
+        work_dir.mkdir(parents=True, exist_ok=True)
+        backend = JournalStorage(JournalFileBackend(str(work_dir / "study.journal")))
+        where = work_dir / "study.journal"
+    else:
+        backend = _connect(parsed)
+        where = parsed
     sampler = optuna.samplers.TPESampler(seed=seed, multivariate=True, constant_liar=True,
                                          n_startup_trials=min(32, trials))
-    study = optuna.create_study(study_name=name, storage=storage, sampler=sampler,
-                                direction="minimize", load_if_exists=True)
-    recorded = study.user_attrs.get("settings")
-    settings = {"seed": seed, "batch": batch, "start": start_params}
-    if recorded is None:
+    settings = {"batch": batch, "start": start_params}
+    try:
+        study = optuna.create_study(study_name=name, storage=backend, sampler=sampler, direction="minimize")
         study.set_user_attr("settings", settings)
         study.enqueue_trial(settings["start"])
-    elif recorded != json.loads(json.dumps(settings)):
-        raise OptimiserError(f"{work_dir / 'study.journal'} holds a study with other settings {recorded}: "
-                             "remove it or pass --work to a new folder")
+    except optuna.exceptions.DuplicatedStudyError:
+        study = optuna.load_study(study_name=name, storage=backend, sampler=sampler)
+        # a process that joins as another creates the study waits for its settings
+        for _ in range(30):
+            if "settings" in study.user_attrs:
+                break
+            time.sleep(1)
+        recorded = study.user_attrs.get("settings")
+        if recorded != json.loads(json.dumps(settings)):
+            raise OptimiserError(f"{where} holds a study with other settings {recorded}: "
+                                 "remove it or pass --work or --storage to a new one")
+    if parsed is None:
+        for trial in study.get_trials(deepcopy=False, states=(optuna.trial.TrialState.RUNNING,)):
+            study.tell(trial.number, state=optuna.trial.TrialState.FAIL)
     return study
 
 
-def run(limits, start, trials, batch, seed, work_dir, workers=2, log=sys.stdout):
-    """Least drawn area over every point, from the start design, with a fixed trial count and seed."""
+def next_batch(study, trials, batch, log=sys.stdout):
+    """Trials for this process to run, at most batch, so that every process together completes exactly
+    trials; an empty list once they are complete. Waits while the last trials run in other processes."""
     import optuna
 
-    study = open_study(STUDY, params_of(start), trials, batch, seed, work_dir)
+    complete, running = optuna.trial.TrialState.COMPLETE, optuna.trial.TrialState.RUNNING
+    waiting = False
+    while True:
+        with warnings.catch_warnings():
+            warnings.simplefilter("ignore", optuna.exceptions.ExperimentalWarning)
+            optuna.storages.fail_stale_trials(study)
+        states = [trial.state for trial in study.get_trials(deepcopy=False)]
+        done, busy = states.count(complete), states.count(running)
+        if done >= trials:
+            return []
+        count = min(batch, trials - done - busy)
+        if count > 0:
+            return [study.ask() for _ in range(count)]
+        if not waiting:
+            print(f"waiting for {busy} trials that run in other processes", file=log, flush=True)
+            waiting = True
+        time.sleep(POLL_S)
+
+
+class Heartbeat:
+    """Records the heartbeat of the trials in hand while a batch runs, where the storage keeps one."""
+
+    def __init__(self, study, asked):
+        self.storage = asked[0].storage if asked else None
+        self.ids = [trial._trial_id for trial in asked]
+        self.stop = threading.Event()
+        self.thread = None
+
+    def beat(self):
+        while not self.stop.wait(HEARTBEAT_S):
+            for trial_id in self.ids:
+                self.storage.record_heartbeat(trial_id)
+
+    def __enter__(self):
+        interval = getattr(self.storage, "get_heartbeat_interval", lambda: None)()
+        if interval is not None:
+            for trial_id in self.ids:
+                self.storage.record_heartbeat(trial_id)
+            self.thread = threading.Thread(target=self.beat, daemon=True)
+            self.thread.start()
+        return self
+
+    def __exit__(self, *exception):
+        self.stop.set()
+        if self.thread is not None:
+            self.thread.join()
+
+
+def run(limits, start, trials, batch, seed, work_dir, workers=2, log=sys.stdout, storage=None):
+    """Least drawn area over every point, from the start design, with a fixed trial count and seed."""
+    study = open_study(STUDY, params_of(start), trials, batch, seed, work_dir, storage)
     work_dir = Path(work_dir)
     points = limits.points()
     currents = sorted({start.ibias_ua, *start.ibias_range_ua})
-    finished = [t for t in study.trials if t.state == optuna.trial.TrialState.COMPLETE]
+    library = flat.Library(work_dir / "models", generator="klasize size opamp")
+    if library.reason:
+        print(f"note: {library.reason}", file=log)
     begun = time.monotonic()
-    while len(finished) < trials:
-        count = min(batch, trials - len(finished))
-        asked = [study.ask() for _ in range(count)]
+    while asked := next_batch(study, trials, batch, log):
         designs = [design_from(suggest(trial), start.ibias_range_ua) for trial in asked]
-        number = len(finished) // batch
-        evaluations = evaluate(designs, points, currents, work_dir / "runs" / f"batch{number:03d}", workers)
+        with Heartbeat(study, asked):
+            evaluations = evaluate(designs, points, currents, work_dir / "runs" / f"trial{asked[0].number:05d}",
+                                   workers, library)
+        library.clear()
         for trial, design, evaluation in zip(asked, designs, evaluations):
             violations = constraints(design, evaluation, limits)
             for row, (value, _where) in violations.items():
                 trial.set_constraint(row, value)
+            trial.set_user_attr("seed", seed)
             trial.set_user_attr("constraints", [violations[row][0] for row in violations])
             trial.set_user_attr("worst", {row: [value, where] for row, (value, where) in violations.items()})
             trial.set_user_attr("failure", evaluation.failure)
             trial.set_user_attr("binding", [[point, current, *least] for (point, current), least
                                             in binding_at_points(evaluation, limits).items() if least])
             study.tell(trial, design.drawn_area_um2())
-        finished = [t for t in study.trials if t.state == optuna.trial.TrialState.COMPLETE]
-        best = best_trial(study)
-        shown = f"{best.value:.1f} um2 (trial {best.number})" if best else "none feasible yet"
-        print(f"trials {len(finished)}/{trials}, {time.monotonic() - begun:.0f} s, least feasible area {shown}",
-              file=log, flush=True)
+        progress(study, trials, begun, log)
     return study
+
+
+def progress(study, trials, begun, log):
+    import optuna
+
+    finished = len(study.get_trials(deepcopy=False, states=(optuna.trial.TrialState.COMPLETE,)))
+    best = best_trial(study)
+    shown = f"{best.value:.1f} um2 (trial {best.number})" if best else "none feasible yet"
+    print(f"trials {finished}/{trials}, {time.monotonic() - begun:.0f} s, least feasible area {shown}",
+          file=log, flush=True)
 
 
 def best_design(trial, start):
@@ -370,6 +477,17 @@ def report(study, start, limits, command):
     return "\n".join(lines) + "\n"
 
 
+def sample_params(space, generator):
+    """One point drawn evenly from a search space, on its steps."""
+    params = {}
+    for name, (low, high, step) in space.items():
+        if step is None:
+            params[name] = generator.randint(low, high)
+        else:
+            params[name] = round(low + step * generator.randint(0, int(round((high - low) / step))), 6)
+    return params
+
+
 def sample_designs(start, count, seed):
     """The start point and count - 1 designs drawn evenly from the search space."""
     import random
@@ -377,45 +495,74 @@ def sample_designs(start, count, seed):
     generator = random.Random(seed)
     designs = [start]
     while len(designs) < count:
-        params = {}
-        for name, (low, high, step) in SPACE.items():
-            if step is None:
-                params[name] = generator.randint(low, high)
-            else:
-                params[name] = round(low + step * generator.randint(0, int(round((high - low) / step))), 6)
-        designs.append(design_from(params, start.ibias_range_ua))
+        designs.append(design_from(sample_params(SPACE, generator), start.ibias_range_ua))
     return designs
 
 
-def _children_cpu():
+def _cpu_seconds():
     import resource
 
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
-def benchmark(designs, points, currents, work_dir):
-    """CPU-seconds of ngspice for one deck a corner against one deck a candidate, on the same candidates."""
+def difference(baseline, other):
+    """Largest relative difference of any figure between two lists of evaluations, and where it lies.
+
+    A candidate that failed in one list only, or a figure that one list lacks, is an infinite difference.
+    """
+    worst = (0.0, "")
+    for index, (first, second) in enumerate(zip(baseline, other, strict=True)):
+        if bool(first.failure) != bool(second.failure):
+            return math.inf, f"candidate {index}: failed in one run only ({first.failure or second.failure})"
+        keys = set(first.figures) | set(second.figures)
+        for key in sorted(keys):
+            one, two = first.figures.get(key, {}), second.figures.get(key, {})
+            for name in sorted(set(one) | set(two)):
+                if name not in one or name not in two:
+                    return math.inf, f"candidate {index} {key[0]} {key[1]:g}uA {name}: missing in one run"
+                a, b = one[name], two[name]
+                if a == b:
+                    continue
+                relative = abs(b - a) / abs(a) if a != 0 else math.inf
+                if relative > worst[0]:
+                    worst = (relative, f"candidate {index} {key[0]} {key[1]:g}uA {name}: {a:.7g} against {b:.7g}")
+    return worst
+
+
+def benchmark(designs, points, currents, work_dir, library=None):
+    """The production runner against the plain baseline on the same candidates, one worker each."""
     work_dir = Path(work_dir)
-    before = _children_cpu()
-    batched = evaluate(designs, points, currents, work_dir / "batched", workers=1)
-    batched_cpu = _children_cpu() - before
-
-    before = _children_cpu()
-    single = []
-    for index, design in enumerate(designs):
-        single += evaluate([design], points, currents, work_dir / f"single{index:03d}", workers=1)
-    single_cpu = _children_cpu() - before
-
-    for one, many in zip(single, batched):
-        if one.failure != many.failure or (not one.failure and one.figures.keys() != many.figures.keys()):
-            raise OptimiserError("the batched and the single runs disagree on which figures came back")
+    library = library or flat.Library(work_dir / "models", generator="klasize bench-sizer opamp")
+    if not library.flat:
+        raise OptimiserError(f"bench-sizer needs the flat model path: {library.reason}")
+    timings = {}
+    runs = {}
+    for name, chosen in (("baseline", flat.Library(flat=False)), ("production", library)):
+        shutil.rmtree(work_dir / name, ignore_errors=True)
+        cpu = _cpu_seconds()
+        runs[name] = evaluate(designs, points, currents, work_dir / name, workers=1, library=chosen)
+        decks = sum(evaluation.runs for evaluation in runs[name])
+        stepped = sum(evaluation.stepped for evaluation in runs[name])
+        timings[name] = (_cpu_seconds() - cpu, decks, stepped)
+    worst, where = difference(runs["baseline"], runs["production"])
     count = len(designs)
+    base, production = timings["baseline"], timings["production"]
     return {
         "candidates": count,
-        "batched_cpu_s": batched_cpu,
-        "single_cpu_s": single_cpu,
-        "batched_per_cpu_s": count / batched_cpu,
-        "single_per_cpu_s": count / single_cpu,
-        "speedup": single_cpu / batched_cpu,
+        "points": len(points),
+        "currents": len(currents),
+        "baseline_cpu_s": base[0],
+        "production_cpu_s": production[0],
+        "baseline_s_per_candidate": base[0] / count,
+        "production_s_per_candidate": production[0] / count,
+        "speedup": base[0] / production[0],
+        "baseline_decks": base[1],
+        "production_decks": production[1],
+        "baseline_stepped_share": base[2] / base[1],
+        "production_stepped_share": production[2] / production[1],
+        "failed_candidates": sum(1 for evaluation in runs["production"] if evaluation.failure),
+        "worst_difference_percent": 100 * worst,
+        "worst_at": where,
     }

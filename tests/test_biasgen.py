@@ -8,6 +8,8 @@ from klasize import ngspice, spec
 from klasize import optimize_biasgen as sizing
 from klasize.blocks import biasgen
 
+from conftest import ROOT
+
 TT = {"name": "tt", "process": "tt", "vdd": 1.2, "temp": 27}
 SS_HOT = {"name": "ss_hot", "process": "ss", "vdd": 1.14, "temp": 125, "res": "wcs", "cap": "wcs"}
 
@@ -70,11 +72,17 @@ def test_committed_netlist_and_benches_equal_a_fresh_generation(root):
         assert (root / "benches" / "biasgen" / f"{name}.sp").read_text() == bench.deck(), name
 
 
-def test_benches_print_the_locked_figures(root):
-    limits = spec.read(root / "signoff" / "biasgen.limits.toml")
-    for row in limits.rows:
-        assert row.bench in biasgen.BENCHES
-        assert f"let {row.measure} =" in biasgen.BENCHES[row.bench].deck()
+LOCKED = spec.read(ROOT / "signoff" / "biasgen.limits.toml").rows
+# listed in signoff/pending until the second tap tree is built
+UNBUILT = {"isink", "startup_sink", "isink_mismatch"}
+
+
+@pytest.mark.parametrize("row", [
+    pytest.param(row, id=row.name, marks=pytest.mark.xfail(strict=True, reason="the second tap tree is not built"))
+    if row.name in UNBUILT else pytest.param(row, id=row.name) for row in LOCKED])
+def test_benches_print_the_locked_figures(row):
+    assert row.bench in biasgen.BENCHES
+    assert f"let {row.measure} =" in biasgen.BENCHES[row.bench].deck()
 
 
 # reading the benches

@@ -1,4 +1,3 @@
-import math
 import shutil
 
 import pytest
@@ -105,38 +104,23 @@ def test_batch_split_reports_a_failure_that_names_no_copy():
 
 
 @needs_ngspice
-def test_a_whole_deck_failure_is_retried_one_candidate_a_deck(limits, hand, tmp_path, monkeypatch):
-    calls = []
-    real = ngspice.run
-
-    def flaky(deck, folder, timeout=ngspice.TIMEOUT_S):
-        calls.append(deck.count(".subckt opamp_c"))
-        result = real(deck, folder, timeout)
-        if deck.count(".subckt opamp_c") > 1:
-            result.failures.append("doAnalyses: iteration limit reached")
-        return result
-
-    monkeypatch.setattr(ngspice, "run", flaky)
-    designs = [hand, hand]
-    evaluations = optimize.evaluate(designs, limits.corners[:1], [10.0], tmp_path, workers=1)
-    assert calls.count(2) == 2 and calls.count(1) == 4
-    assert all(not evaluation.failure for evaluation in evaluations)
-    assert evaluations[0].figures == evaluations[1].figures
-
-
-@needs_ngspice
-def test_a_candidate_whose_simulation_fails_alone_is_marked_with_its_reason(limits, hand, tmp_path, monkeypatch):
+def test_a_candidate_whose_simulation_fails_is_marked_with_its_reason(limits, hand, tmp_path, monkeypatch):
     real = ngspice.run
 
     def broken(deck, folder, timeout=ngspice.TIMEOUT_S):
         result = real(deck, folder, timeout)
-        result.failures.append("doAnalyses: iteration limit reached")
+        if ".param ibias=12u" in deck and "ac dec" in deck:
+            result.failures.append("doAnalyses: iteration limit reached")
         return result
 
     monkeypatch.setattr(ngspice, "run", broken)
-    (evaluation,) = optimize.evaluate([hand], limits.corners[:1], [10.0], tmp_path, workers=1)
-    assert "deck failed" in evaluation.failure
-    assert all(v > 0 for v, _where in optimize.constraints(hand, evaluation, limits).values())
+    first, second = optimize.evaluate([hand, hand], limits.corners[:1], [10.0, 12.0], tmp_path, workers=1)
+    for evaluation in (first, second):
+        assert "loop at tt 12uA" in evaluation.failure and "iteration limit" in evaluation.failure
+        assert evaluation.runs == 4
+        assert all(v > 0 for v, _where in optimize.constraints(hand, evaluation, limits).values())
+    kept = sorted(path.name for path in tmp_path.iterdir())
+    assert kept == ["c000_tt_12uA_loop", "c001_tt_12uA_loop"]
 
 
 @needs_ngspice
@@ -156,4 +140,4 @@ def test_study_resumes_and_refuses_other_settings(limits, hand, tmp_path):
     study = optimize.run(limits, hand, trials=4, batch=2, seed=5, work_dir=tmp_path, workers=2)
     assert len(study.trials) == 4
     with pytest.raises(optimize.OptimiserError, match="other settings"):
-        optimize.run(limits, hand, trials=4, batch=2, seed=6, work_dir=tmp_path, workers=2)
+        optimize.run(limits, hand, trials=4, batch=3, seed=5, work_dir=tmp_path, workers=2)
