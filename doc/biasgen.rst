@@ -138,7 +138,7 @@ doc/biasgen_study.rst records the study of the iout row. Plain beta multipliers,
 Sizing
 ------
 
-``make size-biasgen`` (``klasize size biasgen --trials 800 --batch 16 --seed 1``) runs an Optuna study from the hand point. The objective is the drawn area (the Activ of every MOS PCell and the rppd bodies). The search varies M1 and M2 (one unit size and K), the size of the PMOS row (M3 to M6, M9, M11, M12, with M10 at half width), M7, and the lengths of the RS and R2 segments. At every one of the 27 points of the iout row (three corners, each at -40, 27 and 125 C and at 1.14, 1.2 and 1.26 V) both outputs must stay in 9 to 11 uA after they are moved by three times the sigma of the mismatch model at that point. Sixteen candidates share each point's deck.
+``make size-biasgen`` (``klasize size biasgen --trials 800 --batch 16 --seed 1``) runs an Optuna study from the hand point. The objective is the drawn area (the Activ of every MOS PCell and the rppd bodies). The search varies M1 and M2 (one unit size and K), the size of the PMOS row (M3 to M6, M9, M11, M12, with M10 at half width), M7, and the lengths of the RS and R2 segments. At every one of the 27 points of the iout row (three corners, each at -40, 27 and 125 C and at 1.14, 1.2 and 1.26 V) both outputs must stay in 9 to 11 uA after they are moved by three times the sigma of the mismatch model at that point. Each candidate runs one deck a point on flat models (doc/sizer.rst).
 
 The committed sizes are those of trial 645, the least feasible area of the 800 trials (12 feasible, none failed), from the run on the tree of commit e731bdc. The hand point does not meet the mismatch constraint, because its outputs moved by three sigma leave the window at ss_hot and ff_cold.
 
@@ -197,7 +197,7 @@ The table is from ``make mismatch-biasgen`` (200 samples a point, seed 1, on the
      - 10.123
      - 10.968
 
-The highest point of the sign-off run is ff_cold at 125 C and 1.26 V (10.548 uA), 0.002 uA above the point in the table. A 200-sample sigma has a standard error of 5 percent, so the model agrees with the samples within one standard error at every point. The sign-off's iout row has no samples, so this run and the optimiser's constraint are the only mismatch checks of the reference.
+The highest point of the sign-off run is ff_cold at 125 C and 1.26 V (10.548 uA), 0.002 uA above the point in the table. A 200-sample sigma has a standard error of 5 percent, so the model agrees with the samples within one standard error at every point. The sign-off's iout_mismatch row adds 40 samples at tt, which gave 9.634 to 10.216 uA in ``signoff run signoff/biasgen.toml`` on the tree of commit 22c0ca0.
 
 Start-up
 --------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan comes with a design review whose findings R1 to R8 are folded into it. A second review of the plan and the specification raised three more cases. This table keeps each finding with the fix in the project and the test or run that covers it. Where that test belongs to a part that is not built yet, the row says so, and signoff/pending holds the part.
+The plan comes with a design review whose findings R1 to R8 are folded into it. A second review of the plan and the specification raised three more cases, and a review of the parts added for the second release raised R9 to R12. This table keeps each finding with the fix in the project and the test or run that covers it. Where that test belongs to a part that is not built yet, the row says so, and signoff/pending holds the part.
 
 First review
 ------------
@@ -79,3 +79,36 @@ Second review
      - The op-amp was to be sized and signed off at exactly 10 uA, while its reference can supply from about 9 to 11.6 uA, and the gain falls as the bias current rises.
      - Fixed. The hand point holds every binding row on paper at IBIAS of 9, 10 and 12 uA, and signoff/opamp.toml has rows gain_ibias, gbw_ibias, pm_ibias and idd_ibias at 9 and 12 uA.
      - ``signoff sim signoff/opamp.toml loop --schematic --corner ff_hot`` at commit 82dbf1b gave 60.76 dB at 10 uA and 60.48 dB at 12 uA, a fall of 0.28 dB against the 0.6 dB that the case estimated.
+
+Review of the second release
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 10 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - R9
+     - At ss_bcs the op-amp and its reference draw 138.8 uA together, and a full feed tap for the second tree takes the block past 150 uA. The reference's 12.4 uA there leaves the op-amp below 56 dB at the ends of its window.
+     - wrong result
+     - Not built yet. The second tree's feed tap is to be scaled down, and the op-amp is to hold its rows at IBIAS of 7.5 and 13 uA.
+     - Not written yet (pending: review:R9, blocks:opamp_biased, window:opamp).
+   * - R10
+     - A plain NMOS mirror for the sinks leaves no room for mismatch, because the diode's VGS runs from 0.55 to 0.70 V against the sinks' 0.65 V.
+     - costly
+     - Not built yet. The diode's drain is to be held at the sinks' voltage.
+     - Not written yet (pending: review:R10, release:bias_tap_tree).
+   * - R11
+     - Node seeds that a runner can make do not give the batching gain, and the kit evaluates its model cards once for every transistor.
+     - costly
+     - The runner reads each corner's sections once a run into flat model files and runs one candidate, point and current a deck, with no seeds (doc/sizer.rst).
+     - tests/test_flat.py::test_the_flat_path_equals_the_kit_on_every_bench_at_every_point (160 pairs of runs, every figure within 0.1 percent), and ``make bench-sizer`` on a clean clone of commit 8753273, which gave a speedup of 3.82 with every figure within 0.027 percent.
+   * - R12
+     - The plan's CI budget added up to 88 minutes on 2 cores.
+     - costly
+     - The budget is set from measured 2-core times, 27 minutes in all.
+     - Not written yet: the times with all four blocks (pending: review:R12).

@@ -196,7 +196,7 @@ def command_bench_sizer(args):
         f"# klasize bench-sizer {args.block} --candidates {args.candidates} --seed {args.seed}",
         "# production: flat models, one candidate, point and current a deck; baseline: the same decks on the"
         " kit's own subcircuits; one worker each, CPU-seconds of klasize and ngspice",
-        f"# largest figure difference at {figures.pop('worst_at') or 'none'}",
+        f"# largest figure difference at {figures.pop('worst_at') or 'none'} (baseline against production)",
     ]
     lines += [f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}"
               for name, value in figures.items()]

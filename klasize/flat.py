@@ -544,6 +544,28 @@ def model_file(corner, wrappers, cards, generator):
     return text
 
 
+def compare(first, second):
+    """Largest relative difference between two sets of printed figures (name to values), and where.
+
+    A figure that one set lacks or prints a different number of times, or a value that is not finite,
+    is an infinite difference.
+    """
+    worst = (0.0, "")
+    for name in sorted(set(first) | set(second)):
+        one, two = first.get(name, []), second.get(name, [])
+        if len(one) != len(two) or not one:
+            return math.inf, f"{name}: printed {len(one)} and {len(two)} times"
+        for a, b in zip(one, two):
+            if not (math.isfinite(a) and math.isfinite(b)):
+                return math.inf, f"{name}: {a} against {b}"
+            if a == b:
+                continue
+            relative = abs(b - a) / abs(a) if a != 0 else math.inf
+            if relative > worst[0]:
+                worst = (relative, f"{name}: {a:.7g} against {b:.7g}")
+    return worst
+
+
 # models of one run
 
 PROOF = Path(__file__).with_name("flat_proof.toml")

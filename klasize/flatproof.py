@@ -56,24 +56,6 @@ def cases(blocks=(opamp, biasgen)):
     return out
 
 
-def compare(kit_figures, flat_figures):
-    """Largest relative difference of the figures that two runs printed; a figure printed by one only is infinite."""
-    worst = (0.0, "")
-    for name in sorted(set(kit_figures) | set(flat_figures)):
-        first, second = kit_figures.get(name, []), flat_figures.get(name, [])
-        if len(first) != len(second) or not first:
-            return math.inf, f"{name}: printed {len(first)} times on the kit and {len(second)} on the flat path"
-        for a, b in zip(first, second):
-            if not (math.isfinite(a) and math.isfinite(b)):
-                return math.inf, f"{name}: {a} on the kit, {b} on the flat path"
-            if a == b:
-                continue
-            relative = abs(b - a) / abs(a) if a != 0 else math.inf
-            if relative > worst[0]:
-                worst = (relative, f"{name}: {a:.7g} on the kit, {b:.7g} on the flat path")
-    return worst
-
-
 def run(work, workers=2, blocks=(opamp, biasgen)):
     """Each case on the kit's subcircuits and on the flat path; rows of (block, bench, runs, worst, where)."""
     work = Path(work)
@@ -91,8 +73,9 @@ def run(work, workers=2, blocks=(opamp, biasgen)):
             if result.failures:
                 return block, bench, math.inf, f"{label} {point['label']} on the {name} path: {result.failures[0]}"
             printed[name] = result.figures
-        worst, where = compare(printed["kit"], printed["flat"])
-        return block, bench, worst, f"{label} design at {point['label']}, {where or 'every figure equal'}"
+        worst, where = flat.compare(printed["kit"], printed["flat"])
+        shown = f"{where}, kit against flat" if where else "every figure equal"
+        return block, bench, worst, f"{label} design at {point['label']}, {shown}"
 
     rows = {}
     with ThreadPoolExecutor(max_workers=workers) as pool:

@@ -516,18 +516,12 @@ def difference(baseline, other):
     for index, (first, second) in enumerate(zip(baseline, other, strict=True)):
         if bool(first.failure) != bool(second.failure):
             return math.inf, f"candidate {index}: failed in one run only ({first.failure or second.failure})"
-        keys = set(first.figures) | set(second.figures)
-        for key in sorted(keys):
-            one, two = first.figures.get(key, {}), second.figures.get(key, {})
-            for name in sorted(set(one) | set(two)):
-                if name not in one or name not in two:
-                    return math.inf, f"candidate {index} {key[0]} {key[1]:g}uA {name}: missing in one run"
-                a, b = one[name], two[name]
-                if a == b:
-                    continue
-                relative = abs(b - a) / abs(a) if a != 0 else math.inf
-                if relative > worst[0]:
-                    worst = (relative, f"candidate {index} {key[0]} {key[1]:g}uA {name}: {a:.7g} against {b:.7g}")
+        for key in sorted(set(first.figures) | set(second.figures)):
+            listed = [{name: [value] for name, value in figures.get(key, {}).items()} for figures in
+                      (first.figures, second.figures)]
+            relative, where = flat.compare(*listed)
+            if relative > worst[0]:
+                worst = (relative, f"candidate {index} {key[0]} {key[1]:g}uA {where}")
     return worst
 
 

@@ -159,21 +159,21 @@ def test_the_runner_refuses_an_unproven_kit(tmp_path):
         flat.Library(tmp_path / "models", proof=proof)
 
 
-def test_proof_comparison_takes_the_largest_difference_in_both_orders():
+def test_figure_comparison_takes_the_largest_difference_in_both_orders():
     kit_figures = {"a": [1.0, 2.0], "b": [10.0]}
     small, large = {"a": [1.0001, 2.0], "b": [10.0]}, {"a": [1.0, 2.0], "b": [10.01]}
-    assert flatproof.compare(kit_figures, small)[0] == pytest.approx(1e-4)
-    assert flatproof.compare(kit_figures, large)[0] == pytest.approx(1e-3)
+    assert flat.compare(kit_figures, small)[0] == pytest.approx(1e-4)
+    assert flat.compare(kit_figures, large)[0] == pytest.approx(1e-3)
     both = {"a": [1.0001, 2.0], "b": [10.01]}
-    assert flatproof.compare(kit_figures, both)[0] == pytest.approx(1e-3)
+    assert flat.compare(kit_figures, both)[0] == pytest.approx(1e-3)
     swapped = {"b": [10.01], "a": [1.0001, 2.0]}
-    assert flatproof.compare(kit_figures, swapped)[0] == pytest.approx(1e-3)
+    assert flat.compare(kit_figures, swapped)[0] == pytest.approx(1e-3)
 
 
 @pytest.mark.parametrize("flat_figures", [{"a": [1.0]}, {"a": [1.0, 2.0]}, {"a": [1.0, 2.0], "b": [math.nan]},
                                           {"a": [1.0, 2.0], "b": [1.0], "c": [3.0]}])
-def test_proof_comparison_of_missing_or_garbled_figures_is_infinite(flat_figures):
-    assert flatproof.compare({"a": [1.0, 2.0], "b": [1.0]}, flat_figures)[0] == math.inf
+def test_figure_comparison_of_missing_or_garbled_figures_is_infinite(flat_figures):
+    assert flat.compare({"a": [1.0, 2.0], "b": [1.0]}, flat_figures)[0] == math.inf
 
 
 def test_runner_difference_takes_the_largest_in_both_orders():

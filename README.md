@@ -35,9 +35,10 @@ PDK_ROOT must hold ihp-sg13g2 (the Makefile defaults to /opt/pdk), and every sim
 | op-amp hand sizing | `klasize size opamp --hand` | designs/opamp.hand.toml, build/size/opamp/paper.md |
 | op-amp optimisation | `make size` (`klasize size opamp --trials 400 --batch 16 --seed 1`) | designs/opamp.toml, build/size/opamp/report.md |
 | reference optimisation | `make size-biasgen` (`klasize size biasgen --trials 800 --batch 16 --seed 1`) | designs/biasgen.toml, build/size/biasgen/report.md |
+| flat model proof | `make prove-flat` | klasize/flat_proof.toml (every bench of both blocks on the flat models against the kit) |
 | on-paper budget | `klasize budget opamp` | the equation model of the committed op-amp at every point |
 | model agreement | `make check-model` | the op-amp model's GBW, p2 and z against ngspice at every corner |
-| sizer benchmark | `make bench-sizer` | build/perf/sizer.txt (`speedup = X`) |
+| sizer benchmark | `make bench-sizer` | build/perf/sizer.txt (`speedup = X` against the plain decks on the kit's subcircuits) |
 | netlists | `make netlists` (`klasize netlist BLOCK`) | cells/BLOCK.spice |
 | benches | `make benches` (`klasize benches BLOCK`) | benches/BLOCK/*.sp |
 | layouts | `make layouts` (`klayout -zz -r layout/BLOCK.py`) | build/gds/BLOCK.gds |
@@ -49,6 +50,8 @@ PDK_ROOT must hold ihp-sg13g2 (the Makefile defaults to /opt/pdk), and every sim
 | reference study | `make study-biasgen` | the plain beta-multiplier attempts of doc/biasgen_study.rst |
 | macromodel | `make va` (`klasize va opamp`) | va/opamp.va compiled by OpenVAF, fitted and compared with the sign-off figures |
 | layout pictures | `make picture` | doc/*_layout.png |
+
+The optimiser reads the kit's corner sections once a run into flat model files and proves them equal to the kit's subcircuits (doc/sizer.rst). On this machine (8 cores, 4 workers, the default) `make size` took 323 s and `make size-biasgen` 356 s on a clean clone of commit 8753273, and both wrote the committed designs again unchanged. A study can be spread over several processes or machines with `--storage` and a database URL, as doc/sizer.rst describes.
 
 cells/, benches/, designs/ and lef/ are generated and committed, and each file names its generator in its first line. The one exception is the reference's start point designs/biasgen.hand.toml, which no command writes: its sizes were taken from ngspice sweeps of the summed current. A test holds the committed netlists and benches equal to a fresh generation. symbols/ holds the xschem symbols of both blocks, and va/ the op-amp's Verilog-A macromodel.
 
@@ -67,4 +70,4 @@ cells/, benches/, designs/ and lef/ are generated and committed, and each file n
 
 ## Packages
 
-The plan names numpy, scipy, optuna, pytest and klayout.db. The tool imports numpy, optuna and the klayout module (for the own layout rules and the LEF writer), and the tests use pytest. They are installed from PyPI into .venv. scipy is not needed so far. The layout scripts run in KLayout's own Python.
+The plan names numpy, scipy, optuna, pytest and klayout.db. The tool imports numpy, optuna, SQLAlchemy (which Optuna brings, for `--storage` URLs), matplotlib and the klayout module (for the own layout rules and the LEF writer), and the tests use pytest. They are installed from PyPI into .venv. scipy is not needed so far. The layout scripts run in KLayout's own Python.
