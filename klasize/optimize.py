@@ -9,6 +9,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import numpy
+
 from . import flat, kit, ngspice
 from .blocks import opamp
 
@@ -560,3 +562,82 @@ def benchmark(designs, points, currents, work_dir, library=None):
         "worst_difference_percent": 100 * worst,
         "worst_at": where,
     }
+
+
+# search on the equation model
+
+def stacked(values, ibias_range_ua=(9.0, 12.0)):
+    """A design whose sizes are arrays, one entry a row of search values, for the model on paper."""
+    value = {name: values[:, index] for index, name in enumerate(SPACE)}
+    ones = numpy.ones(len(values))
+    mos = lambda name, w, l, ng, units: opamp.Mos(name, w, l, ng, units * ones)
+    devices = {
+        "M1": mos("M1", value["w1"], value["l1"], ones, 2),
+        "M2": mos("M2", value["w1"], value["l1"], ones, 2),
+        "M3": mos("M3", value["w3"], value["l3"], ones, 2),
+        "M4": mos("M4", value["w3"], value["l3"], ones, 2),
+        "M5": mos("M5", value["w8"], value["l8"], ones, 1),
+        "M8": mos("M8", value["w8"], value["l8"], ones, 1),
+        "M7": mos("M7", value["w8"] * value["n7"], value["l8"], value["n7"], 1),
+        "M6": mos("M6", value["w6"] * value["n6"], value["l6"], value["n6"], 1),
+    }
+    return opamp.Design(devices=devices, rz_w=opamp.RZ_WIDTH_UM * ones, rz_l=value["rz"], cc_w=value["cc"],
+                        cc_l=value["cc"], ibias_range_ua=list(ibias_range_ua), method="paper")
+
+
+# the model's GBW is its unity crossing, which is what the loop bench measures
+PAPER_FIGURES = {"gbw_mhz": "unity_mhz"}
+
+
+class Problem:
+    """The op-amp's constraints as columns of violations, on paper and from simulated figures."""
+
+    def __init__(self, limits, points, currents, grids, ibias_range_ua=(9.0, 12.0)):
+        self.limits = limits
+        self.points = points
+        self.currents = list(currents)
+        self.grids = grids
+        self.ibias_range_ua = ibias_range_ua
+        self.bounds = bounds(limits)
+        self.keys = []
+        for row, (figure, _low, _high) in self.bounds.items():
+            if figure == "bbox_um2":
+                self.keys.append((row, None, None))
+            else:
+                self.keys += [(row, point["name"], current) for point in points for current in self.currents]
+
+    def _violation(self, row, value):
+        figure, low, high = self.bounds[row]
+        limit = self.limits.row(row)
+        scale = abs(limit.min if limit.min is not None else limit.max)
+        value = numpy.where(numpy.isfinite(value), value, numpy.nan)
+        violation = (low - value) / scale if low is not None else (value - high) / scale
+        return numpy.where(numpy.isnan(violation), 1.0, violation)
+
+    def paper(self, values):
+        from . import search
+
+        design = stacked(values, self.ibias_range_ua)
+        figures = opamp.evaluate_on_paper(design, self.points, self.currents, self.grids)
+        bbox = design.bbox_estimate_um2()
+        columns = []
+        for row, point, current in self.keys:
+            figure = self.bounds[row][0]
+            if figure == "bbox_um2":
+                columns.append(self._violation(row, bbox))
+            else:
+                columns.append(self._violation(row, figures[(point, current)][PAPER_FIGURES.get(figure, figure)]))
+        return search.Scored(numpy.asarray(design.drawn_area_um2()), numpy.column_stack(columns))
+
+    def simulated(self, design, evaluation):
+        """Violations of a simulated candidate in the paper's columns; None for a failed one."""
+        if evaluation.failure:
+            return None
+        columns = []
+        for row, point, current in self.keys:
+            figure = self.bounds[row][0]
+            if figure == "bbox_um2":
+                columns.append(self._violation(row, design.bbox_estimate_um2()))
+            else:
+                columns.append(self._violation(row, evaluation.figures[(point, current)].get(figure, numpy.nan)))
+        return numpy.array(columns, dtype=float)

@@ -114,3 +114,207 @@ def at_gm_id(table, length_um, gm_id):
         "vgs": pick(table["vgs"]),
         "cgg_per_um": pick(table["cgg"][row]) / width,
     }
+
+
+# grids over length, finger width and the three voltages, one for each process and temperature
+
+GRID_LENGTHS_UM = [0.13, 0.18, 0.25, 0.35, 0.5, 0.7, 1.0, 1.4, 2.0, 2.8, 4.0]
+GRID_WIDTHS_UM = [0.3, 0.6, 1.2, 2.5, 5.0, 10.0, 20.0]
+GRID_VSB = [0.0, 0.2, 0.4, 0.6]
+GRID_VDS = (0.05, 1.3, 0.05)
+GRID_VGS = (0.0, 1.3, 0.025)
+GRID_QUANTITIES = ["ids", "gm", "gds", "cgg", "cdd", "cjd"]
+
+
+def _steps(start, stop, step):
+    return numpy.round(numpy.arange(start, stop + step / 2, step), 6)
+
+
+def grid_deck(kind):
+    """One instance a length and finger width, swept over VGS and VDS at each VSB."""
+    model = DEVICES[kind]
+    sign = 1 if kind == "nmos" else -1
+    lines = [f"{model} grid of small-signal values against L, W, VSB, VDS and VGS", "Vg g 0 dc 0", "Vd d 0 dc 0",
+             "Vb b 0 dc 0"]
+    names = []
+    for first, length in enumerate(GRID_LENGTHS_UM):
+        for second, width in enumerate(GRID_WIDTHS_UM):
+            instance = f"x{first}_{second}"
+            lines.append(f"{instance} d g 0 b {model} w={width}u l={length}u ng=1")
+            names += [f"@n.{instance}.n{model}[{quantity}]" for quantity in GRID_QUANTITIES]
+    lines += [".control", "save " + " ".join(names), "set wr_singlescale", "set wr_vecnames"]
+    for index, vsb in enumerate(GRID_VSB):
+        lines += [f"alter Vb dc={-sign * vsb}",
+                  f"dc Vg {GRID_VGS[0]} {sign * GRID_VGS[1]} {sign * GRID_VGS[2]} "
+                  f"Vd {sign * GRID_VDS[0]} {sign * GRID_VDS[1]} {sign * GRID_VDS[2]}",
+                  f"wrdata grid{index}.txt " + " ".join(names)]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines), names
+
+
+def grid_name(kind, process, temp):
+    return f"grid_{DEVICES[kind]}_{process}_{temp:g}C.npz".replace("-", "m")
+
+
+def read_grid(folder, kind):
+    """The grid's arrays, each (length, width, VSB, VDS, VGS) and per um of finger width."""
+    vgs, vds = _steps(*GRID_VGS), _steps(*GRID_VDS)
+    shape = (len(GRID_LENGTHS_UM), len(GRID_WIDTHS_UM), len(GRID_VSB), len(vds), len(vgs))
+    arrays = {quantity: numpy.zeros(shape) for quantity in GRID_QUANTITIES}
+    model = DEVICES[kind]
+    for index in range(len(GRID_VSB)):
+        path = Path(folder) / f"grid{index}.txt"
+        if not path.is_file():
+            raise TableError(f"{path} is missing")
+        lines = path.read_text().splitlines()
+        names = lines[0].split()
+        try:
+            data = numpy.array([[float(x) for x in line.split()] for line in lines[1:]])
+        except ValueError as error:
+            raise TableError(f"{path}: unparsed grid line: {error}") from None
+        if data.ndim != 2 or data.shape != (len(vds) * len(vgs), len(names)) or not numpy.all(numpy.isfinite(data)):
+            raise TableError(f"{path}: grid output is garbled")
+        for first in range(len(GRID_LENGTHS_UM)):
+            for second, width in enumerate(GRID_WIDTHS_UM):
+                for quantity in GRID_QUANTITIES:
+                    column = names.index(f"@n.x{first}_{second}.n{model}[{quantity}]")
+                    values = numpy.abs(data[:, column]).reshape(len(vds), len(vgs)) / width
+                    arrays[quantity][first, second, index] = values
+    return arrays
+
+
+def build_grids(out_dir, conditions, workers=4):
+    """A grid for each device and (process, temperature), on the proven flat models."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    from . import flat
+
+    out_dir = Path(out_dir)
+    library = flat.Library(out_dir / "models", generator="klasize tables --grid")
+    jobs = [(kind, process, temp) for kind in DEVICES for process, temp in sorted(set(conditions))]
+
+    def one(job):
+        kind, process, temp = job
+        path = out_dir / grid_name(kind, process, temp)
+        if path.is_file():
+            return path
+        deck, _names = grid_deck(kind)
+        title, _, body = deck.partition("\n")
+        cells = "".join(line + "\n" for line in body.splitlines() if line.startswith("x"))
+        rest = "".join(line + "\n" for line in body.splitlines() if not line.startswith("x"))
+        point = {"name": process, "process": process, "temp": temp, "vdd": 1.2}
+        folder = out_dir / "runs" / path.stem
+        result = ngspice.run(f"{title}\n{library.header(point, cells)}{rest}", folder)
+        if result.failures:
+            raise TableError(f"{path.stem} sweep failed: {'; '.join(result.failures)}")
+        arrays = read_grid(folder, kind)
+        partial = path.with_name(path.stem + ".part.npz")
+        numpy.savez(partial, **arrays)
+        partial.replace(path)
+        return path
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(one, jobs))
+
+
+class Grid:
+    """Multilinear lookup in log L, log W, VSB, VDS and VGS; currents in log, gm as gm/ID."""
+
+    def __init__(self, path):
+        path = Path(path)
+        if not path.is_file():
+            raise TableError(f"{path} is missing: run klasize tables --grid")
+        with numpy.load(path) as data:
+            arrays = {key: data[key] for key in data.files}
+        ids = numpy.maximum(arrays["ids"], 1e-18)
+        self.log_ids = numpy.log(ids)
+        # one array, last axis log ids, gm/ID, log gds and the capacitances, so that a lookup gathers once
+        self.stack = numpy.stack([self.log_ids, arrays["gm"] / ids, numpy.log(numpy.maximum(arrays["gds"], 1e-18)),
+                                  arrays["cgg"], arrays["cdd"], arrays["cjd"]], axis=-1)
+        self.axes = [numpy.log(GRID_LENGTHS_UM), numpy.log(GRID_WIDTHS_UM), numpy.array(GRID_VSB),
+                     _steps(*GRID_VDS), _steps(*GRID_VGS)]
+
+    @staticmethod
+    def _locate(axis, x):
+        x = numpy.clip(x, axis[0], axis[-1])
+        index = numpy.clip(numpy.searchsorted(axis, x) - 1, 0, len(axis) - 2)
+        fraction = (x - axis[index]) / (axis[index + 1] - axis[index])
+        return index, fraction
+
+    def _weights(self, coordinates):
+        located = [self._locate(axis, value) for axis, value in zip(self.axes, coordinates)]
+        corners = []
+        for bits in range(1 << len(located)):
+            weight = 1.0
+            index = []
+            for dimension, (position, fraction) in enumerate(located):
+                upper = (bits >> dimension) & 1
+                weight = weight * (fraction if upper else 1 - fraction)
+                index.append(position + upper)
+            corners.append((weight, tuple(index)))
+        return corners
+
+    def at(self, l_um, w_um, vsb, vds, vgs):
+        """ids, gm, gds and capacitances of one finger of width w_um."""
+        shape = numpy.broadcast(l_um, w_um, vsb, vds, vgs).shape
+        coordinates = [numpy.broadcast_to(value, shape).astype(float) for value in
+                       (numpy.log(l_um), numpy.log(w_um), vsb, vds, vgs)]
+        looked = sum(weight[..., None] * self.stack[index] for weight, index in self._weights(coordinates))
+        width = numpy.broadcast_to(w_um, shape)
+        ids = numpy.exp(looked[..., 0]) * width
+        return {"ids": ids, "gm": looked[..., 1] * ids, "gds": numpy.exp(looked[..., 2]) * width,
+                "cgg": looked[..., 3] * width, "cdd": looked[..., 4] * width, "cjd": looked[..., 5] * width}
+
+    def vgs(self, ids, l_um, w_um, vsb, vds):
+        """The VGS at which one finger of width w_um carries ids, at its VSB and VDS (clipped to the sweep)."""
+        shape = numpy.broadcast(ids, l_um, w_um, vsb, vds).shape
+        coordinates = [numpy.broadcast_to(value, shape).astype(float) for value in
+                       (numpy.log(l_um), numpy.log(w_um), vsb, vds)]
+        # the current rises with VGS, so the step that brackets the target is found by bisection
+        located = [self._locate(axis, value) for axis, value in zip(self.axes[:4], coordinates)]
+        four = []
+        for bits in range(16):
+            weight = 1.0
+            index = []
+            for dimension, (position, fraction) in enumerate(located):
+                upper = (bits >> dimension) & 1
+                weight = weight * (fraction if upper else 1 - fraction)
+                index.append(position + upper)
+            four.append((weight, tuple(index)))
+
+        def log_ids(step):
+            return sum(weight * self.log_ids[index + (step,)] for weight, index in four)
+
+        target = numpy.log(numpy.broadcast_to(ids, shape) / numpy.broadcast_to(w_um, shape))
+        steps = self.axes[4]
+        low = numpy.zeros(shape, dtype=int)
+        high = numpy.full(shape, len(steps) - 1)
+        while numpy.any(high - low > 1):
+            middle = (low + high) // 2
+            above = log_ids(middle) >= target
+            high = numpy.where(above, middle, high)
+            low = numpy.where(above, low, middle)
+        lower, upper = log_ids(low), log_ids(high)
+        fraction = numpy.clip((target - lower) / numpy.where(upper > lower, upper - lower, 1.0), 0.0, 1.0)
+        return steps[low] + fraction * (steps[high] - steps[low])
+
+
+class Grids:
+    """The grids of both devices at each (process, temperature), built on first use."""
+
+    def __init__(self, folder="build/tables", workers=4):
+        self.folder = Path(folder)
+        self.workers = workers
+        self.loaded = {}
+
+    def build(self, points):
+        build_grids(self.folder, [(point["process"], float(point["temp"])) for point in points], self.workers)
+
+    def at(self, point):
+        key = (point["process"], float(point["temp"]))
+        if key not in self.loaded:
+            path = {kind: self.folder / grid_name(kind, *key) for kind in DEVICES}
+            if not all(item.is_file() for item in path.values()):
+                build_grids(self.folder, [key], self.workers)
+            self.loaded[key] = {kind: Grid(item) for kind, item in path.items()}
+        return self.loaded[key]

@@ -2,6 +2,8 @@ import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import numpy
+
 from .. import kit, ngspice
 
 BLOCK = "opamp"
@@ -66,6 +68,31 @@ class Mos:
         return [f"X{self.name}{chr(ord('A') + k)}" for k in range(self.units)]
 
 
+# floorplan of layout/opamp.py and the kit's PCells, in um
+# These copy the layout script's spacings, so tests/cases/opamp_boxes.toml must be remade
+# with tests/cases/make_opamp_boxes.py whenever the script or the PCells change.
+ROW_GAP_UM = 0.5
+MIRROR_TO_OUTPUT_UM = 1.2
+PAIR_OVER_BIAS_UM = 1.15
+PAIR_GATE_CLEAR_UM = 0.74
+NMOS_CLEAR_UM = 0.6
+PMOS_CLEAR_UM = 0.9
+PTAP_UM = 0.78
+NTAP_UM = 1.0
+WELL_OVER_TAP_UM = 0.24
+WELL_TO_PTAP_UM = 0.6
+GATE_BAR_UNDER_PMOS_UM = 0.31
+OUT_RISER_CLEAR_UM = 0.6
+RISER_TO_RPPD_UM = 1.15
+RPPD_SIDE_UM = 0.2
+RPPD_END_UM = 0.61
+RPPD_CONTACT_UM = 0.28
+NZ_PAD_HALF_UM = 0.82
+RZ_TO_PLATE_UM = 1.12
+GUARD_CLEAR_UM = 0.6
+PTAP_PSD_OVER_UM = 0.03
+
+
 @dataclass
 class Design:
     devices: dict
@@ -102,18 +129,45 @@ class Design:
         return mos + self.cc_w * self.cc_l + self.rz_w * self.rz_l
 
     def bbox_estimate_um2(self):
-        """Floorplan estimate: device rows, rings, the MIM with its via stacks."""
-        rows = 0.0
-        for device in self.devices.values():
-            pitch = device.finger + 2.0
-            length = device.units * (device.ng * (device.l + 0.5) + 1.0)
-            rows += pitch * length
-        rows += 2 * 2 * 4.0 * 8.0
-        cc_side = math.sqrt(self.cc_w * self.cc_l) + 2 * (kit.CMIM_ENCLOSURE_UM + 3.0)
-        rz = (self.rz_l + 2.0) * (self.rz_w + 3.0)
-        core = 2.2 * rows + cc_side * cc_side + rz
-        side = math.sqrt(core) + 2 * 3.0
-        return side * side
+        """Bounding box of layout/opamp.py: the rows in their tap rings, Rz and Cc beside them, the guard ring round all."""
+        def length(name):
+            device = self.devices[name]
+            return device.ng * device.l + 2 * kit.DIFF_END_UM + (device.ng - 1) * kit.DIFF_INNER_UM
+
+        def tallest(*names):
+            return numpy.maximum.reduce([self.devices[name].finger for name in names])
+
+        # rows centred on the bias row
+        bias = length("M8") + length("M5") + length("M7") + 2 * ROW_GAP_UM
+        pair = 4 * length("M1") + 2 * length("M2") + 5 * ROW_GAP_UM
+        mirror = 4 * length("M3") + 2 * length("M4") + 5 * ROW_GAP_UM
+        center = bias / 2
+        nmos_left = numpy.minimum(0.0, center - pair / 2) - NMOS_CLEAR_UM - PTAP_UM
+        nmos_right = numpy.maximum(bias, center + pair / 2) + NMOS_CLEAR_UM + PTAP_UM
+        well_edge = PMOS_CLEAR_UM + NTAP_UM + WELL_OVER_TAP_UM
+        well_left = center - mirror / 2 - well_edge
+        well_right = center + mirror / 2 + MIRROR_TO_OUTPUT_UM + length("M6") + well_edge
+
+        # out riser, Rz and Cc to the right
+        plate_margin = 2 * kit.CMIM_ENCLOSURE_UM
+        rz_x = numpy.maximum(nmos_right, well_right) + OUT_RISER_CLEAR_UM + RISER_TO_RPPD_UM + RPPD_SIDE_UM + self.rz_w / 2
+        width = rz_x + RZ_TO_PLATE_UM + self.cc_w + plate_margin - numpy.minimum(nmos_left, well_left)
+
+        # heights from the bias row's Activ top
+        nmos_bottom = -tallest("M8", "M5", "M7") - NMOS_CLEAR_UM - PTAP_UM
+        nmos_top = PAIR_OVER_BIAS_UM + tallest("M1", "M2") + PAIR_GATE_CLEAR_UM + PTAP_UM
+        mirror_level = nmos_top + WELL_TO_PTAP_UM + well_edge
+        well_top = mirror_level + tallest("M3", "M4", "M6") + well_edge
+        gate_y = mirror_level - GATE_BAR_UNDER_PMOS_UM
+        rz_bottom = gate_y - self.rz_l - RPPD_CONTACT_UM - RPPD_END_UM
+        nz_bottom = gate_y - self.rz_l - 2 * RPPD_CONTACT_UM - NZ_PAD_HALF_UM
+        plate_bottom = numpy.minimum(nmos_bottom, rz_bottom)
+        height = (numpy.maximum(well_top, plate_bottom + self.cc_l + plate_margin)
+                  - numpy.minimum(plate_bottom, nz_bottom))
+
+        ring = 2 * (GUARD_CLEAR_UM + PTAP_UM + PTAP_PSD_OVER_UM)
+        area = (width + ring) * (height + ring)
+        return float(area) if numpy.ndim(area) == 0 else area
 
     def check(self):
         for name in TOPOLOGY:
@@ -474,82 +528,78 @@ def operating_point(design, corner, netlist_path, folder, ibias=None):
 # equation model
 
 def _loop_gain(frequency, a0, poles, zeros):
-    s = 2j * math.pi * frequency
-    value = complex(a0)
+    s = 2j * numpy.pi * frequency
+    value = a0 + 0j
     for pole in poles:
-        value /= 1 + s / (2 * math.pi * pole)
+        value = value / (1 + s / (2 * numpy.pi * pole))
     for zero in zeros:
-        value *= 1 + s / (2 * math.pi * zero)
+        value = value * (1 + s / (2 * numpy.pi * zero))
     return value
 
 
 def _crossing(a0, poles, zeros):
-    """Unity crossing of the loop gain by bisection on a log scale."""
-    low, high = 1.0, 1e11
-    if abs(_loop_gain(low, a0, poles, zeros)) < 1:
-        return None
-    for _ in range(200):
-        middle = math.sqrt(low * high)
-        if abs(_loop_gain(middle, a0, poles, zeros)) > 1:
-            low = middle
-        else:
-            high = middle
-    return math.sqrt(low * high)
+    """Unity crossing of the loop gain by bisection on a log scale; nan where the gain starts below 1."""
+    low = numpy.ones_like(numpy.asarray(a0, dtype=float))
+    high = low * 1e11
+    starts_above = numpy.abs(_loop_gain(low, a0, poles, zeros)) >= 1
+    for _ in range(60):
+        middle = numpy.sqrt(low * high)
+        above = numpy.abs(_loop_gain(middle, a0, poles, zeros)) > 1
+        low = numpy.where(above, middle, low)
+        high = numpy.where(above, high, middle)
+    return numpy.where(starts_above, numpy.sqrt(low * high), numpy.nan)
 
 
 def model(design, op, corner, temperature=None):
-    """The plan's hand equations evaluated on one operating point."""
+    """The plan's hand equations evaluated on one operating point, or on arrays of them elementwise."""
     gm1, gm3, gm6 = op["M1"]["gm"], op["M3"]["gm"], op["M6"]["gm"]
     gds2, gds4, gds6, gds7 = op["M2"]["gds"], op["M4"]["gds"], op["M6"]["gds"], op["M7"]["gds"]
     cc = design.cc(corner)
     rz = design.rz(corner)
 
     a0 = gm1 / (gds2 + gds4) * gm6 / (gds6 + gds7)
-    gbw = gm1 / (2 * math.pi * cc)
+    gbw = gm1 / (2 * numpy.pi * cc)
 
     def drain(name):
         return op[name]["cdd"] + op[name]["cjd"]
 
     c1 = op["M6"]["cgg"] + drain("M2") + drain("M4")
     c2 = CLOAD + drain("M6") + drain("M7")
-    p2 = gm6 * cc / (2 * math.pi * (c1 * c2 + cc * (c1 + c2)))
-    p2_simple = gm6 / (2 * math.pi * c2)
-    z_rhp = gm6 / (2 * math.pi * cc)
+    p2 = gm6 * cc / (2 * numpy.pi * (c1 * c2 + cc * (c1 + c2)))
+    p2_simple = gm6 / (2 * numpy.pi * c2)
+    z_rhp = gm6 / (2 * numpy.pi * cc)
     denominator = 1 / gm6 - rz
-    z = 1 / (2 * math.pi * cc * denominator) if denominator != 0 else math.inf
-    p_rz = 1 / (2 * math.pi * rz * c1)
+    with numpy.errstate(divide="ignore"):
+        z = numpy.where(denominator != 0, 1 / (2 * numpy.pi * cc * denominator), numpy.inf)
+    p_rz = 1 / (2 * numpy.pi * rz * c1)
     cn2 = op["M3"]["cgg"] + op["M4"]["cgg"] + drain("M1") + drain("M3")
-    p_mirror = gm3 / (2 * math.pi * cn2)
+    p_mirror = gm3 / (2 * numpy.pi * cn2)
     rz_cancel_simple = (1 + c2 / cc) / gm6
     # cancels the second pole with C1 counted, not only gm6/C2
-    rz_cancel = 1 / gm6 + 1 / (2 * math.pi * cc * p2)
+    rz_cancel = 1 / gm6 + 1 / (2 * numpy.pi * cc * p2)
 
     p1 = gbw / a0
     poles = [p1, p2, p_rz, p_mirror]
-    # a right-half-plane zero enters as a negative corner
-    zeros = [-z, 2 * p_mirror] if math.isfinite(z) else [2 * p_mirror]
+    # a right-half-plane zero enters as a negative corner; an infinite one drops out
+    zeros = [-z, 2 * p_mirror]
     unity = _crossing(a0, poles, zeros)
-    if unity is None:
-        pm = float("nan")
-    else:
-        phase = math.degrees(math.atan2(_loop_gain(unity, a0, poles, zeros).imag,
-                                        _loop_gain(unity, a0, poles, zeros).real))
-        pm = 180 + phase if phase <= 0 else phase - 180
+    phase = numpy.degrees(numpy.angle(_loop_gain(unity, a0, poles, zeros)))
+    pm = numpy.where(phase <= 0, 180 + phase, phase - 180)
 
     i5, i7, i8 = op["M5"]["ids"], op["M7"]["ids"], op["M8"]["ids"]
-    slew = min(i5 / cc, i7 / (CLOAD + cc)) / 1e6
+    slew = numpy.minimum(i5 / cc, i7 / (CLOAD + cc)) / 1e6
 
     noise_density = 0.0
     for name in ("M1", "M2", "M3", "M4"):
-        noise_density += op[name]["sid"] + op[name]["sfl"] / 1e6
-    vn = math.sqrt(noise_density) / gm1
+        noise_density = noise_density + op[name]["sid"] + op[name]["sfl"] / 1e6
+    vn = numpy.sqrt(noise_density) / gm1
 
     sigma = offset_sigma(design, op)
-    return {
-        "gain_db": 20 * math.log10(a0),
+    figures = {
+        "gain_db": 20 * numpy.log10(a0),
         "gbw_mhz": gbw / 1e6,
         "pm_deg": pm,
-        "unity_mhz": (unity or float("nan")) / 1e6,
+        "unity_mhz": unity / 1e6,
         "p2_mhz": p2 / 1e6,
         "p2_simple_mhz": p2_simple / 1e6,
         "z_mhz": z_rhp / 1e6,
@@ -564,6 +614,91 @@ def model(design, op, corner, temperature=None):
         "vn_nv": vn * 1e9,
         "offset_mv": sigma * 1e3,
     }
+    if numpy.ndim(a0) == 0:
+        return {name: float(value) for name, value in figures.items()}
+    return figures
+
+
+# operating point on paper, from the device grids
+
+PAPER_PASSES = 4
+# thermal noise factor of the drain current, for the noise figure on paper only
+NOISE_GAMMA = 2.0 / 3.0
+
+
+def paper_point(design, point, ibias, grids, dvcm=0.0):
+    """Every device's small-signal values from the grids at one point, for one design or arrays of them.
+
+    The follower's output is taken at its input, and the node voltages are found by a few passes of
+    fixed-point iteration through the bias chain, so no simulation is run.
+    """
+    nmos, pmos = grids["nmos"], grids["pmos"]
+    devices = design.devices
+    vdd = point["vdd"]
+    vcm = vdd / 2 + dvcm
+
+    def per_finger(name):
+        device = devices[name]
+        return device.l, device.w / device.ng, device.ng * device.units
+
+    l8, f8, n8 = per_finger("M8")
+    vgs8 = numpy.full(numpy.broadcast(ibias, f8).shape, 0.5)
+    for _ in range(PAPER_PASSES):
+        vgs8 = nmos.vgs(ibias / n8, l8, f8, 0.0, vgs8)
+
+    l1, f1, n1_count = per_finger("M1")
+    l3, f3, n3 = per_finger("M3")
+    l5, f5, n5 = per_finger("M5")
+    l6, f6, n6 = per_finger("M6")
+    l7, f7, n7 = per_finger("M7")
+    out = vcm
+    tail = vcm - 0.5
+    node2 = vdd - 0.5
+    node1 = vdd - 0.5
+    for _ in range(PAPER_PASSES):
+        i5 = nmos.at(l5, f5, 0.0, tail, vgs8)["ids"] * n5
+        vgs1 = nmos.vgs(i5 / 2 / n1_count, l1, f1, tail, node2 - tail)
+        tail = numpy.maximum(vcm - vgs1, 0.05)
+        vsg3 = pmos.vgs(i5 / 2 / n3, l3, f3, 0.0, vdd - node2)
+        node2 = vdd - vsg3
+        i7 = nmos.at(l7, f7, 0.0, out, vgs8)["ids"] * n7
+        vsg6 = pmos.vgs(i7 / n6, l6, f6, 0.0, vdd - out)
+        node1 = vdd - vsg6
+
+    bias = {
+        "M1": (nmos, l1, f1, n1_count, tail, node2 - tail, vgs1),
+        "M2": (nmos, l1, f1, n1_count, tail, node1 - tail, vgs1),
+        "M3": (pmos, l3, f3, n3, 0.0, vsg3, vsg3),
+        "M4": (pmos, l3, f3, n3, 0.0, vdd - node1, vsg3),
+        "M5": (nmos, l5, f5, n5, 0.0, tail, vgs8),
+        "M6": (pmos, l6, f6, n6, 0.0, vdd - out, vsg6),
+        "M7": (nmos, l7, f7, n7, 0.0, out, vgs8),
+        "M8": (nmos, l8, f8, n8, 0.0, vgs8, vgs8),
+    }
+    temperature = point["temp"] + 273.15
+    op = {}
+    for name, (grid, length, finger, count, vsb, vds, vgs) in bias.items():
+        values = grid.at(length, finger, vsb, numpy.maximum(vds, 0.05), vgs)
+        op[name] = {quantity: value * count for quantity, value in values.items()}
+        op[name]["sid"] = 4 * BOLTZMANN * temperature * NOISE_GAMMA * op[name]["gm"]
+        op[name]["sfl"] = numpy.zeros_like(op[name]["gm"])
+    return op
+
+
+def evaluate_on_paper(design, points, currents, grids, dvcm=0.0):
+    """The equation model on the grids' operating point at every point and IBIAS current.
+
+    The currents run together along a leading axis, so an array design costs one pass a point.
+    """
+    ibias = numpy.array(currents, dtype=float).reshape((-1,) + (1,) * numpy.ndim(design.cc_w)) * 1e-6
+    figures = {}
+    for point in points:
+        op = paper_point(design, point, ibias, grids.at(point), dvcm)
+        values = model(design, op, point)
+        for position, current in enumerate(currents):
+            figures[(point["name"], current)] = {name: numpy.broadcast_to(value, ibias.shape[:1] + numpy.shape(
+                design.cc_w))[position] for name, value in values.items()}
+    return figures
 
 
 def offset_sigma(design, op):
@@ -575,8 +710,8 @@ def offset_sigma(design, op):
     area1 = pair.area_gate_um2
     area3 = load.area_gate_um2
     variance = AVT["nmos"] ** 2 / area1 + (gm3 / gm1) ** 2 * AVT["pmos"] ** 2 / area3
-    variance += (id1 / gm1) ** 2 * (ABETA["nmos"] ** 2 / area1 + ABETA["pmos"] ** 2 / area3)
-    return math.sqrt(2 * variance)
+    variance = variance + (id1 / gm1) ** 2 * (ABETA["nmos"] ** 2 / area1 + ABETA["pmos"] ** 2 / area3)
+    return numpy.sqrt(2 * variance)
 
 
 # sizing margins held on paper and by the optimiser
