@@ -77,6 +77,11 @@ check-model: install
 bench-sizer: install
 	$(KLASIZE) bench-sizer opamp
 
+# both searches at two seeds, least area after 100 to 800 simulated candidates; the studies resume
+.PHONY: bench-search
+bench-search: install
+	$(KLASIZE) bench-search opamp
+
 # every bench of both blocks on the flat models against the kit's subcircuits; rewrites klasize/flat_proof.toml
 .PHONY: prove-flat
 prove-flat: install

@@ -3,6 +3,27 @@ Sizing tool
 
 ``klasize size BLOCK`` runs an Optuna study whose objective is the drawn area of the block. Each trial is one candidate, and its figures come from ngspice runs of the block's own bench decks at every point of its study. A candidate of the op-amp costs 42 runs (the loop and dc benches at seven points and IBIAS of 9, 10 and 12 uA), and a candidate of the reference costs 27 (its operating-point deck at every corner, temperature and supply of the iout row). Every run is one deck with one candidate at one point and one current. It runs in its own folder with a copy of the kit's .spiceinit and one ngspice thread. The folder of a run that succeeds is removed, and a failed run's folder is kept under build/size/BLOCK/runs/ with its deck and log.
 
+Search
+------
+
+The search is led by the equation model, which costs no simulation (klasize/search.py). Each device's operating point is read from device grids instead of a simulator. The grids hold ids, gm, gds, cgg, cdd and cjd of one finger over 11 lengths from 0.13 to 4 um, 7 finger widths from 0.3 to 20 um, VSB from 0 to 0.6 V, VDS from 0.05 to 1.3 V and VGS from 0 to 1.3 V, for each process and temperature of the block's points. They are swept once on the flat models and kept in build/tables/. Lookups interpolate log ids, gm/ID, log gds and the capacitances multilinearly in log L, log W and the three voltages. The node voltages come from a few passes through the bias chain. For the op-amp these are the M8 diode, the tail, the pair, the mirror and M6 at IBIAS, with the follower's output at its input. For the reference the core current is the root of VGS1(I) = VGS2(I/K) + I Rs above the zero state, and the CTAT branch follows. The equation model of each block then gives its figures for arrays of candidates at once.
+
+The search runs in two stages.
+
+1. The model is searched over the whole space by the cross-entropy method (three restarts of 24 passes of 1024 candidates). The first batch is the model's least-area candidates at margins of 0 to 20 percent on every constraint, because the model's error is not known yet.
+2. Every later batch is taken inside a trust region around the least-area candidate that met every constraint in simulation. The model is corrected there by the simulations already run: each column of violations (a row at a point and IBIAS current) moves by its error at the nearest simulated candidate. The cross-entropy method finds the corrected model's least area in the region (20 passes of 512), and the batch holds that point at a ladder of margins, in multiples of the corrected model's error on the last batch. The region grows by 1.5 after a batch that lowered the least area and shrinks by 0.6 after one that did not, between 0.02 and 0.4 of each parameter's range.
+
+The proposals enter the Optuna study as queued trials, so the journal, resumption and shared storage work as they do for TPE. The history that the correction reads is the study's completed trials, with each trial's violations kept in its attributes. ``klasize size BLOCK --search tpe`` runs Optuna's TPE sampler alone, as before.
+
+MEASURED_SEARCH
+
+Convergence
+-----------
+
+``klasize size`` runs a second study with the next seed and the same budget after the first, in the work folder's second/ (or as study BLOCK-seedN in a shared database), and ends its report with both least areas and the gap between them, relative to the smaller. A gap of at most 2 percent prints CONVERGENCE PASS. A larger gap, or a second run that found no feasible trial, prints CONVERGENCE FAIL and the command exits 1 after it has written the design. ``--second-seed none`` skips the second run, which fails the check. Among feasible trials whose drawn areas lie within 1 percent of the least, the one with the smallest floorplan estimate is taken.
+
+BUDGET_TEXT
+
 Runs
 ----
 

@@ -26,6 +26,15 @@ def _write(path, text):
     print(f"wrote {path}")
 
 
+def _seed(text):
+    if text == "none":
+        return "none"
+    try:
+        return int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"a seed is a whole number or 'none', not {text!r}") from None
+
+
 def _workers(value):
     return value or max(1, min(4, os.cpu_count() or 1))
 
@@ -79,13 +88,25 @@ def command_optimise(args, block, limits):
     sizer = optimize_biasgen if block is biasgen else optimize
     start = block.load(args.start)
     work = Path(args.work)
-    study = sizer.run(limits, start, args.trials, args.batch, args.seed, work, workers=_workers(args.workers),
-                      storage=args.storage)
+    settings = dict(workers=_workers(args.workers), storage=args.storage, method=args.search)
+    study = sizer.run(limits, start, args.trials, args.batch, args.seed, work, **settings)
     best = optimize.best_trial(study)
-    command = f"klasize size {args.block} --trials {args.trials} --batch {args.batch} --seed {args.seed}"
+    command = (f"klasize size {args.block} --search {args.search} --trials {args.trials} --batch {args.batch} "
+               f"--seed {args.seed}")
     if args.storage:
         command += f" --storage {optimize.storage_for(args.storage, work).render_as_string(hide_password=True)}"
-    _write(work / "report.md", sizer.report(study, start, limits, command))
+    text = sizer.report(study, start, limits, command)
+
+    second = None
+    if args.second_seed is not None:
+        print(f"second seed {args.second_seed}, the same budget, in {work / 'second'}")
+        other = sizer.run(limits, start, args.trials, args.batch, args.second_seed, work / "second",
+                          name=f"{sizer.STUDY}-seed{args.second_seed}", **settings)
+        second = optimize.least_after(other, math.inf)
+    lines, converged = optimize.convergence_lines(args.seed, args.second_seed, optimize.least_after(study, math.inf),
+                                                  second)
+    _write(work / "report.md", text + "\n".join(lines))
+    print(lines[-2])
     if best is None:
         print("klasize: no trial meets every constraint; designs are left as they are", file=sys.stderr)
         return 1
@@ -93,7 +114,7 @@ def command_optimise(args, block, limits):
     design.run = {"seed": args.seed, "trials": args.trials, "batch": args.batch, "trial": best.number,
                   "start": str(args.start)}
     _write(args.out, block.dump(design, command))
-    return 0
+    return 0 if converged else 1
 
 
 def _report(block, design, limits, work, title, workers):
@@ -209,6 +230,50 @@ def command_bench_sizer(args):
     return 0
 
 
+def command_bench_search(args):
+    from . import optimize, optimize_biasgen
+
+    block = _block(args.block)
+    sizer = optimize_biasgen if block is biasgen else optimize
+    limits = spec.read(args.limits)
+    start = block.load(args.start)
+    counts = sorted(args.at)
+    work = Path(args.work) / args.block
+    rows = []
+    for method in ("tpe", "model"):
+        for seed in args.seeds:
+            study = sizer.run(limits, start, counts[-1], args.batch, seed, work / f"{method}-seed{seed}",
+                              workers=_workers(args.workers), method=method)
+            for count in counts:
+                trial = optimize.least_after(study, count)
+                rows.append((method, seed, count, trial))
+    known = optimize.BEST_KNOWN_UM2.get(args.block)
+    areas = [trial.value for *_rest, trial in rows if trial is not None]
+    reference = min([known] + areas) if known else min(areas, default=None)
+    lines = [f"# klasize bench-search {args.block} --seeds {' '.join(map(str, args.seeds))} --at "
+             f"{' '.join(map(str, counts))} --batch {args.batch}",
+             f"# least feasible drawn area after each count of simulated candidates, with the floorplan estimate; "
+             f"best known {reference:.1f} um2" + (f" (the least of {known} um2 from an earlier run and these runs)"
+                                                      if known else " (the least of these runs)"),
+             "| Search | Seed | Candidates | Drawn area (um2) | Floorplan estimate (um2) | Above best known |",
+             "|---|---|---|---|---|---|"]
+    for method, seed, count, trial in rows:
+        if trial is None:
+            lines.append(f"| {method} | {seed} | {count} | none | - | - |")
+            continue
+        above = 100 * (trial.value / reference - 1)
+        box = trial.user_attrs.get("bbox")
+        shown = "none kept" if box is None else f"{box:.0f}"
+        lines.append(f"| {method} | {seed} | {count} | {trial.value:.1f} | {shown} | {above:.1f} percent |")
+    for method, seed, count, trial in rows:
+        name = f"{method}_seed{seed}_after_{count}"
+        lines.append(f"{name} = {trial.value:.4g}" if trial is not None else f"# {name}: no feasible trial")
+    _write(args.out or ("build/perf/search.txt" if block is opamp else f"build/perf/search-{args.block}.txt"),
+           "\n".join(lines) + "\n")
+    print("\n".join(lines[2:]))
+    return 0
+
+
 def parser():
     top = argparse.ArgumentParser(prog="klasize", description="least-area sizing of analog blocks on IHP SG13G2")
     commands = top.add_subparsers(dest="command", required=True)
@@ -229,6 +294,11 @@ def parser():
     sub.add_argument("--out", default=None)
     sub.add_argument("--work", default=None)
     sub.add_argument("--workers", type=int, default=0)
+    sub.add_argument("--second-seed", type=_seed, default=None,
+                     help="seed of the convergence run with the same budget (default seed + 1; 'none' skips it, "
+                          "which fails the convergence check)")
+    sub.add_argument("--search", choices=["model", "tpe"], default="model",
+                     help="the equation model corrected by the simulations (default), or Optuna's TPE alone")
     sub.add_argument("--storage", default=None,
                      help="an Optuna RDB URL shared by several processes (default: the journal in the work folder)")
     sub.set_defaults(run=command_size)
@@ -257,6 +327,18 @@ def parser():
     sub.add_argument("--work", default="build/perf/sizer")
     sub.add_argument("--out", default="build/perf/sizer.txt")
     sub.set_defaults(run=command_bench_sizer)
+
+    sub = commands.add_parser("bench-search", help="least area against simulated candidates for both searches")
+    sub.add_argument("block")
+    sub.add_argument("--limits", default=None)
+    sub.add_argument("--start", default=None)
+    sub.add_argument("--seeds", type=int, nargs="+", default=[1, 2])
+    sub.add_argument("--at", type=int, nargs="+", default=[100, 200, 400, 800])
+    sub.add_argument("--batch", type=int, default=16)
+    sub.add_argument("--workers", type=int, default=0)
+    sub.add_argument("--work", default="build/perf/search")
+    sub.add_argument("--out", default=None, help="default build/perf/search.txt for the op-amp")
+    sub.set_defaults(run=command_bench_search)
 
     sub = commands.add_parser("netlist", help="write the schematic netlist")
     sub.add_argument("block")
@@ -303,6 +385,10 @@ def _defaults(args):
         args.design = f"designs/{block}.toml"
     if getattr(args, "work", "") is None:
         args.work = f"build/size/{block}"
+    if getattr(args, "second_seed", "") is None:
+        args.second_seed = args.seed + 1
+    if getattr(args, "second_seed", "") == "none":
+        args.second_seed = None
     if getattr(args, "start", "") is None:
         args.start = f"designs/{block}.hand.toml"
     if getattr(args, "out", "") is None:
@@ -311,7 +397,7 @@ def _defaults(args):
             "size": f"designs/{block}.hand.toml" if hand else f"designs/{block}.toml",
             "netlist": f"cells/{block}.spice",
             "benches": f"benches/{block}",
-        }[args.command]
+        }.get(args.command)
     return args
 
 

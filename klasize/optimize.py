@@ -282,7 +282,7 @@ def _connect(parsed):
             time.sleep(1 + attempt)
 
 
-def open_study(name, start_params, trials, batch, seed, work_dir, storage=None):
+def open_study(name, start_params, trials, batch, seed, work_dir, storage=None, method="tpe"):
     """The Optuna study, new with the start point queued first, or joined or resumed.
 
     The journal in work_dir serves one process, so trials that it holds as running were left by an
@@ -306,7 +306,7 @@ def open_study(name, start_params, trials, batch, seed, work_dir, storage=None):
         where = parsed
     sampler = optuna.samplers.TPESampler(seed=seed, multivariate=True, constant_liar=True,
                                          n_startup_trials=min(32, trials))
-    settings = {"batch": batch, "start": start_params}
+    settings = {"batch": batch, "start": start_params, "search": method}
     try:
         study = optuna.create_study(study_name=name, storage=backend, sampler=sampler, direction="minimize")
         study.set_user_attr("settings", settings)
@@ -328,9 +328,10 @@ def open_study(name, start_params, trials, batch, seed, work_dir, storage=None):
     return study
 
 
-def next_batch(study, trials, batch, log=sys.stdout):
+def next_batch(study, trials, batch, log=sys.stdout, prepare=None):
     """Trials for this process to run, at most batch, so that every process together completes exactly
-    trials; an empty list once they are complete. Waits while the last trials run in other processes."""
+    trials; an empty list once they are complete. Waits while the last trials run in other processes.
+    prepare(count), when given, queues the parameters of the trials about to be asked."""
     import optuna
 
     complete, running = optuna.trial.TrialState.COMPLETE, optuna.trial.TrialState.RUNNING
@@ -345,6 +346,8 @@ def next_batch(study, trials, batch, log=sys.stdout):
             return []
         count = min(batch, trials - done - busy)
         if count > 0:
+            if prepare is not None:
+                prepare(count - states.count(optuna.trial.TrialState.WAITING))
             return [study.ask() for _ in range(count)]
         if not waiting:
             print(f"waiting for {busy} trials that run in other processes", file=log, flush=True)
@@ -381,35 +384,104 @@ class Heartbeat:
             self.thread.join()
 
 
-def run(limits, start, trials, batch, seed, work_dir, workers=2, log=sys.stdout, storage=None):
-    """Least drawn area over every point, from the start design, with a fixed trial count and seed."""
-    study = open_study(STUDY, params_of(start), trials, batch, seed, work_dir, storage)
+METHODS = ["model", "tpe"]
+
+
+def drive(study, sizer, trials, batch, seed, work_dir, workers=2, log=sys.stdout, method="model"):
+    """Run the study to its trial count: each batch's parameters from the corrected model or from TPE."""
+    if method not in METHODS:
+        raise OptimiserError(f"unknown search {method!r}; known: {', '.join(METHODS)}")
     work_dir = Path(work_dir)
-    points = limits.points()
-    currents = sorted({start.ibias_ua, *start.ibias_range_ua})
-    library = flat.Library(work_dir / "models", generator="klasize size opamp")
+    library = flat.Library(work_dir / "models", generator=f"klasize size {sizer.block}")
     if library.reason:
         print(f"note: {library.reason}", file=log)
+    prepare = None
+    if method == "model":
+        from . import search
+
+        finder = search.Search(sizer.space, sizer.problem().paper, seed)
+
+        def prepare(count):
+            for params in finder.propose(history(study, sizer.space), count, batch) if count > 0 else []:
+                study.enqueue_trial(params)
+
     begun = time.monotonic()
-    while asked := next_batch(study, trials, batch, log):
-        designs = [design_from(suggest(trial), start.ibias_range_ua) for trial in asked]
+    while asked := next_batch(study, trials, batch, log, prepare):
+        designs = [sizer.design(suggest(trial, sizer.space)) for trial in asked]
         with Heartbeat(study, asked):
-            evaluations = evaluate(designs, points, currents, work_dir / "runs" / f"trial{asked[0].number:05d}",
-                                   workers, library)
+            evaluations = sizer.evaluate(designs, work_dir / "runs" / f"trial{asked[0].number:05d}", workers, library)
         library.clear()
         for trial, design, evaluation in zip(asked, designs, evaluations):
-            violations = constraints(design, evaluation, limits)
-            for row, (value, _where) in violations.items():
+            for row, value in sizer.judge(trial, design, evaluation).items():
                 trial.set_constraint(row, value)
+            violations = sizer.problem().simulated(design, evaluation) if method == "model" else None
+            trial.set_user_attr("violations", None if violations is None else [float(v) for v in violations])
             trial.set_user_attr("seed", seed)
-            trial.set_user_attr("constraints", [violations[row][0] for row in violations])
-            trial.set_user_attr("worst", {row: [value, where] for row, (value, where) in violations.items()})
-            trial.set_user_attr("failure", evaluation.failure)
-            trial.set_user_attr("binding", [[point, current, *least] for (point, current), least
-                                            in binding_at_points(evaluation, limits).items() if least])
             study.tell(trial, design.drawn_area_um2())
         progress(study, trials, begun, log)
     return study
+
+
+def history(study, space):
+    """The simulated candidates of a study in trial order, as the model search reads them."""
+    import optuna
+
+    from . import search
+
+    grid = search.Space(space)
+    done = []
+    for trial in study.get_trials(deepcopy=False, states=(optuna.trial.TrialState.COMPLETE,)):
+        violations = trial.user_attrs.get("violations")
+        done.append(search.Simulated(grid.row(trial.params), trial.value,
+                                     None if violations is None else numpy.array(violations)))
+    return done
+
+
+class Sizer:
+    """The op-amp as the search sees it: its space, designs, runs, constraints and model on paper."""
+
+    block = opamp.BLOCK
+    space = SPACE
+
+    def __init__(self, limits, start, tables_dir="build/tables"):
+        self.limits = limits
+        self.start = start
+        self.points = limits.points()
+        self.currents = sorted({start.ibias_ua, *start.ibias_range_ua})
+        self.tables_dir = tables_dir
+        self.paper = None
+
+    def problem(self):
+        from . import tables
+
+        if self.paper is None:
+            self.paper = Problem(self.limits, self.points, self.currents, tables.Grids(self.tables_dir),
+                                 self.start.ibias_range_ua)
+        return self.paper
+
+    def design(self, params):
+        return design_from(params, self.start.ibias_range_ua)
+
+    def evaluate(self, designs, folder, workers, library):
+        return evaluate(designs, self.points, self.currents, folder, workers, library)
+
+    def judge(self, trial, design, evaluation):
+        """The constraint of each binding row; the trial keeps the worst points and the binding rows."""
+        violations = constraints(design, evaluation, self.limits)
+        trial.set_user_attr("constraints", [violations[row][0] for row in violations])
+        trial.set_user_attr("worst", {row: [value, where] for row, (value, where) in violations.items()})
+        trial.set_user_attr("failure", evaluation.failure)
+        trial.set_user_attr("bbox", design.bbox_estimate_um2())
+        trial.set_user_attr("binding", [[point, current, *least] for (point, current), least
+                                        in binding_at_points(evaluation, self.limits).items() if least])
+        return {row: value for row, (value, _where) in violations.items()}
+
+
+def run(limits, start, trials, batch, seed, work_dir, workers=2, log=sys.stdout, storage=None, method="model",
+        name=STUDY):
+    """Least drawn area over every point, from the start design, with a fixed trial count and seed."""
+    study = open_study(name, params_of(start), trials, batch, seed, work_dir, storage, method)
+    return drive(study, Sizer(limits, start), trials, batch, seed, work_dir, workers, log, method)
 
 
 def progress(study, trials, begun, log):
@@ -426,15 +498,69 @@ def best_design(trial, start):
     return design_from(trial.params, start.ibias_range_ua)
 
 
-def best_trial(study):
-    """The least-area trial that meets every constraint; the earliest on a tie."""
+# drawn areas this close count as equal, and the smaller floorplan estimate is taken among them
+AREA_TIE = 0.01
+
+
+def _feasible(study, count):
     import optuna
 
-    feasible = [t for t in study.trials if t.state == optuna.trial.TrialState.COMPLETE
-                and all(value <= 0 for value in t.user_attrs.get("constraints", [1.0]))]
+    return [t for t in study.trials if t.state == optuna.trial.TrialState.COMPLETE and t.number < count
+            and all(value <= 0 for value in t.user_attrs.get("constraints", [1.0]))]
+
+
+def best_trial(study):
+    """The design to take: among feasible trials within AREA_TIE of the least area, the one with the
+    smallest floorplan estimate where trials record one, then the least area and the earliest."""
+    feasible = _feasible(study, math.inf)
     if not feasible:
         return None
-    return min(feasible, key=lambda t: (t.value, t.number))
+    least = min(t.value for t in feasible)
+    close = [t for t in feasible if t.value <= least * (1 + AREA_TIE)]
+    return min(close, key=lambda t: (t.user_attrs.get("bbox", 0.0), t.value, t.number))
+
+
+# least drawn area known for the committed specification: `klasize size opamp --search tpe --trials 1600
+# --seed 2` on commit 9640ecc and again on the runner of commit 8753273, trial 1576
+BEST_KNOWN_UM2 = {"opamp": 370.9}
+
+
+def least_after(study, count):
+    """The least-area feasible trial among the first count trials of a study (the earliest on a tie), or None."""
+    feasible = _feasible(study, count)
+    return min(feasible, key=lambda t: (t.value, t.number)) if feasible else None
+
+
+# a second seed's least area within this share of the first's shows the search converged
+CONVERGED = 0.02
+
+
+def convergence(first, second, tolerance=CONVERGED):
+    """Gap between two seeds' least areas, relative to the smaller, and whether it is within tolerance.
+
+    A second run that is missing or found no feasible trial gives no gap and fails.
+    """
+    if first is None or second is None:
+        missing = "the first seed" if first is None else "the second seed"
+        return None, False, f"{missing} found no feasible trial or was not run, so convergence is not shown"
+    if not (first > 0 and second > 0 and math.isfinite(first) and math.isfinite(second)):
+        return None, False, f"least areas {first!r} and {second!r} are not areas"
+    gap = abs(first - second) / min(first, second)
+    passed = gap <= tolerance
+    verdict = "within" if passed else "outside"
+    return gap, passed, (f"{first:.1f} um2 against {second:.1f} um2 from the second seed, a gap of "
+                         f"{100 * gap:.2f} percent, {verdict} the {100 * tolerance:g} percent that shows convergence")
+
+
+def convergence_lines(first_seed, second_seed, first, second):
+    """Report lines of the convergence check, with the verdict last."""
+    gap, passed, text = convergence(None if first is None else first.value, None if second is None else second.value)
+    lines = ["", "Convergence:", "", "| Seed | Least feasible area | Trial |", "|---|---|---|"]
+    for seed, trial in ((first_seed, first), (second_seed, second)):
+        shown = f"{trial.value:.1f} um2 | {trial.number}" if trial is not None else "none | -"
+        lines.append(f"| {seed} | {shown} |")
+    lines += ["", f"CONVERGENCE {'PASS' if passed else 'FAIL'}: {text}.", ""]
+    return lines, passed
 
 
 def report(study, start, limits, command):

@@ -1,10 +1,11 @@
 import math
 import shutil
 import sys
-import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
+
+import numpy
 
 from . import flat, kit, ngspice, optimize
 from .blocks import biasgen
@@ -165,36 +166,50 @@ def best_design(trial, start):
     return design_from(trial.params, start)
 
 
-def run(limits, start, trials, batch, seed, work_dir, workers=2, log=sys.stdout, storage=None):
+class Sizer:
+    """The reference as the search sees it: its space, designs, runs, constraints and model on paper."""
+
+    block = biasgen.BLOCK
+    space = SPACE
+
+    def __init__(self, limits, start, tables_dir="build/tables"):
+        self.limits = limits
+        self.start = start
+        self.points = points(limits)
+        self.tables_dir = tables_dir
+        self.paper = None
+
+    def problem(self):
+        from . import tables
+
+        if self.paper is None:
+            self.paper = Problem(self.limits, self.start, tables.Grids(self.tables_dir))
+        return self.paper
+
+    def design(self, params):
+        return design_from(params, self.start)
+
+    def evaluate(self, designs, folder, workers, library):
+        return evaluate(designs, self.points, folder, workers, library)
+
+    def judge(self, trial, design, evaluation):
+        """Both ends of the window; the trial keeps where each binds, the output range and the spread."""
+        violations = constraints(evaluation, self.limits)
+        trial.set_user_attr("constraints", [violations[row][0] for row in violations])
+        trial.set_user_attr("worst", {row: [value, where] for row, (value, where) in violations.items()})
+        trial.set_user_attr("failure", evaluation.failure)
+        currents = [value for values in evaluation.outputs.values() for value in values]
+        if currents:
+            trial.set_user_attr("range", [min(currents), max(currents)])
+            trial.set_user_attr("sigma", max(evaluation.sigma.values()))
+        return {row: value for row, (value, _where) in violations.items()}
+
+
+def run(limits, start, trials, batch, seed, work_dir, workers=2, log=sys.stdout, storage=None, method="model",
+        name=STUDY):
     """Least drawn area with the output window held over every corner, temperature, supply and mismatch."""
-    study = optimize.open_study(STUDY, params_of(start), trials, batch, seed, work_dir, storage)
-    work_dir = Path(work_dir)
-    point_list = points(limits)
-    library = flat.Library(work_dir / "models", generator="klasize size biasgen")
-    if library.reason:
-        print(f"note: {library.reason}", file=log)
-    begun = time.monotonic()
-    while asked := optimize.next_batch(study, trials, batch, log):
-        designs = [design_from(optimize.suggest(trial, SPACE), start) for trial in asked]
-        with optimize.Heartbeat(study, asked):
-            evaluations = evaluate(designs, point_list, work_dir / "runs" / f"trial{asked[0].number:05d}",
-                                   workers, library)
-        library.clear()
-        for trial, design, evaluation in zip(asked, designs, evaluations):
-            violations = constraints(evaluation, limits)
-            for row, (value, _where) in violations.items():
-                trial.set_constraint(row, value)
-            trial.set_user_attr("seed", seed)
-            trial.set_user_attr("constraints", [violations[row][0] for row in violations])
-            trial.set_user_attr("worst", {row: [value, where] for row, (value, where) in violations.items()})
-            trial.set_user_attr("failure", evaluation.failure)
-            currents = [value for values in evaluation.outputs.values() for value in values]
-            if currents:
-                trial.set_user_attr("range", [min(currents), max(currents)])
-                trial.set_user_attr("sigma", max(evaluation.sigma.values()))
-            study.tell(trial, design.drawn_area_um2())
-        optimize.progress(study, trials, begun, log)
-    return study
+    study = optimize.open_study(name, params_of(start), trials, batch, seed, work_dir, storage, method)
+    return optimize.drive(study, Sizer(limits, start), trials, batch, seed, work_dir, workers, log, method)
 
 
 def report(study, start, limits, command):
@@ -220,3 +235,77 @@ def report(study, start, limits, command):
     for row, (value, where) in best.user_attrs["worst"].items():
         lines.append(f"| {row} | {value:.4f} | {where} |")
     return "\n".join(lines) + "\n"
+
+
+# search on the equation model
+
+def stacked(values, start):
+    """A design whose sizes are arrays, one entry a row of search values, for the model on paper."""
+    value = {name: values[:, index] for index, name in enumerate(SPACE)}
+    ones = numpy.ones(len(values))
+    devices = {name: biasgen.Mos(name, device.w * ones, device.l * ones, device.units * ones)
+               for name, device in start.devices.items()}
+    devices["M1"] = biasgen.Mos("M1", value["w1"], value["l1"], ones)
+    devices["M2"] = biasgen.Mos("M2", value["w1"], value["l1"], value["k"])
+    for name in PMOS_ROW:
+        devices[name] = biasgen.Mos(name, value["wp"], value["lp"], ones)
+    devices["M10"] = biasgen.Mos("M10", value["wp"] / 2, value["lp"], ones)
+    devices["M7"] = biasgen.Mos("M7", value["w7"], value["l7"], start.devices["M7"].units * ones)
+    resistors = {
+        "RS": biasgen.Resistor("RS", start.resistors["RS"].w, value["rs"], start.resistors["RS"].segments),
+        "R2": biasgen.Resistor("R2", start.resistors["R2"].w, value["r2"], start.resistors["R2"].segments),
+    }
+    return biasgen.Design(devices, resistors, method="paper")
+
+
+class Problem:
+    """The reference's window, moved by its mismatch, as columns of violations on paper and in simulation."""
+
+    def __init__(self, limits, start, grids, sigmas=SIGMAS):
+        self.row = limits.row("iout")
+        self.start = start
+        self.grids = grids
+        self.sigmas = sigmas
+        self.points = points(limits)
+        self.keys = [(side, point["label"]) for side in ("iout_low", "iout_high") for point in self.points]
+
+    def _sides(self, current_ua, sigma):
+        spread = self.sigmas * sigma
+        below = (self.row.min - current_ua * (1 - spread)) / self.row.min
+        above = (current_ua * (1 + spread) - self.row.max) / self.row.max
+        return below, above
+
+    def paper(self, values):
+        from . import search
+
+        design = stacked(values, self.start)
+        low, high = {}, {}
+        # the supplies of one corner and temperature share their grids, so they run as one leading axis
+        groups = {}
+        for point in self.points:
+            groups.setdefault((point["name"], point["temp"]), []).append(point)
+        for members in groups.values():
+            first = dict(members[0], vdd=numpy.array([[point["vdd"]] for point in members]))
+            current, op = biasgen.paper_point(design, first, self.grids.at(first))
+            sigma = biasgen.output_sigma(design, op, first.get("res", "typ"), first["temp"])
+            below, above = self._sides(current * 1e6, sigma)
+            for position, point in enumerate(members):
+                low[point["label"]] = numpy.broadcast_to(below, (len(members), len(values)))[position]
+                high[point["label"]] = numpy.broadcast_to(above, (len(members), len(values)))[position]
+        labels = [point["label"] for point in self.points]
+        violations = numpy.column_stack([low[label] for label in labels] + [high[label] for label in labels])
+        violations = numpy.nan_to_num(violations, nan=1.0, posinf=1.0)
+        return search.Scored(numpy.asarray(design.drawn_area_um2()), violations)
+
+    def simulated(self, design, evaluation):
+        """Violations of a simulated candidate in the paper's columns, the worse of its two outputs; None
+        for a failed one."""
+        if evaluation.failure:
+            return None
+        low, high = [], []
+        for point in self.points:
+            sides = [self._sides(current, evaluation.sigma[point["label"]])
+                     for current in evaluation.outputs[point["label"]]]
+            low.append(max(below for below, _ in sides))
+            high.append(max(above for _, above in sides))
+        return numpy.array(low + high, dtype=float)

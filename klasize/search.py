@@ -3,18 +3,24 @@ from dataclasses import dataclass
 
 import numpy
 
-# cross-entropy search of the model: samples a pass, passes, and the share kept as elites
+# cross-entropy search of the model: samples a pass, passes, and the share kept as elites, over the
+# whole space at the start and inside the trust region for each batch
 POPULATION = 1024
 PASSES = 24
+REGION_POPULATION = 512
+REGION_PASSES = 20
 ELITE_SHARE = 0.08
 SMOOTHING = 0.7
-RESTARTS = 4
+RESTARTS = 3
 # trust region in the unit cube of the search space
 RADIUS_START = 0.15
 RADIUS_LEAST = 0.02
+STEPS_IN_REGION = 1.5
 RADIUS_MOST = 0.4
 GROW = 1.5
 SHRINK = 0.6
+# margins held below the uncorrected model in the first batch, one candidate each, repeated as needed
+START_MARGINS = [0.0, 0.01, 0.02, 0.03, 0.05, 0.08, 0.12, 0.2]
 # margins held below the corrected model, as multiples of its last error, one candidate each
 MARGIN_STEPS = [0.0, 0.0, 0.25, 0.5, 1.0, 1.5, 2.0, 3.0]
 
@@ -93,7 +99,9 @@ def cross_entropy(space, score, rng, mean, spread, lower=0.0, upper=1.0, passes=
         scores.append(scored)
         best = space.unit(values[_rank(scored)[:elites]])
         mean = SMOOTHING * best.mean(axis=0) + (1 - SMOOTHING) * mean
-        spread = numpy.maximum(SMOOTHING * best.std(axis=0) + (1 - SMOOTHING) * spread, 0.5 / (space.high - space.low) * space.step)
+        # the spread never falls below half a step, where every draw would snap to the same value
+        floor = 0.5 * space.step / (space.high - space.low)
+        spread = numpy.maximum(SMOOTHING * best.std(axis=0) + (1 - SMOOTHING) * spread, floor)
     values = numpy.vstack(drawn)
     scored = Scored(numpy.concatenate([item.area for item in scores]),
                     numpy.vstack([item.violations for item in scores]))
@@ -141,19 +149,20 @@ class Search:
         return numpy.random.default_rng([self.seed, salt])
 
     def start(self, count):
-        """The model's least-area points over the whole space, from several restarts."""
-        found = []
-        for restart in range(RESTARTS):
-            rng = self.rng(restart)
-            values, scored = cross_entropy(self.space, self.paper, rng, numpy.full(self.space.size, 0.5), 0.3)
-            order = _rank(scored)
-            found.append((values[order], scored.area[order], scored.worst()[order]))
-        values = numpy.vstack([item[0] for item in found])
-        area = numpy.concatenate([item[1] for item in found])
-        worst = numpy.concatenate([item[2] for item in found])
-        feasible = worst <= 0
-        order = numpy.lexsort((numpy.where(feasible, area, worst), ~feasible))
-        return [self.space.params(row) for row in distinct(values[order], set())[:count]]
+        """The model's least-area points over the whole space, from several restarts, at a ladder of margins
+        because the uncorrected model's error is not known yet."""
+        drawn = [cross_entropy(self.space, self.paper, self.rng(restart), numpy.full(self.space.size, 0.5), 0.3)
+                 for restart in range(RESTARTS)]
+        values = numpy.vstack([item[0] for item in drawn])
+        scored = Scored(numpy.concatenate([item[1].area for item in drawn]),
+                        numpy.vstack([item[1].violations for item in drawn]))
+        picked, taken = [], set()
+        for margin in numpy.resize(START_MARGINS, count):
+            for row in values[_rank(scored, margin=margin)]:
+                if distinct([row], taken):
+                    picked.append(row)
+                    break
+        return [self.space.params(row) for row in picked[:count]]
 
     def corrected(self, history):
         """The model with each point moved by the error of the nearest simulated candidate."""
@@ -220,10 +229,22 @@ class Search:
         scale = self.error_scale(history, batch)
         score = self.corrected(history)
         taken = {tuple(numpy.round(item.values, 6)) for item in history}
-        lower, upper = numpy.clip(centre - radius, 0, 1), numpy.clip(centre + radius, 0, 1)
+        # an integer or a coarse step stays movable by one step however small the region gets
+        width = numpy.maximum(radius, STEPS_IN_REGION * self.space.step / (self.space.high - self.space.low))
+        lower, upper = numpy.clip(centre - width, 0, 1), numpy.clip(centre + width, 0, 1)
         rng = self.rng(1000 + len(history))
-        values, scored = cross_entropy(self.space, score, rng, centre, radius / 2, lower, upper)
+        values, scored = cross_entropy(self.space, score, rng, centre, width / 2, lower, upper,
+                                       passes=REGION_PASSES, population=REGION_POPULATION)
         picked = []
+        # one candidate a batch is the corrected model's least area over the whole space, which can
+        # lead the region out of a basin that it would not leave by small steps
+        wide, wide_scored = cross_entropy(self.space, score, self.rng(2000 + len(history)),
+                                          numpy.full(self.space.size, 0.5), 0.3,
+                                          passes=REGION_PASSES, population=REGION_POPULATION)
+        for row in wide[_rank(wide_scored, margin=scale)]:
+            if distinct([row], taken):
+                picked.append(row)
+                break
         for step in MARGIN_STEPS:
             if len(picked) >= count:
                 break

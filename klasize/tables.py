@@ -241,51 +241,53 @@ class Grid:
         fraction = (x - axis[index]) / (axis[index + 1] - axis[index])
         return index, fraction
 
-    def _weights(self, coordinates):
-        located = [self._locate(axis, value) for axis, value in zip(self.axes, coordinates)]
-        corners = []
-        for bits in range(1 << len(located)):
-            weight = 1.0
-            index = []
-            for dimension, (position, fraction) in enumerate(located):
-                upper = (bits >> dimension) & 1
-                weight = weight * (fraction if upper else 1 - fraction)
-                index.append(position + upper)
-            corners.append((weight, tuple(index)))
-        return corners
+    def _corners(self, coordinates):
+        """Weights and flat offsets of the 2^d grid corners around each point, d the number of coordinates."""
+        strides = numpy.cumprod((self.log_ids.shape[1:] + (1,))[::-1])[::-1]
+        weights = [1.0]
+        offsets = [0]
+        base = 0
+        for axis, value, stride in zip(self.axes, coordinates, strides):
+            position, fraction = self._locate(axis, value)
+            base = base + position * stride
+            weights = [weight * part for weight in weights for part in (1 - fraction, fraction)]
+            offsets = [offset + step for offset in offsets for step in (0, stride)]
+        return weights, [base + offset for offset in offsets]
+
+    def _coordinates(self, shape, l_um, w_um, *voltages):
+        return [numpy.broadcast_to(value, shape).astype(float) for value in
+                (numpy.log(l_um), numpy.log(w_um), *voltages)]
 
     def at(self, l_um, w_um, vsb, vds, vgs):
         """ids, gm, gds and capacitances of one finger of width w_um."""
         shape = numpy.broadcast(l_um, w_um, vsb, vds, vgs).shape
-        coordinates = [numpy.broadcast_to(value, shape).astype(float) for value in
-                       (numpy.log(l_um), numpy.log(w_um), vsb, vds, vgs)]
-        looked = sum(weight[..., None] * self.stack[index] for weight, index in self._weights(coordinates))
+        weights, indices = self._corners(self._coordinates(shape, l_um, w_um, vsb, vds, vgs))
+        flat = self.stack.reshape(-1, self.stack.shape[-1])
+        looked = sum(weight[..., None] * flat[index] for weight, index in zip(weights, indices))
         width = numpy.broadcast_to(w_um, shape)
         ids = numpy.exp(looked[..., 0]) * width
         return {"ids": ids, "gm": looked[..., 1] * ids, "gds": numpy.exp(looked[..., 2]) * width,
                 "cgg": looked[..., 3] * width, "cdd": looked[..., 4] * width, "cjd": looked[..., 5] * width}
 
+    def current(self, l_um, w_um, vsb, vds, vgs):
+        """ids alone of one finger of width w_um, which costs a sixth of at()."""
+        shape = numpy.broadcast(l_um, w_um, vsb, vds, vgs).shape
+        weights, indices = self._corners(self._coordinates(shape, l_um, w_um, vsb, vds, vgs))
+        flat = self.log_ids.ravel()
+        looked = sum(weight * flat[index] for weight, index in zip(weights, indices))
+        return numpy.exp(looked) * numpy.broadcast_to(w_um, shape)
+
     def vgs(self, ids, l_um, w_um, vsb, vds):
         """The VGS at which one finger of width w_um carries ids, at its VSB and VDS (clipped to the sweep)."""
         shape = numpy.broadcast(ids, l_um, w_um, vsb, vds).shape
-        coordinates = [numpy.broadcast_to(value, shape).astype(float) for value in
-                       (numpy.log(l_um), numpy.log(w_um), vsb, vds)]
-        # the current rises with VGS, so the step that brackets the target is found by bisection
-        located = [self._locate(axis, value) for axis, value in zip(self.axes[:4], coordinates)]
-        four = []
-        for bits in range(16):
-            weight = 1.0
-            index = []
-            for dimension, (position, fraction) in enumerate(located):
-                upper = (bits >> dimension) & 1
-                weight = weight * (fraction if upper else 1 - fraction)
-                index.append(position + upper)
-            four.append((weight, tuple(index)))
+        weights, indices = self._corners(self._coordinates(shape, l_um, w_um, vsb, vds))
+        flat = self.log_ids.ravel()
 
         def log_ids(step):
-            return sum(weight * self.log_ids[index + (step,)] for weight, index in four)
+            return sum(weight * flat[index + step] for weight, index in zip(weights, indices))
 
-        target = numpy.log(numpy.broadcast_to(ids, shape) / numpy.broadcast_to(w_um, shape))
+        # the current rises with VGS, so the step that brackets the target is found by bisection
+        target = numpy.log(numpy.maximum(numpy.broadcast_to(ids, shape), 1e-30) / numpy.broadcast_to(w_um, shape))
         steps = self.axes[4]
         low = numpy.zeros(shape, dtype=int)
         high = numpy.full(shape, len(steps) - 1)

@@ -125,8 +125,8 @@ def test_a_candidate_whose_simulation_fails_is_marked_with_its_reason(limits, ha
 
 @needs_ngspice
 def test_smoke_run_is_reproducible(limits, hand, tmp_path):
-    first = optimize.run(limits, hand, trials=4, batch=2, seed=5, work_dir=tmp_path / "a", workers=2)
-    second = optimize.run(limits, hand, trials=4, batch=2, seed=5, work_dir=tmp_path / "b", workers=2)
+    first = optimize.run(limits, hand, trials=4, batch=2, seed=5, work_dir=tmp_path / "a", workers=2, method="tpe")
+    second = optimize.run(limits, hand, trials=4, batch=2, seed=5, work_dir=tmp_path / "b", workers=2, method="tpe")
     assert [t.params for t in first.trials] == [t.params for t in second.trials]
     assert [t.value for t in first.trials] == [t.value for t in second.trials]
     assert first.trials[0].params == optimize.params_of(hand)
@@ -136,8 +136,8 @@ def test_smoke_run_is_reproducible(limits, hand, tmp_path):
 
 @needs_ngspice
 def test_study_resumes_and_refuses_other_settings(limits, hand, tmp_path):
-    optimize.run(limits, hand, trials=2, batch=2, seed=5, work_dir=tmp_path, workers=2)
-    study = optimize.run(limits, hand, trials=4, batch=2, seed=5, work_dir=tmp_path, workers=2)
+    optimize.run(limits, hand, trials=2, batch=2, seed=5, work_dir=tmp_path, workers=2, method="tpe")
+    study = optimize.run(limits, hand, trials=4, batch=2, seed=5, work_dir=tmp_path, workers=2, method="tpe")
     assert len(study.trials) == 4
     with pytest.raises(optimize.OptimiserError, match="other settings"):
-        optimize.run(limits, hand, trials=4, batch=3, seed=5, work_dir=tmp_path, workers=2)
+        optimize.run(limits, hand, trials=4, batch=3, seed=5, work_dir=tmp_path, workers=2, method="tpe")

@@ -46,14 +46,15 @@ def test_two_processes_share_one_sqlite_study(root, tmp_path):
     env = dict(os.environ, PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"))
     processes = []
     for seed in (1, 2):
-        command = [sys.executable, "-m", "klasize", "size", "opamp", "--trials", "6", "--batch", "2",
-                   "--seed", str(seed), "--storage", url, "--workers", "1",
+        command = [sys.executable, "-m", "klasize", "size", "opamp", "--search", "tpe", "--trials", "6",
+                   "--batch", "2", "--seed", str(seed), "--second-seed", "none", "--storage", url, "--workers", "1",
                    "--work", str(tmp_path / f"work{seed}"), "--out", str(tmp_path / f"opamp{seed}.toml")]
         processes.append(subprocess.Popen(command, cwd=root, env=env, stdout=subprocess.PIPE,
                                           stderr=subprocess.STDOUT, text=True))
     for process in processes:
         output, _ = process.communicate(timeout=900)
-        assert process.returncode == 0, output
+        # with no second seed the convergence check fails, which is the exit status 1
+        assert process.returncode == 1 and "CONVERGENCE FAIL" in output, output
 
     import optuna
 
@@ -62,5 +63,5 @@ def test_two_processes_share_one_sqlite_study(root, tmp_path):
     assert len(numbers) == len(set(numbers)) == 6
     assert all(trial.state == optuna.trial.TrialState.COMPLETE for trial in study.trials)
     assert {trial.user_attrs["seed"] for trial in study.trials} == {1, 2}
-    reports = [(tmp_path / f"work{seed}" / "report.md").read_text() for seed in (1, 2)]
+    reports = [(tmp_path / f"work{seed}" / "report.md").read_text().split("Convergence:")[0] for seed in (1, 2)]
     assert reports[0].split("Command:")[1].split("\n", 2)[2] == reports[1].split("Command:")[1].split("\n", 2)[2]

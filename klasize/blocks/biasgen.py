@@ -2,6 +2,8 @@ import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import numpy
+
 from .. import kit, ngspice
 
 BLOCK = "biasgen"
@@ -311,7 +313,7 @@ def _mirror(design, reference, copy, point):
         area = device.w * device.l * device.units
         gm_over_id = point[name]["gm"] / point[name]["ids"]
         terms += (AVT[device.kind] * gm_over_id) ** 2 / area + ABETA[device.kind] ** 2 / area
-    return math.sqrt(terms)
+    return numpy.sqrt(terms)
 
 
 def _pair_volts(design, first, second, point):
@@ -322,7 +324,7 @@ def _pair_volts(design, first, second, point):
         area = device.w * device.l * device.units
         id_over_gm = point[name]["ids"] / point[name]["gm"]
         volts += AVT[device.kind] ** 2 / area + (ABETA[device.kind] * id_over_gm) ** 2 / area
-    return math.sqrt(volts)
+    return numpy.sqrt(volts)
 
 
 def output_sigma(design, point, corner="typ", temp=27.0):
@@ -337,26 +339,99 @@ def output_sigma(design, point, corner="typ", temp=27.0):
     r2 = design.resistors["R2"].ohm(corner, temp)
     core = point["M4"]["ids"]
     loop = rs + 1 / point["M2"]["gm"] - 1 / point["M1"]["gm"]
-    if loop <= 0:
+    if numpy.ndim(loop) == 0 and loop <= 0:
         raise DesignError("the core's loop resistance is not positive: no stable operating point")
+    # arrays of designs get an infinite spread where the loop has no stable point
+    loop = numpy.where(loop > 0, loop, 0.0)
     core_volts = _pair_volts(design, "M1", "M2", point)
     core_mirror = _mirror(design, "M3", "M4", point) * core / point["M1"]["gm"]
-    core_rel = math.hypot(core_volts, core_mirror) / loop / core
+    with numpy.errstate(divide="ignore"):
+        core_rel = numpy.hypot(core_volts, core_mirror) / loop / core
 
     ptat = point["M5"]["ids"]
     ctat = point["M11"]["ids"]
     m7 = design.devices["M7"]
-    gate7 = AVT["nmos"] / math.sqrt(m7.w * m7.l * m7.units)
+    gate7 = AVT["nmos"] / numpy.sqrt(m7.w * m7.l * m7.units)
     feed7 = _mirror(design, "M3", "M10", point) * point["M7"]["ids"] / point["M7"]["gm"]
     ctat_from_core = core_rel * point["M7"]["ids"] / point["M7"]["gm"] / r2
-    ctat_abs = math.hypot(gate7 / r2, feed7 / r2)
+    ctat_abs = numpy.hypot(gate7 / r2, feed7 / r2)
 
     # the core error reaches the output through both legs, so it adds in phase
     correlated = core_rel * ptat + ctat_from_core
-    independent = math.sqrt((_mirror(design, "M3", "M5", point) * ptat) ** 2
+    independent = numpy.sqrt((_mirror(design, "M3", "M5", point) * ptat) ** 2
                             + (_mirror(design, "M9", "M11", point) * ctat) ** 2
                             + ctat_abs ** 2)
-    return math.hypot(correlated, independent) / (ptat + ctat)
+    sigma = numpy.hypot(correlated, independent) / (ptat + ctat)
+    return float(sigma) if numpy.ndim(sigma) == 0 else sigma
+
+
+# operating point on paper, from the device grids
+
+CORE_STEPS = 30
+PAPER_PASSES = 3
+
+
+def paper_point(design, point, grids):
+    """Output current and the mismatch model's values from the grids at one point, for a design or arrays.
+
+    The core current is the root of VGS1(I) = VGS2(I/K) + I Rs above the zero state, found by bisection
+    on the gate voltage of M1, and the CTAT branch by a few passes of fixed-point iteration. No simulation is run. A
+    leading axis of supplies (vdd given as a column) runs them together.
+    """
+    nmos, pmos = grids["nmos"], grids["pmos"]
+    devices = design.devices
+    vdd, temp, res = point["vdd"], point["temp"], point.get("res", "typ")
+    rs = design.resistors["RS"].ohm(res, temp)
+    r2 = design.resistors["R2"].ohm(res, temp)
+    m1, m2, m3 = devices["M1"], devices["M2"], devices["M3"]
+    shape = numpy.broadcast(vdd, rs).shape
+
+    # bisection on the gate voltage of M1: below the root M2's K units carry more than M1, above it less
+    pbias = vdd - 0.6
+    low = numpy.full(shape, 0.05)
+    high = numpy.full(shape, 1.25)
+    for _ in range(CORE_STEPS):
+        vgs1 = (low + high) / 2
+        current = nmos.current(m1.l, m1.w, 0.0, vgs1, vgs1)
+        drop = current * rs
+        copy = nmos.current(m2.l, m2.w, drop, numpy.maximum(pbias - drop, 0.05), vgs1 - drop) * m2.units
+        low = numpy.where(copy > current, vgs1, low)
+        high = numpy.where(copy > current, high, vgs1)
+    vgs1 = (low + high) / 2
+    current = nmos.current(m1.l, m1.w, 0.0, vgs1, vgs1)
+    vsg3 = pmos.vgs(current, m3.l, m3.w, 0.0, 0.5)
+    for _ in range(2):
+        vsg3 = pmos.vgs(current, m3.l, m3.w, 0.0, vsg3)
+
+    m7, m8, m9, m10 = devices["M7"], devices["M8"], devices["M9"], devices["M10"]
+    node_y = numpy.full(shape, 0.8)
+    node_x = numpy.full(shape, 0.5)
+    for _ in range(PAPER_PASSES):
+        feed = pmos.at(m10.l, m10.w, 0.0, numpy.maximum(vdd - node_y, 0.05), vsg3)["ids"] * m10.units
+        node_x = nmos.vgs(feed / m7.units, m7.l, m7.w, 0.0, node_y)
+        ctat_current = node_x / r2
+        vgs8 = nmos.vgs(ctat_current / m8.units, m8.l, m8.w, node_x, 0.4)
+        node_y = node_x + vgs8
+    vsg9 = pmos.vgs(ctat_current / m9.units, m9.l, m9.w, 0.0, 0.6)
+    vsg9 = pmos.vgs(ctat_current / m9.units, m9.l, m9.w, 0.0, vsg9)
+
+    load = vdd - LOAD_V
+    bias = {
+        "M1": (nmos, m1, 0.0, vgs1, vgs1),
+        "M2": (nmos, m2, current * rs, numpy.maximum(vdd - vsg3 - current * rs, 0.05), vgs1 - current * rs),
+        "M3": (pmos, m3, 0.0, vsg3, vsg3),
+        "M4": (pmos, devices["M4"], 0.0, vdd - vgs1, vsg3),
+        "M5": (pmos, devices["M5"], 0.0, load, vsg3),
+        "M7": (nmos, m7, 0.0, node_y, node_x),
+        "M9": (pmos, m9, 0.0, vsg9, vsg9),
+        "M10": (pmos, m10, 0.0, numpy.maximum(vdd - node_y, 0.05), vsg3),
+        "M11": (pmos, devices["M11"], 0.0, load, vsg9),
+    }
+    op = {}
+    for name, (grid, device, vsb, vds, vgs) in bias.items():
+        values = grid.at(device.l, device.w, vsb, vds, vgs)
+        op[name] = {"ids": values["ids"] * device.units, "gm": values["gm"] * device.units}
+    return op["M5"]["ids"] + op["M11"]["ids"], op
 
 
 # equation model

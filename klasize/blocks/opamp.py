@@ -530,10 +530,12 @@ def operating_point(design, corner, netlist_path, folder, ibias=None):
 def _loop_gain(frequency, a0, poles, zeros):
     s = 2j * numpy.pi * frequency
     value = a0 + 0j
-    for pole in poles:
-        value = value / (1 + s / (2 * numpy.pi * pole))
-    for zero in zeros:
-        value = value * (1 + s / (2 * numpy.pi * zero))
+    # a design on paper with a dead stage has zero poles, and its nan figures fail its constraints
+    with numpy.errstate(divide="ignore", invalid="ignore", over="ignore"):
+        for pole in poles:
+            value = value / (1 + s / (2 * numpy.pi * pole))
+        for zero in zeros:
+            value = value * (1 + s / (2 * numpy.pi * zero))
     return value
 
 
