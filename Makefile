@@ -56,15 +56,15 @@ tables: install
 size-hand: install
 	$(KLASIZE) size opamp --hand
 
-# the committed sizes come from this run; the journal in build/size/opamp/ lets it resume, and
-# --storage with a database URL shares the study with other processes
+# the model-led search with its convergence run at seed 2; the journal in build/size/opamp/ lets it resume,
+# and --storage with a database URL shares the study with other processes
 size: install
-	$(KLASIZE) size opamp --trials 400 --batch 16 --seed 1
+	$(KLASIZE) size opamp --trials 800 --batch 16 --seed 1
 
-# the committed reference comes from this run; a journal left in its work folder by other settings must be removed first
+# a journal left in the work folder by other settings must be removed first
 .PHONY: size-biasgen
 size-biasgen: install
-	$(KLASIZE) size biasgen --trials 800 --batch 16 --seed 1
+	$(KLASIZE) size biasgen --trials 400 --batch 16 --seed 1
 
 .PHONY: mismatch-biasgen
 mismatch-biasgen: install layouts

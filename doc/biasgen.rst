@@ -140,7 +140,9 @@ Sizing
 
 ``make size-biasgen`` (``klasize size biasgen --trials 800 --batch 16 --seed 1``) runs an Optuna study from the hand point. The objective is the drawn area (the Activ of every MOS PCell and the rppd bodies). The search varies M1 and M2 (one unit size and K), the size of the PMOS row (M3 to M6, M9, M11, M12, with M10 at half width), M7, and the lengths of the RS and R2 segments. At every one of the 27 points of the iout row (three corners, each at -40, 27 and 125 C and at 1.14, 1.2 and 1.26 V) both outputs must stay in 9 to 11 uA after they are moved by three times the sigma of the mismatch model at that point. Each candidate runs one deck a point on flat models (doc/sizer.rst).
 
-The committed sizes are those of trial 645, the least feasible area of the 800 trials (12 feasible, none failed), from the run on the tree of commit e731bdc. The hand point does not meet the mismatch constraint, because its outputs moved by three sigma leave the window at ss_hot and ff_cold.
+The committed sizes are those of trial 645, the least feasible area of the 800 trials (12 feasible, none failed), from the run on the tree of commit e731bdc. That study used Optuna's TPE sampler (``klasize size biasgen --search tpe`` today), and a clean clone of commit 8753273 gave the same trial again.
+
+The sized point has not converged. The same search with seed 2 finds no feasible trial in 800, and the model-led search of doc/sizer.rst reaches 189.1 um2 in 800 candidates with seed 1 and 193.6 um2 with seed 2, 39 percent less than the sized point (``klasize bench-search biasgen`` at commit cb0690f). The sized point stays committed because it is signed off, and the reference is sized again with its second tap tree. The hand point does not meet the mismatch constraint, because its outputs moved by three sigma leave the window at ss_hot and ff_cold.
 
 .. list-table::
    :header-rows: 1

@@ -173,17 +173,19 @@ The committed sizes are those of trial 381, the least feasible area of the 400 t
      - 924.5
      - 483.0
    * - floorplan estimate
-     - 2983
-     - 2244
+     - 1947
+     - 1829
    * - layout bounding box
      - 1950
      - 1829
 
-The drawn area halves, but the bounding box shrinks by only 6 percent, because the wells, the two tap rings, the guard ring and the clearances around Rz and Cc do not shrink with the devices. The floorplan estimate is 23 percent above the drawn box.
+The drawn area halves, but the bounding box shrinks by only 6 percent, because the wells, the two tap rings, the guard ring and the clearances around Rz and Cc do not shrink with the devices. The floorplan estimate now follows the placement of layout/opamp.py. The study that found the sized point held an earlier estimate, which gave 2983 and 2244 um2, 23 percent above the drawn box. The area row bound on no trial under either estimate.
 
 Two constraints bind on the sized point. In the study's report the loop bench on the schematic gives 57.55 dB of gain at ss_hot and 12 uA against the 57 dB held, and the offset model gives 1.575 mV at ss_hot against 1.6 mV. One of the two is the least margin at every point. The optimiser cut Cc to 0.37 pF and shortened M6 to 0.19 um, so GBW at tt rose from 19.7 to 27.3 MHz and the phase margin fell by about 10 degrees. The stretch rows psrr and noise, which are not constraints of the study, were met on the hand point and are missed on the sized point (see Results).
 
-The run was repeated from an empty journal (``klasize size opamp --trials 400 --batch 16 --seed 1 --work build/size/repro --workers 4`` on the tree of commit 1fac8e7) and gave the same trial and the same sizes. Of the 400 trials, 168 met every constraint and one had a failed simulation, and the run took 556 s with four workers.
+The run was repeated from an empty journal (``klasize size opamp --trials 400 --batch 16 --seed 1 --work build/size/repro --workers 4`` on the tree of commit 1fac8e7) and gave the same trial and the same sizes. Of the 400 trials, 168 met every constraint and one had a failed simulation, and the run took 556 s with four workers. That study used Optuna's TPE sampler, which is ``klasize size opamp --search tpe`` today.
+
+The sized point has not converged. The same search with seed 2 and the same 400 trials reaches 554.8 um2, 15 percent more. A longer TPE study (1600 trials, seed 2) reaches 370.9 um2, and the model-led search of doc/sizer.rst reaches 310.5 um2 in 800 candidates, 36 percent less than the sized point (``klasize bench-search opamp`` at commit cb0690f). The sized point stays committed because it is signed off, and the op-amp is sized again with its operating window.
 
 Model agreement
 ---------------

@@ -15,14 +15,107 @@ The search runs in two stages.
 
 The proposals enter the Optuna study as queued trials, so the journal, resumption and shared storage work as they do for TPE. The history that the correction reads is the study's completed trials, with each trial's violations kept in its attributes. ``klasize size BLOCK --search tpe`` runs Optuna's TPE sampler alone, as before.
 
-MEASURED_SEARCH
+The two searches were measured against each other with ``make bench-search`` (``klasize bench-search opamp``) and ``klasize bench-search biasgen``, which run each search at seeds 1 and 2 for 800 trials in batches of 16 and read the least feasible drawn area after 100, 200, 400 and 800 simulated candidates. The studies ran on the working tree that became commit cb0690f, and the tables were read on that commit (build/perf/search.txt and build/perf/search-biasgen.txt).
+
+.. list-table:: Op-amp, least feasible drawn area (um2)
+   :header-rows: 1
+
+   * - Search, seed
+     - 100
+     - 200
+     - 400
+     - 800
+   * - TPE, 1
+     - 563.4
+     - 530.4
+     - 483.0
+     - 442.7
+   * - TPE, 2
+     - 665.8
+     - 613.0
+     - 554.8
+     - 451.8
+   * - model, 1
+     - 334.9
+     - 328.0
+     - 327.5
+     - 310.5
+   * - model, 2
+     - 344.6
+     - 328.2
+     - 316.9
+     - 314.7
+
+.. list-table:: Reference, least feasible drawn area (um2)
+   :header-rows: 1
+
+   * - Search, seed
+     - 100
+     - 200
+     - 400
+     - 800
+   * - TPE, 1
+     - none
+     - none
+     - none
+     - 315.8
+   * - TPE, 2
+     - none
+     - none
+     - none
+     - none
+   * - model, 1
+     - 213.8
+     - 203.5
+     - 194.9
+     - 189.1
+   * - model, 2
+     - 201.8
+     - 201.8
+     - 193.8
+     - 193.6
+
+The model search was kept as the default. On the op-amp it reaches in 100 candidates less area than TPE in 800, and below the 370.9 um2 that TPE found in 1600 trials with seed 2. On the reference, TPE found 12 feasible candidates in 800 trials with seed 1 and none with seed 2, because the window with three sigma of mismatch leaves a thin feasible region, while the model search found feasible points within its first 100 candidates with both seeds. The best area now known for the op-amp's committed specification is 310.5 um2 (model, seed 1, 800 candidates). At 400 candidates the model search is 2.1 percent above it with seed 2 and 5.5 percent with seed 1, so the target of 2 percent at 400 candidates is missed by both seeds (signoff/pending, sizing:search_target). With seed 1 the least area stayed at 327.5 to 328.0 um2 from candidate 140 to 500, while the trust region worked along one stretch of the gain, phase-margin and offset boundary, and it fell to 310.5 um2 after the region moved.
+
+The floorplan estimate follows the placement of layout/opamp.py, and on 24 designs laid out by that script (tests/cases/opamp_boxes.toml, checked by tests/test_floorplan.py) it lies within 0.25 percent of the drawn box. The reference has no floorplan estimate.
 
 Convergence
 -----------
 
 ``klasize size`` runs a second study with the next seed and the same budget after the first, in the work folder's second/ (or as study BLOCK-seedN in a shared database), and ends its report with both least areas and the gap between them, relative to the smaller. A gap of at most 2 percent prints CONVERGENCE PASS. A larger gap, or a second run that found no feasible trial, prints CONVERGENCE FAIL and the command exits 1 after it has written the design. ``--second-seed none`` skips the second run, which fails the check. Among feasible trials whose drawn areas lie within 1 percent of the least, the one with the smallest floorplan estimate is taken.
 
-BUDGET_TEXT
+The default budgets were set by that rule. A run with seed 2 and four times the candidates was continued from the seed-2 study of ``klasize bench-search`` (``klasize size BLOCK --trials 3200 --seed 2 --second-seed none --work build/perf/search/BLOCK/model-seed2`` with the search of commit cb0690f, stopped after 2600 candidates for the reference).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Budget
+     - Seed 1 at the budget (um2)
+     - Seed 2 at four times the budget (um2)
+     - Less area with seed 2
+   * - opamp
+     - 400
+     - 327.5
+     - 306.9
+     - 6.3 percent
+   * - opamp
+     - 800
+     - 310.5
+     - 303.1
+     - 2.4 percent
+   * - biasgen
+     - 200
+     - 203.5
+     - 193.6
+     - 4.9 percent
+   * - biasgen
+     - 400
+     - 194.9
+     - 192.7
+     - 1.1 percent
+
+``make size-biasgen`` runs 400 candidates, which meets the rule. ``make size`` runs 800, the largest budget that was measured, and misses the rule by 0.4 percent (signoff/pending, sizing:budget). A larger budget was not measured, because its check needs 6400 candidates with the second seed.
 
 Runs
 ----

@@ -7,7 +7,7 @@ import pytest
 
 from klasize import optimize, search, tables
 
-# least x + y with x y >= 16 on a 0.01 grid: x = y = 4, area 8 (by hand)
+# least x + y with x y >= 16 on a 0.01 grid: its analytic minimum is x = y = 4, area 8
 SPACE = {"x": (1.0, 10.0, 0.01), "y": (1.0, 10.0, 0.01)}
 LEAST = 8.0
 
@@ -54,7 +54,7 @@ def test_ranking_puts_the_feasible_first_by_area_in_both_orders():
 
 # the start on the model and the corrected search
 
-def test_the_model_start_reaches_the_least_area_known_by_hand():
+def test_the_model_start_reaches_the_analytic_least_area():
     finder = search.Search(SPACE, exact, seed=1)
     best = finder.start(8)
     first = simulate(finder, best[0])

@@ -33,12 +33,13 @@ PDK_ROOT must hold ihp-sg13g2 (the Makefile defaults to /opt/pdk), and every sim
 |---|---|---|
 | kit tables | `klasize tables` | build/tables/*.npz (gm/ID, gm/gds, ID/W and capacitances against L and VGS at tt) |
 | op-amp hand sizing | `klasize size opamp --hand` | designs/opamp.hand.toml, build/size/opamp/paper.md |
-| op-amp optimisation | `make size` (`klasize size opamp --trials 400 --batch 16 --seed 1`) | designs/opamp.toml, build/size/opamp/report.md |
-| reference optimisation | `make size-biasgen` (`klasize size biasgen --trials 800 --batch 16 --seed 1`) | designs/biasgen.toml, build/size/biasgen/report.md |
+| op-amp optimisation | `make size` (`klasize size opamp --trials 800 --batch 16 --seed 1`) | designs/opamp.toml, build/size/opamp/report.md with the convergence check |
+| reference optimisation | `make size-biasgen` (`klasize size biasgen --trials 400 --batch 16 --seed 1`) | designs/biasgen.toml, build/size/biasgen/report.md with the convergence check |
 | flat model proof | `make prove-flat` | klasize/flat_proof.toml (every bench of both blocks on the flat models against the kit) |
 | on-paper budget | `klasize budget opamp` | the equation model of the committed op-amp at every point |
 | model agreement | `make check-model` | the op-amp model's GBW, p2 and z against ngspice at every corner |
 | sizer benchmark | `make bench-sizer` | build/perf/sizer.txt (`speedup = X` against the plain decks on the kit's subcircuits) |
+| search benchmark | `make bench-search` | build/perf/search.txt (least area after 100 to 800 candidates, both searches, two seeds) |
 | netlists | `make netlists` (`klasize netlist BLOCK`) | cells/BLOCK.spice |
 | benches | `make benches` (`klasize benches BLOCK`) | benches/BLOCK/*.sp |
 | layouts | `make layouts` (`klayout -zz -r layout/BLOCK.py`) | build/gds/BLOCK.gds |
@@ -51,7 +52,7 @@ PDK_ROOT must hold ihp-sg13g2 (the Makefile defaults to /opt/pdk), and every sim
 | macromodel | `make va` (`klasize va opamp`) | va/opamp.va compiled by OpenVAF, fitted and compared with the sign-off figures |
 | layout pictures | `make picture` | doc/*_layout.png |
 
-The optimiser reads the kit's corner sections once a run into flat model files and proves them equal to the kit's subcircuits (doc/sizer.rst). On this machine (8 cores, 4 workers, the default) `make size` took 323 s and `make size-biasgen` 356 s on a clean clone of commit 8753273, and both wrote the committed designs again unchanged. A study can be spread over several processes or machines with `--storage` and a database URL, as doc/sizer.rst describes.
+The optimiser is led by the equation model on device grids and corrected by the simulations it runs, and it reads the kit's corner sections once a run into flat model files proven equal to the kit's subcircuits (doc/sizer.rst). Each sizing runs a second study with the next seed and the same budget and ends in CONVERGENCE PASS or FAIL. The budgets are 800 candidates for the op-amp and 400 for the reference. On this machine with 4 workers (the default on 8 cores), one 800-candidate op-amp study took 1536 to 1585 s and one 400-candidate reference study about 980 s with the search of commit cb0690f, so `make size` takes about 53 minutes and `make size-biasgen` about 33, with another sizing of 4 workers running beside them. The committed designs came from Optuna's TPE search (`klasize size BLOCK --search tpe` with 400 and 800 trials) and are not the least areas that the search now finds (doc/opamp.rst and doc/biasgen.rst). A study can be spread over several processes or machines with `--storage` and a database URL.
 
 cells/, benches/, designs/ and lef/ are generated and committed, and each file names its generator in its first line. The one exception is the reference's start point designs/biasgen.hand.toml, which no command writes: its sizes were taken from ngspice sweeps of the summed current. A test holds the committed netlists and benches equal to a fresh generation. symbols/ holds the xschem symbols of both blocks, and va/ the op-amp's Verilog-A macromodel.
 
