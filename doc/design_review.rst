@@ -19,22 +19,22 @@ First review
      - A beta multiplier without its start-up branch starts by itself on leakage when hot, so the start-up fault can only be caught at the -40 C items, where a plain PTAT core also failed the startup row.
      - blocks sign-off
      - The reference sums a PTAT and a CTAT current, the startup bench reads the outputs 5 us after release, and the fault is expected at the -40 C items.
-     - Not built yet. The startup table with and without the start-up device on the extracted netlist, and the startup_removed fault (pending: biasgen:*, fault:startup_removed).
+     - The startup table of doc/biasgen.rst, with and without MS3 on the extracted netlist at commit e731bdc, where the core stays at 0.10 uA at ss_hot, -40 C and 1.14 V without it. The faults check of ``signoff run signoff/biasgen.toml`` catches startup_removed in every CI run (at commit 43b5857 among others).
    * - R2
      - The cmim PCell has its plates on Metal5 and TopMetal1, so routing on Metal1 to Metal3 leaves Cc floating and LVS fails.
      - blocks sign-off
      - layout/opamp.py reaches the Metal5 plate (OUT) and the TopMetal1 plate (nz) through via stacks, counted in the floorplan estimate.
-     - The drc and lvs checks of ``signoff run signoff/opamp.toml`` (cap_cmim between nz and OUT). The LEF obstructions are not built yet (pending: handover:lef).
+     - The drc and lvs checks of ``signoff run signoff/opamp.toml`` (cap_cmim between nz and OUT), and its lef check on lef/opamp.lef with obstructions on Metal1 to TopMetal1, in every CI run.
    * - R3
      - Halving Cc raises GBW, so a fault named on the GBW row can never be caught.
      - blocks sign-off
      - The cc_half fault names the pm row only.
-     - Not built yet (pending: fault:cc_half).
+     - The faults check of ``signoff run signoff/opamp.toml`` catches cc_half on spec:pm (40.95 deg at ff_cold at commit 1fac8e7), in every CI run.
    * - R4
      - With the zero far above the crossing, shorting Rz costs only 2 to 3 degrees.
      - blocks sign-off
      - Rz is set at pole-zero cancellation with C1 counted, 1/gm6 + 1/(2 pi Cc p2), taken as the largest value over the seven points (``klasize size opamp --hand``).
-     - The rz_short fault is not planted yet (pending: fault:rz_short). The cancellation value is compared with a hand calculation in tests/test_model.py.
+     - The faults check of ``signoff run signoff/opamp.toml`` catches rz_short on spec:pm (46.99 deg at ff_cold at commit 1fac8e7), in every CI run. The cancellation value is compared with a hand calculation in tests/test_model.py.
    * - R5
      - The mismatch library gives one device's sigma, so a pair's difference is sqrt(2) larger, and a 40-sample sigma is too noisy to size on.
      - blocks sign-off
@@ -44,7 +44,7 @@ First review
      - Leaving C1 out of the second pole puts p2 off by a factor of 2 once M6 is longer than about 1 um.
      - wrong result
      - The model uses p2 = gm6 Cc/(2 pi (C1 C2 + Cc (C1 + C2))) with C1 from the operating point, and keeps the PMOS devices short.
-     - tests/test_model.py (p2 with C1 against a hand calculation). The agreement with a fit of ngspice .ac is not built yet (pending: sizing:model_agreement).
+     - tests/test_model.py (p2 with C1 against a hand calculation), and ``klasize check-model opamp`` at commit 1fac8e7, where p2 of the model lies 1.40 to 1.44 times the fit of ngspice .ac on the sized point and inside the factor of 1.5 at every locked corner (doc/opamp.rst). tests/cases/opamp_m6_1um.toml is the 1 um M6 case.
    * - R7
      - ngspice exits 0 after a failed measure and after a .pz that gives up.
      - wrong result

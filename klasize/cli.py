@@ -89,10 +89,12 @@ def command_optimise(args, block, limits):
     start = block.load(args.start)
     work = Path(args.work)
     settings = dict(workers=_workers(args.workers), storage=args.storage, method=args.search)
+    if block is opamp:
+        settings["window_v"] = args.window / 1000
     study = sizer.run(limits, start, args.trials, args.batch, args.seed, work, **settings)
     best = optimize.best_trial(study)
     command = (f"klasize size {args.block} --search {args.search} --trials {args.trials} --batch {args.batch} "
-               f"--seed {args.seed}")
+               f"--seed {args.seed}" + (f" --window {args.window:g}" if block is opamp else ""))
     if args.storage:
         command += f" --storage {optimize.storage_for(args.storage, work).render_as_string(hide_password=True)}"
     text = sizer.report(study, start, limits, command)
@@ -297,6 +299,8 @@ def parser():
     sub.add_argument("--second-seed", type=_seed, default=None,
                      help="seed of the convergence run with the same budget (default seed + 1; 'none' skips it, "
                           "which fails the convergence check)")
+    sub.add_argument("--window", type=float, default=150.0,
+                     help="op-amp: half width in mV of the input window about VDD/2 that every row must hold")
     sub.add_argument("--search", choices=["model", "tpe"], default="model",
                      help="the equation model corrected by the simulations (default), or Optuna's TPE alone")
     sub.add_argument("--storage", default=None,

@@ -491,7 +491,7 @@ def mismatch_table(path, row):
     return lines[0][2:], table, biasgen.judge_mismatch(rows, row.min, row.max)
 
 
-def monte_carlo(block, limits, lines, mismatch_path, source):
+def monte_carlo(block, limits, lines, mismatch_path, source, mc500_path="build/mc500/report.txt"):
     text = ["## Monte Carlo", ""]
     sampled = [line for line in lines if line.row.samples]
     for line in sampled:
@@ -517,9 +517,35 @@ def monte_carlo(block, limits, lines, mismatch_path, source):
         else:
             text.append(f"Monte Carlo mismatch was not run for this block: {mismatch_path} is missing. "
                         f"`make mismatch-biasgen` makes it.")
+    elif block == "opamp":
+        text.append(mc500_text(mc500_path))
     elif not sampled:
         text.append("No row of this block is taken over mismatch samples.")
     return text + [""]
+
+
+MC500 = re.compile(r"^vos_mv sigma (\S+) mV, standard error (\S+) mV", re.M)
+MC500_SAMPLES = re.compile(r"^samples (\d+) in", re.M)
+MC500_NETLIST = re.compile(r"^netlist (\S+), corner (\S+)", re.M)
+
+
+def mc500_text(path):
+    """A sentence with the sigma of the larger Monte Carlo run beside the sign-off's 40 samples."""
+    path = Path(path)
+    if not path.is_file():
+        return (f"The larger Monte Carlo run was not made for this sheet: {path} is missing, and `make mc500` "
+                f"makes it. A 40-sample sigma has a relative standard error near 11 percent.")
+    report = path.read_text()
+    found, samples, netlist = MC500.search(report), MC500_SAMPLES.search(report), MC500_NETLIST.search(report)
+    if not (found and samples and netlist):
+        raise DatasheetError(f"{path} is garbled: no sigma, sample count or netlist line")
+    try:
+        sigma, error = float(found.group(1)), float(found.group(2))
+    except ValueError:
+        raise DatasheetError(f"{path} is garbled: {found.group(0)!r}") from None
+    return (f"`make mc500` gives an offset sigma of {sigma:.3f} mV (standard error {error:.3f} mV) over "
+            f"{samples.group(1)} samples of {netlist.group(1)} at {netlist.group(2)}, read from {path}. A 40-sample "
+            f"sigma has a relative standard error near 11 percent, so the sign-off figure above can read well under it.")
 
 
 # the sheet
@@ -614,6 +640,59 @@ def render(block, title, paragraph, ports, limits, lines, report, sources, run, 
     return "\n".join(text).rstrip("\n") + "\n"
 
 
+def input_range(limits, netlist, scratch, out_dir, workers=2):
+    """The span of VCM over which every binding row holds at each locked corner, and loop gain against VCM."""
+    from . import window
+
+    scratch, out_dir = Path(scratch), Path(out_dir)
+    sweeps = window.run(limits.corners, netlist, scratch / "window", workers)
+    window.write(scratch / "window.txt", sweeps, f"klasize datasheet opamp on {netlist}")
+    spans = {}
+    for corner in limits.corners:
+        if corner["name"] not in sweeps:
+            raise DatasheetError(f"no run of the input sweep came back at {corner['name']}")
+        spans[corner["name"]] = window.span(limits, corner["name"], corner["vdd"], sweeps[corner["name"]])
+    narrow, narrow_span = window.narrowest(spans)
+    rows = []
+    for name, found in spans.items():
+        if found is None:
+            rows.append(f"| {name} | none | none | 0 |")
+        else:
+            rows.append(f"| {name} | {found[0]:.3f} | {found[1]:.3f} | {1000 * (found[1] - found[0]):.0f} |")
+    text = ["## Input range", "",
+            f"The input range is the span of VCM, in steps of {1000 * window.STEP_V:g} mV about VDD/2, over which the "
+            f"gain, GBW, phase-margin and supply-current rows all hold at IBIAS of 10 uA, from the loop and dc benches "
+            f"on {netlist}. In the unity follower VCM is also the output voltage. The offset row is left out, because "
+            f"it is a spread over mismatch samples. The sweep reaches {1000 * window.SPAN_V:g} mV each side of VDD/2, "
+            f"and its figures are in {scratch / 'window.txt'}.", "",
+            "| Corner | Lowest VCM (V) | Highest VCM (V) | Width (mV) |", "|---|---|---|---|", *rows, ""]
+    if narrow_span is None:
+        text.append(f"The rows do not hold at VDD/2 at {narrow}, so the block has no input range there.")
+    else:
+        text.append(f"The narrowest range is {narrow_span[0]:.3f} to {narrow_span[1]:.3f} V, at {narrow}.")
+    text.append("")
+
+    pyplot = _pyplot()
+    figure, axes = pyplot.subplots(figsize=PLOT_SIZE_IN)
+    colours = ["tab:blue", "tab:red", "tab:green", "tab:orange"]
+    for colour, corner in zip(colours, limits.corners):
+        sweep = sweeps[corner["name"]]
+        offsets = sorted(offset for offset in sweep if "gain_db" in sweep[offset])
+        axes.plot([corner["vdd"] / 2 + offset for offset in offsets], [sweep[offset]["gain_db"] for offset in offsets],
+                  color=colour, marker=".", label=corner["name"])
+    axes.axhline(limits.row("gain").min, color="grey", linewidth=0.8, linestyle="--")
+    axes.set_xlabel("VCM (V)")
+    axes.set_ylabel("loop gain at 10 Hz (dB)")
+    axes.set_title("opamp loop gain against the input common-mode voltage, extracted netlist")
+    axes.grid(True, linewidth=0.3)
+    axes.legend()
+    figure.tight_layout()
+    path = _save(pyplot, figure, out_dir / "opamp_window.png")
+    caption = ("Loop gain of the unity follower at 10 Hz against VCM at each locked corner, from benches/opamp/loop.sp "
+               "with the input moved by dvcm. The dashed line is the gain row.")
+    return text, (path, "Loop gain against VCM", caption), spans
+
+
 def build(block, root=".", run_dir=None, out=None, limits_path=None, config_path=None, scratch=None,
           netlist=None, mismatch_path=None, picture=None, document=None, plots=True):
     """Write doc/datasheet/BLOCK.md from the last sign-off run of the block."""
@@ -649,10 +728,14 @@ def build(block, root=".", run_dir=None, out=None, limits_path=None, config_path
         if gds.is_file() and netlist.stat().st_mtime < gds.stat().st_mtime:
             raise DatasheetError(f"{netlist} is older than {gds}; run signoff extract {config_path}")
         figures = opamp_plots(limits, netlist, scratch, out.parent)
+        ranges, plot, _spans = input_range(limits, netlist, scratch, out.parent)
+        figures.append(plot)
     elif plots and block == "biasgen":
         figures = biasgen_plots(limits, values, out.parent, f"{values_path.as_posix()} (`signoff run {config_path}`)")
 
     mismatch = monte_carlo(block, limits, lines, mismatch_path, f"`signoff run {config_path}`")
+    if plots and block == "opamp":
+        mismatch = ranges + mismatch
     layout = layout_section(block, report, out, picture)
     text = render(block, title, paragraph, ports, limits, lines, report, sources, run, config_path,
                   figures, mismatch, layout, out, netlist if block == "opamp" else None)

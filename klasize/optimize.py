@@ -31,6 +31,10 @@ SPACE = {
 }
 BENCHES = ["loop", "dc"]
 STUDY = "opamp"
+# the study holds every binding row at the ends and the middle of the IBIAS range that the reference can
+# give at the crossings, and at both ends of the input window about VDD/2
+CURRENTS_UA = [7.5, 10.0, 13.0]
+WINDOW_V = 0.15
 
 
 class OptimiserError(Exception):
@@ -124,8 +128,14 @@ def _names(bench):
     return names
 
 
-def evaluate(designs, points, currents, work_dir, workers=2, library=None):
-    """Loop and dc benches of every candidate at every point and IBIAS current, one run each.
+def where(key):
+    """A point, IBIAS current and input offset from VDD/2 as text: 'ss_hot 12uA' or 'ss_hot 12uA +150mV'."""
+    point, current, offset = key
+    return f"{point} {current:g}uA" + (f" {1000 * offset:+.0f}mV" if offset else "")
+
+
+def evaluate(designs, points, currents, work_dir, workers=2, library=None, offsets=(0.0,)):
+    """Loop and dc benches of every candidate at every point, IBIAS current and input offset, one run each.
 
     Each run is the committed bench deck with the candidate's netlist. The library gives the model
     lines: flat models by default, or the kit's own subcircuits for the plain baseline. The folder
@@ -134,22 +144,23 @@ def evaluate(designs, points, currents, work_dir, workers=2, library=None):
     work_dir = Path(work_dir)
     own = library is None
     library = library or flat.Library(work_dir / "models", generator="klasize size opamp")
-    jobs = [(index, point, current, bench) for index in range(len(designs)) for point in points
-            for current in currents for bench in BENCHES]
+    jobs = [(index, point, current, offset, bench) for index in range(len(designs)) for point in points
+            for current in currents for offset in offsets for bench in BENCHES]
 
     def one(job):
-        index, point, current, bench = job
+        index, point, current, offset, bench = job
         deck = opamp.BENCHES[bench].deck(extra=offset_probes(designs[index]) if bench == "dc" else None)
         deck = deck.replace(".param ibias=10u\n", f".param ibias={current:g}u\n")
+        deck = deck.replace(".param dvcm=0\n", f".param dvcm={offset:g}\n")
         header = library.header(point, opamp.netlist(designs[index], generator="klasize size opamp"))
-        folder = work_dir / f"c{index:03d}_{point['name']}_{current:g}uA_{bench}"
+        folder = work_dir / f"c{index:03d}_{point['name']}_{current:g}uA_{1000 * offset:+.0f}mV_{bench}"
         result = ngspice.run(ngspice.with_header(deck, header), folder)
         try:
             outcome = ngspice.expect(result, _names(bench))
             shutil.rmtree(folder)
         except ngspice.SimulationError as error:
             outcome = str(error)
-        return bench, point["name"], index, current, outcome, ngspice.stepped(result)
+        return bench, (point["name"], current, offset), index, outcome, ngspice.stepped(result)
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
         outcomes = list(pool.map(one, jobs))
@@ -157,14 +168,14 @@ def evaluate(designs, points, currents, work_dir, workers=2, library=None):
         library.clear()
 
     evaluations = [Evaluation() for _ in designs]
-    for bench, point, index, current, outcome, stepped in outcomes:
+    for bench, key, index, outcome, stepped in outcomes:
         evaluation = evaluations[index]
         evaluation.runs += 1
         evaluation.stepped += stepped
         if isinstance(outcome, str):
-            evaluation.failure = evaluation.failure or f"{bench} at {point} {current:g}uA: {outcome}"
+            evaluation.failure = evaluation.failure or f"{bench} at {where(key)}: {outcome}"
             continue
-        figures = evaluation.figures.setdefault((point, current), {})
+        figures = evaluation.figures.setdefault(key, {})
         figures.update(outcome)
         if bench == "dc":
             figures["offset_mv"] = offset_from(designs[index], outcome)
@@ -190,7 +201,7 @@ def constraints(design, evaluation, limits):
             result[row] = ((design.bbox_estimate_um2() - high) / scale, "floorplan")
             continue
         worst = (-math.inf, "")
-        for (point, current), figures in evaluation.figures.items():
+        for key, figures in evaluation.figures.items():
             value = figures.get(figure)
             if value is None or not math.isfinite(value):
                 violation = 1.0
@@ -199,7 +210,7 @@ def constraints(design, evaluation, limits):
             else:
                 violation = (value - high) / scale
             if violation > worst[0]:
-                worst = (violation, f"{point} {current:g}uA")
+                worst = (violation, where(key))
         if not evaluation.figures:
             worst = (1.0, "no figures")
         result[row] = worst
@@ -207,9 +218,9 @@ def constraints(design, evaluation, limits):
 
 
 def binding_at_points(evaluation, limits):
-    """For each point and current, the row with the least margin."""
+    """For each point, current and input offset, the row with the least margin."""
     table = {}
-    for (point, current), figures in evaluation.figures.items():
+    for key, figures in evaluation.figures.items():
         least = None
         for row, (figure, low, high) in bounds(limits).items():
             if figure not in figures:
@@ -218,7 +229,7 @@ def binding_at_points(evaluation, limits):
             margin = (figures[figure] - low) / scale if low is not None else (high - figures[figure]) / scale
             if least is None or margin < least[1]:
                 least = (row, margin, figures[figure])
-        table[(point, current)] = least
+        table[key] = least
     return table
 
 
@@ -282,7 +293,7 @@ def _connect(parsed):
             time.sleep(1 + attempt)
 
 
-def open_study(name, start_params, trials, batch, seed, work_dir, storage=None, method="tpe"):
+def open_study(name, start_params, trials, batch, seed, work_dir, storage=None, method="tpe", conditions=None):
     """The Optuna study, new with the start point queued first, or joined or resumed.
 
     The journal in work_dir serves one process, so trials that it holds as running were left by an
@@ -306,7 +317,7 @@ def open_study(name, start_params, trials, batch, seed, work_dir, storage=None, 
         where = parsed
     sampler = optuna.samplers.TPESampler(seed=seed, multivariate=True, constant_liar=True,
                                          n_startup_trials=min(32, trials))
-    settings = {"batch": batch, "start": start_params, "search": method}
+    settings = {"batch": batch, "start": start_params, "search": method, **(conditions or {})}
     try:
         study = optuna.create_study(study_name=name, storage=backend, sampler=sampler, direction="minimize")
         study.set_user_attr("settings", settings)
@@ -443,11 +454,12 @@ class Sizer:
     block = opamp.BLOCK
     space = SPACE
 
-    def __init__(self, limits, start, tables_dir="build/tables"):
+    def __init__(self, limits, start, tables_dir="build/tables", window_v=WINDOW_V, currents=CURRENTS_UA):
         self.limits = limits
         self.start = start
         self.points = limits.points()
-        self.currents = sorted({start.ibias_ua, *start.ibias_range_ua})
+        self.currents = list(currents)
+        self.offsets = [0.0] if window_v == 0 else [-window_v, 0.0, window_v]
         self.tables_dir = tables_dir
         self.paper = None
 
@@ -456,14 +468,14 @@ class Sizer:
 
         if self.paper is None:
             self.paper = Problem(self.limits, self.points, self.currents, tables.Grids(self.tables_dir),
-                                 self.start.ibias_range_ua)
+                                 self.offsets)
         return self.paper
 
     def design(self, params):
-        return design_from(params, self.start.ibias_range_ua)
+        return design_from(params, (min(self.currents), max(self.currents)))
 
     def evaluate(self, designs, folder, workers, library):
-        return evaluate(designs, self.points, self.currents, folder, workers, library)
+        return evaluate(designs, self.points, self.currents, folder, workers, library, self.offsets)
 
     def judge(self, trial, design, evaluation):
         """The constraint of each binding row; the trial keeps the worst points and the binding rows."""
@@ -472,16 +484,19 @@ class Sizer:
         trial.set_user_attr("worst", {row: [value, where] for row, (value, where) in violations.items()})
         trial.set_user_attr("failure", evaluation.failure)
         trial.set_user_attr("bbox", design.bbox_estimate_um2())
-        trial.set_user_attr("binding", [[point, current, *least] for (point, current), least
+        trial.set_user_attr("binding", [[*key, *least] for key, least
                                         in binding_at_points(evaluation, self.limits).items() if least])
         return {row: value for row, (value, _where) in violations.items()}
 
 
 def run(limits, start, trials, batch, seed, work_dir, workers=2, log=sys.stdout, storage=None, method="model",
-        name=STUDY):
-    """Least drawn area over every point, from the start design, with a fixed trial count and seed."""
-    study = open_study(name, params_of(start), trials, batch, seed, work_dir, storage, method)
-    return drive(study, Sizer(limits, start), trials, batch, seed, work_dir, workers, log, method)
+        name=STUDY, window_v=WINDOW_V):
+    """Least drawn area over every point, IBIAS current and input offset, from the start design, with a
+    fixed trial count and seed."""
+    sizer = Sizer(limits, start, window_v=window_v)
+    conditions = {"currents_ua": sizer.currents, "offsets_v": sizer.offsets}
+    study = open_study(name, params_of(start), trials, batch, seed, work_dir, storage, method, conditions)
+    return drive(study, sizer, trials, batch, seed, work_dir, workers, log, method)
 
 
 def progress(study, trials, begun, log):
@@ -495,7 +510,7 @@ def progress(study, trials, begun, log):
 
 
 def best_design(trial, start):
-    return design_from(trial.params, start.ibias_range_ua)
+    return design_from(trial.params, (min(CURRENTS_UA), max(CURRENTS_UA)))
 
 
 # drawn areas this close count as equal, and the smaller floorplan estimate is taken among them
@@ -586,7 +601,7 @@ def report(study, start, limits, command):
     if best is None:
         lines += ["| least feasible area | none |", ""]
         return "\n".join(lines) + "\n"
-    design = design_from(best.params, start.ibias_range_ua)
+    design = best_design(best, start)
     lines += [
         f"| least feasible area | {best.value:.1f} um2 (trial {best.number}) |",
         f"| bounding-box estimate | {design.bbox_estimate_um2():.0f} um2 |",
@@ -599,9 +614,9 @@ def report(study, start, limits, command):
     for row, (value, where) in best.user_attrs["worst"].items():
         lines.append(f"| {row} | {value:.4f} | {where} |")
     lines += ["", "Binding row at each point on the best trial (margin normalised to the limit, after the kept margins):",
-              "", "| Point | IBIAS (uA) | Row | Margin | Value |", "|---|---|---|---|---|"]
-    for point, current, row, margin, value in best.user_attrs.get("binding", []):
-        lines.append(f"| {point} | {current:g} | {row} | {margin:.4f} | {value:.4g} |")
+              "", "| Point | IBIAS (uA) | VCM - VDD/2 (mV) | Row | Margin | Value |", "|---|---|---|---|---|---|"]
+    for point, current, offset, row, margin, value in best.user_attrs.get("binding", []):
+        lines.append(f"| {point} | {current:g} | {1000 * offset:+.0f} | {row} | {margin:.4f} | {value:.4g} |")
     return "\n".join(lines) + "\n"
 
 
@@ -647,9 +662,9 @@ def difference(baseline, other):
         for key in sorted(set(first.figures) | set(second.figures)):
             listed = [{name: [value] for name, value in figures.get(key, {}).items()} for figures in
                       (first.figures, second.figures)]
-            relative, where = flat.compare(*listed)
+            relative, at = flat.compare(*listed)
             if relative > worst[0]:
-                worst = (relative, f"candidate {index} {key[0]} {key[1]:g}uA {where}")
+                worst = (relative, f"candidate {index} {where(key)} {at}")
     return worst
 
 
@@ -718,19 +733,20 @@ PAPER_FIGURES = {"gbw_mhz": "unity_mhz"}
 class Problem:
     """The op-amp's constraints as columns of violations, on paper and from simulated figures."""
 
-    def __init__(self, limits, points, currents, grids, ibias_range_ua=(9.0, 12.0)):
+    def __init__(self, limits, points, currents, grids, offsets=(0.0,)):
         self.limits = limits
         self.points = points
         self.currents = list(currents)
+        self.offsets = list(offsets)
         self.grids = grids
-        self.ibias_range_ua = ibias_range_ua
         self.bounds = bounds(limits)
         self.keys = []
         for row, (figure, _low, _high) in self.bounds.items():
             if figure == "bbox_um2":
-                self.keys.append((row, None, None))
+                self.keys.append((row, None))
             else:
-                self.keys += [(row, point["name"], current) for point in points for current in self.currents]
+                self.keys += [(row, (point["name"], current, offset)) for point in points
+                              for current in self.currents for offset in self.offsets]
 
     def _violation(self, row, value):
         figure, low, high = self.bounds[row]
@@ -743,16 +759,20 @@ class Problem:
     def paper(self, values):
         from . import search
 
-        design = stacked(values, self.ibias_range_ua)
-        figures = opamp.evaluate_on_paper(design, self.points, self.currents, self.grids)
+        design = stacked(values, (min(self.currents), max(self.currents)))
+        figures = {}
+        for offset in self.offsets:
+            for (point, current), values_at in opamp.evaluate_on_paper(design, self.points, self.currents,
+                                                                       self.grids, offset).items():
+                figures[(point, current, offset)] = values_at
         bbox = design.bbox_estimate_um2()
         columns = []
-        for row, point, current in self.keys:
+        for row, key in self.keys:
             figure = self.bounds[row][0]
             if figure == "bbox_um2":
                 columns.append(self._violation(row, bbox))
             else:
-                columns.append(self._violation(row, figures[(point, current)][PAPER_FIGURES.get(figure, figure)]))
+                columns.append(self._violation(row, figures[key][PAPER_FIGURES.get(figure, figure)]))
         return search.Scored(numpy.asarray(design.drawn_area_um2()), numpy.column_stack(columns))
 
     def simulated(self, design, evaluation):
@@ -760,10 +780,10 @@ class Problem:
         if evaluation.failure:
             return None
         columns = []
-        for row, point, current in self.keys:
+        for row, key in self.keys:
             figure = self.bounds[row][0]
             if figure == "bbox_um2":
                 columns.append(self._violation(row, design.bbox_estimate_um2()))
             else:
-                columns.append(self._violation(row, evaluation.figures[(point, current)].get(figure, numpy.nan)))
+                columns.append(self._violation(row, evaluation.figures[key].get(figure, numpy.nan)))
         return numpy.array(columns, dtype=float)

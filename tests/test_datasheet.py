@@ -311,3 +311,22 @@ def test_command_fails_on_a_missing_run(root, tmp_path, monkeypatch, capsys):
     monkeypatch.chdir(root)
     assert cli.main(["datasheet", "biasgen", "--run", str(tmp_path / "none"), "--out", str(tmp_path / "b.md")]) != 0
     assert "missing" in capsys.readouterr().err
+
+
+# the larger Monte Carlo run beside the sign-off's samples
+
+def test_the_mc500_sigma_is_read_beside_the_sign_off_figure(tmp_path):
+    path = tmp_path / "report.txt"
+    path.write_text("# written by klasize mc opamp\n"
+                    "netlist build/extracted/opamp.spice, corner tt, IBIAS 10 uA\n"
+                    "samples 500 in 5 decks, seeds 1 2 3 4 5\n"
+                    "vos_mv sigma 1.4970 mV, standard error 0.0473 mV, mean 0.0100 mV\n")
+    text = datasheet.mc500_text(path)
+    assert "1.497 mV" in text and "500 samples" in text and "build/extracted/opamp.spice at tt" in text
+    assert "missing" in datasheet.mc500_text(tmp_path / "none.txt")
+    path.write_text("netlist x, corner tt\nsamples 500 in 5 decks\nvos_mv sigma wide mV, standard error 0.04 mV\n")
+    with pytest.raises(datasheet.DatasheetError, match="garbled"):
+        datasheet.mc500_text(path)
+    path.write_text("samples 500 in 5 decks\n")
+    with pytest.raises(datasheet.DatasheetError, match="garbled"):
+        datasheet.mc500_text(path)

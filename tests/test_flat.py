@@ -178,8 +178,8 @@ def test_figure_comparison_of_missing_or_garbled_figures_is_infinite(flat_figure
 
 def test_runner_difference_takes_the_largest_in_both_orders():
     def evaluations(gain, pm):
-        return [optimize.Evaluation(figures={("tt", 10.0): {"gain_db": gain, "pm_deg": 60.0},
-                                             ("ss_hot", 10.0): {"gain_db": 58.0, "pm_deg": pm}})]
+        return [optimize.Evaluation(figures={("tt", 10.0, 0.0): {"gain_db": gain, "pm_deg": 60.0},
+                                             ("ss_hot", 10.0, 0.0): {"gain_db": 58.0, "pm_deg": pm}})]
 
     base = evaluations(60.0, 62.0)
     assert optimize.difference(base, evaluations(60.06, 62.0))[0] == pytest.approx(1e-3)
@@ -191,9 +191,9 @@ def test_runner_difference_takes_the_largest_in_both_orders():
 
 
 def test_runner_difference_of_a_failure_or_missing_figure_is_infinite():
-    base = [optimize.Evaluation(figures={("tt", 10.0): {"gain_db": 60.0}})]
+    base = [optimize.Evaluation(figures={("tt", 10.0, 0.0): {"gain_db": 60.0}})]
     assert optimize.difference(base, [optimize.Evaluation(failure="loop at tt 10uA: gain_db: missing")])[0] == math.inf
-    assert optimize.difference(base, [optimize.Evaluation(figures={("tt", 10.0): {}})])[0] == math.inf
+    assert optimize.difference(base, [optimize.Evaluation(figures={("tt", 10.0, 0.0): {}})])[0] == math.inf
     with pytest.raises(ValueError):
         optimize.difference(base, [])
 

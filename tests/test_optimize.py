@@ -41,9 +41,9 @@ def test_sizes_snap_to_the_pcell_grid(hand):
     ("idd_ua", 150.001, "idd"), ("offset_mv", 1.6001, "offset_sigma"),
 ])
 def test_just_past_each_limit_is_infeasible(limits, hand, name, value, row):
-    evaluation = optimize.Evaluation(figures={("tt", 10.0): figures(), ("ff_hot", 10.0): figures()})
+    evaluation = optimize.Evaluation(figures={("tt", 10.0, 0.0): figures(), ("ff_hot", 10.0, 0.0): figures()})
     assert all(v <= 0 for v, _where in optimize.constraints(hand, evaluation, limits).values())
-    evaluation.figures[("ff_hot", 10.0)][name] = value
+    evaluation.figures[("ff_hot", 10.0, 0.0)][name] = value
     result = optimize.constraints(hand, evaluation, limits)
     assert result[row][0] > 0 and result[row][1] == "ff_hot 10uA"
     assert [r for r, (v, _w) in result.items() if v > 0] == [row]
@@ -51,14 +51,14 @@ def test_just_past_each_limit_is_infeasible(limits, hand, name, value, row):
 
 def test_at_each_limit_with_margins_is_feasible(limits, hand):
     edge = figures(gain=57.0, gbw=10.0, pm=63.0, idd=150.0, offset=1.6)
-    evaluation = optimize.Evaluation(figures={("tt", 10.0): edge})
+    evaluation = optimize.Evaluation(figures={("tt", 10.0, 0.0): edge})
     assert all(v <= 0 for v, _where in optimize.constraints(hand, evaluation, limits).values())
 
 
 def test_worst_point_in_both_orders(limits, hand):
     low = figures(gain=58.0, idd=120.0)
     high = figures(gain=61.0, idd=95.0)
-    for order in ([("a", 10.0), ("b", 10.0)], [("b", 10.0), ("a", 10.0)]):
+    for order in ([("a", 10.0, 0.0), ("b", 10.0, 0.0)], [("b", 10.0, 0.0), ("a", 10.0, 0.0)]):
         values = {"a": low, "b": high}
         evaluation = optimize.Evaluation(figures={key: values[key[0]] for key in order})
         result = optimize.constraints(hand, evaluation, limits)
@@ -67,11 +67,11 @@ def test_worst_point_in_both_orders(limits, hand):
 
 
 def test_failed_or_missing_figures_are_infeasible(limits, hand):
-    failed = optimize.Evaluation(figures={("tt", 10.0): figures()}, failure="loop at tt 10uA: gbw_mhz: missing")
+    failed = optimize.Evaluation(figures={("tt", 10.0, 0.0): figures()}, failure="loop at tt 10uA: gbw_mhz: missing")
     assert all(v > 0 for v, _where in optimize.constraints(hand, failed, limits).values())
     partial = figures()
     del partial["pm_deg"]
-    result = optimize.constraints(hand, optimize.Evaluation(figures={("tt", 10.0): partial}), limits)
+    result = optimize.constraints(hand, optimize.Evaluation(figures={("tt", 10.0, 0.0): partial}), limits)
     assert result["pm"][0] > 0
     empty = optimize.constraints(hand, optimize.Evaluation(), limits)
     assert empty["gain"][0] > 0
@@ -120,7 +120,7 @@ def test_a_candidate_whose_simulation_fails_is_marked_with_its_reason(limits, ha
         assert evaluation.runs == 4
         assert all(v > 0 for v, _where in optimize.constraints(hand, evaluation, limits).values())
     kept = sorted(path.name for path in tmp_path.iterdir())
-    assert kept == ["c000_tt_12uA_loop", "c001_tt_12uA_loop"]
+    assert kept == ["c000_tt_12uA_+0mV_loop", "c001_tt_12uA_+0mV_loop"]
 
 
 @needs_ngspice
@@ -131,7 +131,8 @@ def test_smoke_run_is_reproducible(limits, hand, tmp_path):
     assert [t.value for t in first.trials] == [t.value for t in second.trials]
     assert first.trials[0].params == optimize.params_of(hand)
     best = optimize.best_trial(first)
-    assert best is not None and best.value <= hand.drawn_area_um2() + 1e-9
+    # the hand point was sized for 9 to 12 uA at VDD/2, so it need not meet the window and the wider range
+    assert best is None or best.value <= hand.drawn_area_um2() + 1e-9
 
 
 @needs_ngspice
