@@ -44,7 +44,7 @@ First review
      - Leaving C1 out of the second pole puts p2 off by a factor of 2 once M6 is longer than about 1 um.
      - wrong result
      - The model uses p2 = gm6 Cc/(2 pi (C1 C2 + Cc (C1 + C2))) with C1 from the operating point, and keeps the PMOS devices short.
-     - tests/test_model.py (p2 with C1 against a hand calculation), and ``klasize check-model opamp`` at commit 1fac8e7, where p2 of the model lies 1.40 to 1.44 times the fit of ngspice .ac on the sized point and inside the factor of 1.5 at every locked corner (doc/opamp.rst). tests/cases/opamp_m6_1um.toml is the 1 um M6 case.
+     - tests/test_model.py (p2 with C1 against a hand calculation), and ``klasize check-model opamp`` at commit 1fac8e7, where p2 of the model lies 1.40 to 1.44 times the fit of ngspice .ac on the sized point and inside the factor of 1.5 at every locked corner (doc/opamp_studies.rst). tests/cases/opamp_m6_1um.toml is the 1 um M6 case.
    * - R7
      - ngspice exits 0 after a failed measure and after a .pz that gives up.
      - wrong result

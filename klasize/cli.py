@@ -4,7 +4,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import datasheet, flat, flatproof, kit, modelcheck, montecarlo, ngspice, spec, study_biasgen, tables, va
+from . import datasheet, flat, flatproof, kit, modelcheck, montecarlo, ngspice, spec, study_biasgen, tables, va, window
 from .blocks import biasgen, opamp
 from .optimize import OptimiserError
 
@@ -321,6 +321,7 @@ def parser():
     va.register(commands)
     datasheet.register(commands)
     flatproof.register(commands)
+    window.register(commands)
 
     sub = commands.add_parser("bench-sizer", help="CPU-seconds of the sizer's runner against the plain baseline")
     sub.add_argument("block")
@@ -410,7 +411,7 @@ def main(argv=None):
     try:
         return args.run(args)
     except (spec.SpecError, kit.KitError, opamp.DesignError, biasgen.DesignError, tables.TableError,
-            ngspice.SimulationError, OptimiserError, flat.FlatError) as error:
+            ngspice.SimulationError, OptimiserError, flat.FlatError, window.WindowError) as error:
         print(f"klasize: {error}", file=sys.stderr)
         return 2
 

@@ -119,3 +119,35 @@ def run(corners, netlist, folder, workers=2, step=STEP_V, extent=SPAN_V):
             if figures is not None:
                 sweeps.setdefault(corner["name"], {}).setdefault(offset, {}).update(figures)
     return sweeps
+
+
+def command(args):
+    from . import spec
+
+    limits = spec.read(args.limits)
+    sweeps = run(limits.corners, args.netlist, Path(args.work), args.workers)
+    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+    write(args.out, sweeps, f"klasize window opamp --netlist {args.netlist}")
+    spans = {}
+    for corner in limits.corners:
+        if corner["name"] not in sweeps:
+            raise WindowError(f"no run of the sweep came back at {corner['name']}")
+        spans[corner["name"]] = span(limits, corner["name"], corner["vdd"], sweeps[corner["name"]])
+        found = spans[corner["name"]]
+        shown = "none" if found is None else f"{found[0]:.3f} to {found[1]:.3f} V ({1000 * (found[1] - found[0]):.0f} mV)"
+        print(f"{corner['name']:8s} {shown}")
+    name, found = narrowest(spans)
+    print(f"narrowest at {name}: " + ("no range" if found is None else f"{found[0]:.3f} to {found[1]:.3f} V"))
+    print(f"wrote {args.out}")
+    return 0 if found is not None else 1
+
+
+def register(subparsers):
+    sub = subparsers.add_parser("window", help="the op-amp's input range at each locked corner, from a VCM sweep")
+    sub.add_argument("block", choices=[opamp.BLOCK])
+    sub.add_argument("--limits", default="signoff/opamp.limits.toml")
+    sub.add_argument("--netlist", default="build/extracted/opamp.spice")
+    sub.add_argument("--work", default="build/window/runs")
+    sub.add_argument("--out", default="build/window/opamp.txt")
+    sub.add_argument("--workers", type=int, default=2)
+    sub.set_defaults(run=command)

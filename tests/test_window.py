@@ -71,3 +71,14 @@ def test_sweep_files_round_trip_and_a_missing_or_garbled_one_fails(tmp_path):
     path.write_text("# only a title\n")
     with pytest.raises(window.WindowError, match="no sweep"):
         window.read(path)
+
+
+def test_the_range_of_a_real_sweep_matches_a_reading_of_its_records(limits, cases):
+    # the signed-off op-amp of commit a6a84f0 on its extracted netlist; at ss_hot (VDD/2 = 0.57 V) the records
+    # give 55.985 dB at -150 mV and 57.104 dB at -125 mV, 56.087 dB at +150 mV and 55.603 dB at +175 mV, with
+    # every other row met, so the range was labelled by reading each record as 0.445 to 0.720 V
+    sweeps = window.read(cases / "window_committed.txt")
+    assert window.span(limits, "ss_hot", 1.14, sweeps["ss_hot"]) == (pytest.approx(0.445), pytest.approx(0.72))
+    spans = {corner["name"]: window.span(limits, corner["name"], corner["vdd"], sweeps[corner["name"]])
+             for corner in limits.corners}
+    assert window.narrowest(spans)[0] == "ss_hot"
