@@ -526,7 +526,7 @@ def monte_carlo(block, limits, lines, mismatch_path, source, mc500_path="build/m
 
 MC500 = re.compile(r"^vos_mv sigma (\S+) mV, standard error (\S+) mV", re.M)
 MC500_SAMPLES = re.compile(r"^samples (\d+) in", re.M)
-MC500_NETLIST = re.compile(r"^netlist (\S+), corner (\S+)", re.M)
+MC500_NETLIST = re.compile(r"^netlist (\S+), corner ([^,\s]+)", re.M)
 
 
 def mc500_text(path):
@@ -545,7 +545,7 @@ def mc500_text(path):
         raise DatasheetError(f"{path} is garbled: {found.group(0)!r}") from None
     return (f"`make mc500` gives an offset sigma of {sigma:.3f} mV (standard error {error:.3f} mV) over "
             f"{samples.group(1)} samples of {netlist.group(1)} at {netlist.group(2)}, read from {path}. A 40-sample "
-            f"sigma has a relative standard error near 11 percent, so the sign-off figure above can read well under it.")
+            f"sigma has a relative standard error near 11 percent, so the sign-off figure above can read well away from it.")
 
 
 # the sheet

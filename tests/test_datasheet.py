@@ -322,7 +322,7 @@ def test_the_mc500_sigma_is_read_beside_the_sign_off_figure(tmp_path):
                     "samples 500 in 5 decks, seeds 1 2 3 4 5\n"
                     "vos_mv sigma 1.4970 mV, standard error 0.0473 mV, mean 0.0100 mV\n")
     text = datasheet.mc500_text(path)
-    assert "1.497 mV" in text and "500 samples" in text and "build/extracted/opamp.spice at tt" in text
+    assert "1.497 mV" in text and "500 samples" in text and "build/extracted/opamp.spice at tt, read" in text
     assert "missing" in datasheet.mc500_text(tmp_path / "none.txt")
     path.write_text("netlist x, corner tt\nsamples 500 in 5 decks\nvos_mv sigma wide mV, standard error 0.04 mV\n")
     with pytest.raises(datasheet.DatasheetError, match="garbled"):

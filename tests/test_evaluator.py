@@ -36,7 +36,9 @@ def test_evaluator_matches_signoff_sim_within_2_percent(root, tmp_path, bench):
     design = opamp.load(root / "designs" / "opamp.toml")
     figures = row_figures(root)
     values = signoff_values(root, bench)
-    (evaluation,) = optimize.evaluate([design], limits.corners, [9.0, 10.0, 12.0], tmp_path, workers=2)
+    currents = [7.5, 9.0, 10.0, 12.0, 13.0]
+    (evaluation,) = optimize.evaluate([design], limits.corners, currents, tmp_path, workers=2,
+                                      offsets=(-0.15, 0.0, 0.15))
     assert not evaluation.failure
 
     compared = 0
@@ -45,12 +47,13 @@ def test_evaluator_matches_signoff_sim_within_2_percent(root, tmp_path, bench):
         name = figure.split(".", 1)[1]
         if not figure.startswith(f"{bench}.") or "sigma" in line["where"] or name == "vos_mv":
             continue
-        match = re.fullmatch(r"(\w+)(?: ibias=(\d+)u)?", line["where"])
+        match = re.fullmatch(r"(\w+)(?: dvcm=(-?[\d.]+))?(?: ibias=([\d.]+)u)?", line["where"])
         assert match, line
-        corner, current = match.group(1), float(match.group(2) or 10)
-        ours = evaluation.figures[(corner, current)][name]
+        corner, offset, current = match.group(1), float(match.group(2) or 0), float(match.group(3) or 10)
+        ours = evaluation.figures[(corner, current, offset)][name]
         assert ours == pytest.approx(float(line["value"]), rel=0.02), (line, ours)
         compared += 1
     corners = len(limits.corners)
-    expected = {"loop": 4 * corners + 3 * 2 * corners, "dc": corners + 2 * corners}[bench]
+    # the locked rows, the IBIAS rows at four currents and the window rows at two offsets and five currents
+    expected = {"loop": 4 * corners + 3 * 4 * corners + 3 * 10 * corners, "dc": corners + 4 * corners + 10 * corners}[bench]
     assert compared == expected
