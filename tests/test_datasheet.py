@@ -330,3 +330,16 @@ def test_the_mc500_sigma_is_read_beside_the_sign_off_figure(tmp_path):
     path.write_text("samples 500 in 5 decks\n")
     with pytest.raises(datasheet.DatasheetError, match="garbled"):
         datasheet.mc500_text(path)
+
+
+def test_the_offset_row_carries_the_mc500_sigma(tmp_path):
+    path = tmp_path / "report.txt"
+    path.write_text("# written by klasize mc opamp\n"
+                    "netlist build/extracted/opamp.spice, corner tt, IBIAS 10 uA\n"
+                    "samples 500 in 5 decks, seeds 1 2 3 4 5\n"
+                    "vos_mv sigma 1.4764 mV, standard error 0.0467 mV, mean 3.0197 mV\n")
+    assert datasheet.mc500_where(path) == "1.476 mV over 500 samples at tt in `make mc500`"
+    assert "not run" in datasheet.mc500_where(tmp_path / "none.txt")
+    path.write_text("vos_mv sigma 1.4764 mV, standard error 0.0467 mV\n")
+    with pytest.raises(datasheet.DatasheetError, match="garbled"):
+        datasheet.mc500_where(path)
