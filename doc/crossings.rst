@@ -45,220 +45,82 @@ Each crossing changes one setting of the nearest locked corner and keeps the oth
 Results
 -------
 
-Every binding row holds at every crossing and at IBIAS of 9, 10 and 12 uA. The smallest margins are 1.52 dB of gain (57.52 dB at ss_bcs, 12 uA), 6.38 degrees of phase margin (66.38 degrees at ss_bcs, 9 uA) and 7.79 MHz of GBW (17.79 MHz at ff_wcs_hot, 9 uA). Among the three crossings the lowest GBW is 18.63 MHz (ss_bcs, 9 uA). The largest supply current is 108.38 uA (ff_wcs, 12 uA). DC gain and the dc testbench do not depend on the passives, so ss_bcs repeats the gain, idd_ua and vos_mv of ss_hot, and ff_wcs those of ff_cold. vos_mv is the offset without mismatch.
+The sized point with the window (commit f214400) holds every binding row at every crossing, over IBIAS of 7.5 to 13 uA and with the input at VDD/2 and 150 mV below and above it. Each cell gives the worst value at that point over the IBIAS and window settings of the gain, GBW, phase-margin and supply-current rows, and the IBIAS and the input's offset from VDD/2 where it lies. The locked corners and ff_wcs_hot come from a second run of the same configuration with no mismatch samples, so the offset sigma is given at the crossings only, over the 40 samples of the offset_sigma row at 10 uA and VDD/2.
 
 .. list-table::
    :header-rows: 1
 
    * - Point
-     - IBIAS (uA)
      - gain_db
      - gbw_mhz
      - pm_deg
      - idd_ua
-     - vos_mv
+     - offset sigma (mV)
    * - bound
-     -
      - >= 56
      - >= 10
      - >= 60
      - <= 150
-     -
+     - <= 2
    * - ss_cold
-     - 9
-     - 60.33
-     - 29.20
-     - 79.12
-     - 79.70
-     - -0.782
-   * - ss_cold
-     - 10
-     - 60.13
-     - 31.31
-     - 80.02
-     - 88.22
-     - -0.798
-   * - ss_cold
-     - 12
-     - 59.76
-     - 35.21
-     - 81.54
-     - 105.10
-     - -0.847
+     - 59.64 (13 uA, +150 mV)
+     - 19.50 (7.5 uA, -150 mV)
+     - 69.46 (13 uA, +150 mV)
+     - 77.75 (13 uA, +150 mV)
+     - 1.801
    * - ss_bcs
-     - 9
-     - 58.25
-     - 18.62
-     - 66.38
-     - 79.00
-     - -0.267
-   * - ss_bcs
-     - 10
-     - 58.03
-     - 19.60
-     - 67.04
-     - 87.32
-     - -0.325
-   * - ss_bcs
-     - 12
-     - 57.52
-     - 21.28
-     - 68.26
-     - 103.78
-     - -0.459
+     - 57.11 (13 uA, -150 mV)
+     - 13.55 (7.5 uA, -150 mV)
+     - 63.38 (7.5 uA, +0 mV)
+     - 77.04 (13 uA, +150 mV)
+     - 1.976
    * - ff_wcs
-     - 9
-     - 61.48
-     - 32.48
-     - 78.82
-     - 81.86
-     - -0.351
-   * - ff_wcs
-     - 10
-     - 61.28
-     - 35.52
-     - 79.85
-     - 90.72
-     - -0.331
-   * - ff_wcs
-     - 12
-     - 60.93
-     - 41.83
-     - 81.43
-     - 108.38
-     - -0.295
-   * - ff_wcs_hot
-     - 9
-     - 58.32
-     - 17.79
-     - 74.72
-     - 80.44
-     - 0.577
-   * - ff_wcs_hot
-     - 10
-     - 58.12
-     - 18.96
-     - 75.60
-     - 88.99
-     - 0.563
-   * - ff_wcs_hot
-     - 12
-     - 57.67
-     - 21.01
-     - 77.18
-     - 105.86
-     - 0.502
-
-The offset_sigma row, run with its 40 mismatch samples at each crossing and IBIAS of 10 uA, gives 1.155 mV at ss_cold, 1.248 mV at ss_bcs and 1.144 mV at ff_wcs (limit 2 mV). It was not run at ff_wcs_hot.
-
-The locked corners from the same runs are listed for comparison. The sign-off run judges them.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Point
-     - IBIAS (uA)
-     - gain_db
-     - gbw_mhz
-     - pm_deg
-     - idd_ua
-     - vos_mv
-   * - bound
-     -
-     - >= 56
-     - >= 10
-     - >= 60
-     - <= 150
-     -
+     - 61.23 (13 uA, +150 mV)
+     - 29.95 (7.5 uA, -150 mV)
+     - 64.50 (13 uA, +150 mV)
+     - 79.82 (13 uA, +150 mV)
+     - 1.776
    * - tt
-     - 9
-     - 60.14
-     - 25.48
-     - 72.18
-     - 80.69
-     - -0.177
-   * - tt
-     - 10
-     - 59.96
-     - 27.34
-     - 72.99
-     - 89.36
-     - -0.170
-   * - tt
-     - 12
-     - 59.65
-     - 30.71
-     - 74.43
-     - 106.52
-     - -0.180
+     - 59.73 (13 uA, +150 mV)
+     - 19.92 (7.5 uA, -150 mV)
+     - 70.54 (7.5 uA, -150 mV)
+     - 78.52 (13 uA, +150 mV)
+     - not run
    * - ss_hot
-     - 9
-     - 58.25
-     - 16.15
-     - 75.04
-     - 79.00
-     - -0.267
-   * - ss_hot
-     - 10
-     - 58.03
-     - 17.03
-     - 75.86
-     - 87.32
-     - -0.325
-   * - ss_hot
-     - 12
-     - 57.52
-     - 18.55
-     - 77.32
-     - 103.78
-     - -0.459
+     - 57.11 (13 uA, -150 mV)
+     - 11.95 (7.5 uA, -150 mV)
+     - 74.28 (7.5 uA, +0 mV)
+     - 77.04 (13 uA, +150 mV)
+     - not run
    * - ff_cold
-     - 9
-     - 61.48
-     - 35.39
-     - 67.74
-     - 81.86
-     - -0.351
-   * - ff_cold
-     - 10
-     - 61.28
-     - 38.29
-     - 68.56
-     - 90.72
-     - -0.331
-   * - ff_cold
-     - 12
-     - 60.93
-     - 43.97
-     - 69.98
-     - 108.38
-     - -0.295
+     - 61.23 (13 uA, +150 mV)
+     - 29.87 (7.5 uA, -150 mV)
+     - 64.67 (13 uA, +150 mV)
+     - 79.82 (13 uA, +150 mV)
+     - not run
    * - ff_hot
-     - 9
-     - 58.32
-     - 20.39
-     - 65.63
-     - 80.44
-     - 0.577
-   * - ff_hot
-     - 10
-     - 58.12
-     - 21.67
-     - 66.29
-     - 88.99
-     - 0.563
-   * - ff_hot
-     - 12
-     - 57.67
-     - 23.88
-     - 67.53
-     - 105.86
-     - 0.502
+     - 57.02 (13 uA, +150 mV)
+     - 15.76 (7.5 uA, -150 mV)
+     - 62.95 (7.5 uA, +0 mV)
+     - 78.42 (13 uA, +150 mV)
+     - not run
+   * - ff_wcs_hot
+     - 57.02 (13 uA, +150 mV)
+     - 14.14 (7.5 uA, -150 mV)
+     - 73.85 (7.5 uA, -150 mV)
+     - 78.42 (13 uA, +150 mV)
+     - not run
+
+The least margins at the crossings are 1.11 dB of gain (ss_bcs, 13 uA, 150 mV below VDD/2), 3.38 degrees of phase margin (ss_bcs, 7.5 uA) and 0.024 mV of offset sigma (1.976 mV at ss_bcs). The least GBW is 13.55 MHz (ss_bcs, 7.5 uA, 150 mV below VDD/2). Among all eight points, ff_hot keeps the least gain (57.02 dB) and phase margin (62.95 degrees) and ss_hot the least GBW (11.95 MHz); the sign-off run judges those. DC gain and the dc testbench do not depend on the passives, so ss_bcs repeats the gain and idd_ua of ss_hot, and ff_wcs those of ff_cold.
+
+The offset sigma at ss_bcs, 1.976 mV against the limit of 2 mV, is one fixed draw of 40 samples; a 40-sample sigma has a relative standard error near 11 percent, and no larger run was made at the crossings. The offset model that the sizer holds gives its largest value at ss_hot (1.60 mV at 7.5 uA and 150 mV below VDD/2, the bound it binds on).
+
+On the sized point of commit 1fac8e7, without the window and with IBIAS of 9 to 12 uA, the least margins were 1.52 dB of gain (57.52 dB at ss_bcs, 12 uA) and 6.38 degrees of phase margin (66.38 degrees at ss_bcs, 9 uA), and the offset sigma was 1.155, 1.248 and 1.144 mV at ss_cold, ss_bcs and ff_wcs.
 
 Running
 -------
 
-The figures come from ``signoff sim`` on a scratch configuration that includes signoff/opamp.toml and adds the crossings as corners. Its netlists are the ones that signoff extracts from build/gds/opamp.gds, with rc parasitics. ``signoff sim`` marks its output as not a sign-off. The runs were made on the working tree on top of commit 1fac8e7, whose design files they used unchanged.
+The figures come from ``signoff sim`` on a scratch configuration that includes signoff/opamp.toml and adds the crossings as corners. Its netlists are the ones that signoff extracts from build/gds/opamp.gds, with rc parasitics. ``signoff sim`` marks its output as not a sign-off. The runs were made on the tree of commit f214400.
 
 .. code-block:: toml
 
@@ -304,7 +166,7 @@ With that file saved outside the repository as CONFIG, the two runs were:
    signoff sim CONFIG loop dc --corner ss_cold,ss_bcs,ff_wcs -j 2 --out build/crossings/crossings
    signoff sim CONFIG loop dc --corner tt,ss_hot,ff_cold,ff_hot,ff_wcs_hot --samples 0 -j 2 --out build/crossings/locked
 
-IBIAS of 9 and 12 uA come from the ``at`` settings of the gain_ibias, gbw_ibias, pm_ibias and idd_ibias rows in signoff/opamp.toml. An ``--out`` folder is emptied first, so it must not be build/signoff/opamp, where the sign-off run keeps its report.
+IBIAS of 7.5, 9, 12 and 13 uA and the input 150 mV off VDD/2 come from the ``at`` settings of the ibias and window rows in signoff/opamp.toml. An ``--out`` folder is emptied first, so it must not be build/signoff/opamp, where the sign-off run keeps its report.
 
 Reference crossing points
 -------------------------

@@ -29,17 +29,17 @@ First review
      - Halving Cc raises GBW, so a fault named on the GBW row can never be caught.
      - blocks sign-off
      - The cc_half fault names the pm row only.
-     - The faults check of ``signoff run signoff/opamp.toml`` catches cc_half on spec:pm (40.95 deg at ff_cold at commit 1fac8e7), in every CI run.
+     - The faults check of ``signoff run signoff/opamp.toml`` catches cc_half on spec:pm (35.96 deg at ff_cold at commit f214400; 40.95 deg on the sized point of commit 1fac8e7), in every CI run.
    * - R4
      - With the zero far above the crossing, shorting Rz costs only 2 to 3 degrees.
      - blocks sign-off
      - Rz is set at pole-zero cancellation with C1 counted, 1/gm6 + 1/(2 pi Cc p2), taken as the largest value over the seven points (``klasize size opamp --hand``).
-     - The faults check of ``signoff run signoff/opamp.toml`` catches rz_short on spec:pm (46.99 deg at ff_cold at commit 1fac8e7), in every CI run. The cancellation value is compared with a hand calculation in tests/test_model.py.
+     - The faults check of ``signoff run signoff/opamp.toml`` catches rz_short on spec:pm (37.60 deg at ff_cold at commit f214400; 46.99 deg on the sized point of commit 1fac8e7), in every CI run. The cancellation value is compared with a hand calculation in tests/test_model.py.
    * - R5
      - The mismatch library gives one device's sigma, so a pair's difference is sqrt(2) larger, and a 40-sample sigma is too noisy to size on.
      - blocks sign-off
      - The offset model counts both pairs with sqrt(2) and the current-factor term, and the hand point holds it at or below 1.6 mV at every point.
-     - tests/test_model.py (offset model against a hand calculation), ``klasize budget opamp``, and the offset_sigma row of the sign-off run (40 samples). ``make mc500`` on the extracted netlist at commit 1fac8e7 gave a sigma of 1.497 mV over 500 samples against 1.530 mV from the model, a ratio of 1.022.
+     - tests/test_model.py (offset model against a hand calculation), ``klasize budget opamp``, and the offset_sigma row of the sign-off run (40 samples). ``make mc500`` on the extracted netlist at commit f214400 gave a sigma of 1.476 mV over 500 samples against 1.517 mV from the model, a ratio of 1.028 (1.497 against 1.530 mV at commit 1fac8e7).
    * - R6
      - Leaving C1 out of the second pole puts p2 off by a factor of 2 once M6 is longer than about 1 um.
      - wrong result
@@ -95,8 +95,8 @@ Review of the second release
    * - R9
      - At ss_bcs the op-amp and its reference draw 138.8 uA together, and a full feed tap for the second tree takes the block past 150 uA. The reference's 12.4 uA there leaves the op-amp below 56 dB at the ends of its window.
      - wrong result
-     - Not built yet. The second tree's feed tap is to be scaled down, and the op-amp is to hold its rows at IBIAS of 7.5 and 13 uA.
-     - Not written yet (pending: review:R9, blocks:opamp_biased, window:opamp).
+     - Op-amp part fixed: the op-amp is sized for IBIAS of 7.5 to 13 uA and VDD/2 +- 150 mV, and signoff/opamp.toml holds gain, GBW, phase margin and supply current at IBIAS of 7.5, 9, 12 and 13 uA and over the window. Not built yet: the combined block opamp_biased, and the second tree's feed tap, which is to be scaled down.
+     - Op-amp part: ``signoff run signoff/opamp.toml`` at commit f214400 ended in SIGNOFF PASS with the rows at 7.5 and 13 uA (least gain 57.02 dB at ff_hot, 13 uA, 150 mV above VDD/2), and the crossings run of doc/crossings.rst at the same commit gave 57.11 dB at ss_bcs, 13 uA. The combined block's dc and loop benches at ss_bcs and ff_wcs are not run yet (pending: review:R9, blocks:opamp_biased).
    * - R10
      - A plain NMOS mirror for the sinks leaves no room for mismatch, because the diode's VGS runs from 0.55 to 0.70 V against the sinks' 0.65 V.
      - costly

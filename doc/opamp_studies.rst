@@ -6,9 +6,9 @@ These studies support the sizing of the op-amp (doc/opamp.rst) and are not part 
 Model agreement
 ---------------
 
-``klasize check-model opamp`` holds the equation model to ngspice on every sized point, the hand point and the optimiser's result. At each locked corner it runs the open-loop response (loop broken at DC) and fits a rational function to it. GBW is read off the response, and p2 and the zero of Rz and Cc come from the fit. The zero is taken from a second run with Rz shorted, where the model gives z = gm6/Cc. The sized point has a second right-half-plane zero that does not depend on Cc (268 MHz at ff_hot, below gm6/Cc at 516 MHz), so a third run with the Cc area scaled by 1.1 picks out the zero of Cc as the one that moves down by about that factor.
+``klasize check-model opamp`` holds the equation model to ngspice on every sized point, the hand point and the optimiser's result. At each locked corner it runs the open-loop response (loop broken at DC) and fits a rational function to it. GBW is read off the response, and p2 and the zero of Rz and Cc come from the fit. The zero is taken from a second run with Rz shorted, where the model gives z = gm6/Cc. The sized point of commit 1fac8e7 had a second right-half-plane zero that does not depend on Cc (268 MHz at ff_hot, below gm6/Cc at 516 MHz), so a third run with the Cc area scaled by 1.1 picks out the zero of Cc as the one that moves down by about that factor.
 
-The ratios below are model over ngspice from ``klasize check-model opamp`` at commit 1fac8e7. Every ratio lies within the factor of 1.5 that the check allows. p2 is 1.40 to 1.44 times ngspice on the sized point. The equation model takes C1 from the PSP values cgg and cdd plus cjd, which leave out the gate overlap capacitances, and for M6 at tt these are 22.8 and 20.6 fF against a cgg of 38.1 fF. The missing overlap is the likely cause of that ratio, and the model has not been changed to include it.
+The ratios below are model over ngspice from ``klasize check-model opamp``: on the sized point with the window and the hand point at commit 03887d2, which ended in CHECK-MODEL PASS, and on the sized point of commit 1fac8e7 at that commit. The hand point's ratios were the same in both runs. Every ratio lies within the factor of 1.5 that the check allows. p2 is 0.90 to 1.02 times ngspice on the sized point with the window and was 1.40 to 1.44 times on the sized point of commit 1fac8e7, whose M6 was 0.19 um long against 0.27 um. The equation model takes C1 from the PSP values cgg and cdd plus cjd, which leave out the gate overlap capacitances, and for M6 of the sized point of commit 1fac8e7 at tt these were 22.8 and 20.6 fF against a cgg of 38.1 fF. The missing overlap is the likely cause of the high p2 ratio on that point, whose short M6 makes the overlap a larger share, and the model has not been changed to include it.
 
 .. list-table::
    :header-rows: 1
@@ -18,22 +18,42 @@ The ratios below are model over ngspice from ``klasize check-model opamp`` at co
      - GBW
      - p2
      - z
-   * - sized
+   * - sized, window
+     - tt
+     - 1.048
+     - 1.003
+     - 1.048
+   * - sized, window
+     - ss_hot
+     - 1.081
+     - 0.896
+     - 1.063
+   * - sized, window
+     - ff_cold
+     - 1.065
+     - 1.023
+     - 1.094
+   * - sized, window
+     - ff_hot
+     - 1.218
+     - 0.985
+     - 1.166
+   * - sized, 1fac8e7
      - tt
      - 1.163
      - 1.442
      - 1.018
-   * - sized
+   * - sized, 1fac8e7
      - ss_hot
      - 1.153
      - 1.433
      - 0.894
-   * - sized
+   * - sized, 1fac8e7
      - ff_cold
      - 1.197
      - 1.443
      - 1.105
-   * - sized
+   * - sized, 1fac8e7
      - ff_hot
      - 1.234
      - 1.401
@@ -59,7 +79,7 @@ The ratios below are model over ngspice from ``klasize check-model opamp`` at co
      - 1.041
      - 1.104
 
-The simple estimate p2 = gm6/(2 pi CL), printed beside each line, is 1.61 to 1.68 times above ngspice on the sized point. tests/cases/opamp_m6_1um.toml (M6 at 1 um) is the case where the simple estimate falls outside 1.5 and the model with C1 stays inside.
+The simple estimate p2 = gm6/(2 pi CL), printed beside each line, is 1.02 to 1.21 times ngspice on the sized point with the window and was 1.61 to 1.68 times on the sized point of commit 1fac8e7. tests/cases/opamp_m6_1um.toml (M6 at 1 um) is the case where the simple estimate falls outside 1.5 and the model with C1 stays inside.
 
 The second simulation is ngspice .pz, alone and last in its own deck, on the closed unity follower with Rz shorted. It must find a pole between GBW and 10 GBW, with no give-up warning and no pole in the right half plane, and the pole nearest the lowest closed-loop pole of the fitted loop in that band must lie within 20 percent of it.
 
@@ -67,7 +87,7 @@ On the kit's PSP devices, loaded through OSDI, .pz does not complete at any lock
 
 Before its poles are used, the linear copy is run through the same open-loop deck as the real devices. Its GBW, and its loop gain at every point of the sweep up to 10 GBW, must lie within 2 percent of theirs, or the pz step fails.
 
-The table gives the .pz figures from ``klasize check-model opamp`` on the working tree on top of commit 22e56ea, which ended in CHECK-MODEL PASS (the GBW, p2 and z ratios above were unchanged in that run). GBW is the crossing of the Rz-shorted loop, which sets the band. The fitted pole is the lowest closed-loop pole of the fitted loop between GBW and 10 GBW, and the .pz pole is the one nearest to it.
+The table gives the .pz figures from ``klasize check-model opamp`` on the working tree on top of commit 22e56ea, on the sized point of commit 1fac8e7 and the hand point, which ended in CHECK-MODEL PASS. The run of commit 03887d2 gave pz ratios of 0.978 to 0.986 on the sized point with the window; its poles are not tabled here. GBW is the crossing of the Rz-shorted loop, which sets the band. The fitted pole is the lowest closed-loop pole of the fitted loop between GBW and 10 GBW, and the .pz pole is the one nearest to it.
 
 .. list-table::
    :header-rows: 1
@@ -80,7 +100,7 @@ The table gives the .pz figures from ``klasize check-model opamp`` on the workin
      - Fitted pole (MHz)
      - .pz pole (MHz)
      - Ratio
-   * - sized
+   * - sized, 1fac8e7
      - tt
      - 25.28
      - 25.28
@@ -88,7 +108,7 @@ The table gives the .pz figures from ``klasize check-model opamp`` on the workin
      - 37.51
      - 37.29
      - 0.994
-   * - sized
+   * - sized, 1fac8e7
      - ss_hot
      - 16.25
      - 16.25
@@ -96,7 +116,7 @@ The table gives the .pz figures from ``klasize check-model opamp`` on the workin
      - 26.77
      - 26.58
      - 0.993
-   * - sized
+   * - sized, 1fac8e7
      - ff_cold
      - 34.76
      - 34.76
@@ -104,7 +124,7 @@ The table gives the .pz figures from ``klasize check-model opamp`` on the workin
      - 47.87
      - 47.48
      - 0.992
-   * - sized
+   * - sized, 1fac8e7
      - ff_hot
      - 20.94
      - 20.94
