@@ -8,6 +8,8 @@ export PDK_ROOT ?= /opt/pdk
 export KLAYOUT_PATH := $(PDK_ROOT)/$(PDK)/libs.tech/klayout
 
 BLOCKS := opamp biasgen
+# built from the two cells above, with no design file or LEF of its own
+COMBINED := opamp_biased
 
 .PHONY: all install netlists benches layouts signoff test size size-hand tables budget check-model bench-sizer clean
 
@@ -20,13 +22,16 @@ $(VENV)/.installed: pyproject.toml
 	$(VENV)/bin/pip install --quiet -e '.[test]'
 	touch $@
 
-netlists: install $(foreach block,$(BLOCKS),cells/$(block).spice)
+netlists: install $(foreach block,$(BLOCKS) $(COMBINED),cells/$(block).spice)
 
 cells/%.spice: designs/%.toml $(wildcard klasize/*.py klasize/blocks/*.py) | install
 	$(KLASIZE) netlist $*
 
+cells/opamp_biased.spice: cells/opamp.spice cells/biasgen.spice $(wildcard klasize/*.py klasize/blocks/*.py) | install
+	$(KLASIZE) netlist opamp_biased
+
 benches: install
-	$(foreach block,$(BLOCKS),$(KLASIZE) benches $(block) &&) true
+	$(foreach block,$(BLOCKS) $(COMBINED),$(KLASIZE) benches $(block) &&) true
 
 layouts: $(foreach block,$(BLOCKS),build/gds/$(block).gds)
 

@@ -5,10 +5,10 @@ import sys
 from pathlib import Path
 
 from . import datasheet, flat, flatproof, kit, modelcheck, montecarlo, ngspice, spec, study_biasgen, tables, va, window
-from .blocks import biasgen, opamp
+from .blocks import biasgen, opamp, opamp_biased
 from .optimize import OptimiserError
 
-BLOCKS = {"opamp": opamp, "biasgen": biasgen}
+BLOCKS = {"opamp": opamp, "biasgen": biasgen, "opamp_biased": opamp_biased}
 
 
 def _block(name):
@@ -387,7 +387,7 @@ def _defaults(args):
     if getattr(args, "limits", "") is None:
         args.limits = f"signoff/{block}.limits.toml"
     if getattr(args, "design", "") is None:
-        args.design = f"designs/{block}.toml"
+        args.design = getattr(BLOCKS.get(block), "DESIGN", f"designs/{block}.toml")
     if getattr(args, "work", "") is None:
         args.work = f"build/size/{block}"
     if getattr(args, "second_seed", "") is None:
@@ -410,8 +410,8 @@ def main(argv=None):
     args = _defaults(parser().parse_args(argv))
     try:
         return args.run(args)
-    except (spec.SpecError, kit.KitError, opamp.DesignError, biasgen.DesignError, tables.TableError,
-            ngspice.SimulationError, OptimiserError, flat.FlatError, window.WindowError) as error:
+    except (spec.SpecError, kit.KitError, opamp.DesignError, biasgen.DesignError, opamp_biased.DesignError,
+            tables.TableError, ngspice.SimulationError, OptimiserError, flat.FlatError, window.WindowError) as error:
         print(f"klasize: {error}", file=sys.stderr)
         return 2
 
