@@ -33,13 +33,17 @@ cells/opamp_biased.spice: cells/opamp.spice cells/biasgen.spice $(wildcard klasi
 benches: install
 	$(foreach block,$(BLOCKS) $(COMBINED),$(KLASIZE) benches $(block) &&) true
 
-layouts: $(foreach block,$(BLOCKS),build/gds/$(block).gds)
+layouts: $(foreach block,$(BLOCKS) $(COMBINED),build/gds/$(block).gds)
 
 # the kit's PCell library writes its modules to fixed names in the temporary folder, so two KLayout
 # runs at once (the faults check builds copies side by side) each get a folder of their own
 build/gds/%.gds: designs/%.toml layout/%.py layout/common.py
 	mkdir -p build/gds build/tmp/$*
 	TMPDIR=$(CURDIR)/build/tmp/$* $(KLAYOUT) -zz -r layout/$*.py -rd design=designs/$*.toml -rd out=$@
+
+build/gds/opamp_biased.gds: cells/opamp_biased.spice build/gds/opamp.gds build/gds/biasgen.gds layout/opamp_biased.py layout/common.py
+	mkdir -p build/gds build/tmp/opamp_biased
+	TMPDIR=$(CURDIR)/build/tmp/opamp_biased $(KLAYOUT) -zz -r layout/opamp_biased.py -rd design=cells/opamp_biased.spice -rd out=$@
 
 .PHONY: rules
 rules: install layouts

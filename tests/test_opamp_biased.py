@@ -1,11 +1,18 @@
 import re
 
+import klayout.db as db
 import pytest
 
 from klasize import cli, spec
 from klasize.blocks import opamp, opamp_biased
 
 from conftest import ROOT
+
+# cell boxes read from build/gds/biasgen.gds and build/gds/opamp.gds as built from the committed designs;
+# both change whenever either block is re-sized or its layout script changes
+BIASGEN_BOX_UM = (49.54, 34.74)
+OPAMP_BOX_UM = (66.57, 27.48)
+GAP_UM = 0.31
 
 
 @pytest.fixture
@@ -124,3 +131,29 @@ def test_benches_print_the_locked_figures(root):
             continue
         assert row.bench in opamp_biased.BENCHES, row.figure
         assert row.measure in opamp_biased.BENCHES[row.bench].figures, row.figure
+
+
+# layout
+
+def built(root):
+    """The built layout and its top cell; the layout must be kept, since the cell dies with it."""
+    path = root / "build" / "gds" / "opamp_biased.gds"
+    assert path.is_file(), f"{path} is missing: run make layouts first"
+    layout = db.Layout()
+    layout.read(str(path))
+    return layout, layout.cell("opamp_biased")
+
+
+def test_bounding_box_is_the_two_cells_side_by_side(root):
+    width = BIASGEN_BOX_UM[0] + GAP_UM + OPAMP_BOX_UM[0]
+    height = max(BIASGEN_BOX_UM[1], OPAMP_BOX_UM[1])
+    _layout, top = built(root)
+    box = top.dbbox()
+    assert (round(box.width(), 3), round(box.height(), 3)) == (round(width, 3), round(height, 3))
+
+
+def test_top_cell_labels_every_port_and_the_held_nets(root):
+    layout, top = built(root)
+    labels = {shape.text_string for index in layout.layer_indexes() for shape in top.shapes(index).each()
+              if shape.is_text()}
+    assert set(opamp_biased.PORTS) | {"xbias_pbias", "xbias_nbias"} <= labels
