@@ -54,7 +54,7 @@ lefs: install layouts
 	$(foreach block,$(BLOCKS),$(KLASIZE) lef $(block) &&) true
 
 signoff: netlists benches layouts lefs
-	$(foreach block,$(BLOCKS),signoff run signoff/$(block).toml &&) true
+	$(foreach block,$(BLOCKS) $(COMBINED),signoff run signoff/$(block).toml &&) true
 
 test: install
 	$(PYTEST) -q

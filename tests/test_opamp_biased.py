@@ -48,9 +48,11 @@ def test_reference_feeds_ibias_and_the_cells_share_only_the_supplies(design, roo
     assert amp["VDD"] == bias["VDD"] == "VDD" and amp["VSS"] == bias["VSS"] == "VSS"
 
 
-def test_port_order(design):
+def test_port_order(design, root):
     text = opamp_biased.netlist(design)
     assert ".subckt opamp_biased INP INN OUT IOUT2 VDD VSS" in text.splitlines()
+    configured = (root / "signoff" / "opamp_biased.toml").read_text()
+    assert 'ports = "INP INN OUT IOUT2 VDD VSS"' in configured
 
 
 def test_netlist_names_its_generator_and_holds_only_the_two_instances(design):
