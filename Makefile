@@ -51,7 +51,7 @@ rules: install layouts
 
 .PHONY: lefs
 lefs: install layouts
-	$(foreach block,$(BLOCKS),$(KLASIZE) lef $(block) &&) true
+	$(foreach block,$(BLOCKS) $(COMBINED),$(KLASIZE) lef $(block) &&) true
 
 signoff: netlists benches layouts lefs
 	$(foreach block,$(BLOCKS) $(COMBINED),signoff run signoff/$(block).toml &&) true
@@ -124,10 +124,12 @@ study-biasgen: install
 va: install build/gds/opamp.gds
 	$(KLASIZE) va opamp
 
-# reads each block's last sign-off run, so run signoff first; the op-amp's plots simulate the extracted netlist
+# reads each block's last sign-off run, so run signoff first; the op-amp's plots simulate the extracted netlist,
+# and the combined block's sheet has no plots
 .PHONY: datasheets
 datasheets: install
 	$(foreach block,$(BLOCKS),signoff extract signoff/$(block).toml && $(KLASIZE) datasheet $(block) &&) true
+	$(foreach block,$(COMBINED),$(KLASIZE) datasheet $(block) &&) true
 
 clean:
 	rm -rf build spec

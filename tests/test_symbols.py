@@ -8,17 +8,19 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 SYMBOLS = ROOT / "symbols"
-BLOCKS = ("opamp", "biasgen")
+BLOCKS = ("opamp", "biasgen", "opamp_biased")
 INSTANCE = "x1"
 
 DIRECTIONS = {
     "opamp": {"INP": "in", "INN": "in", "OUT": "out", "IBIAS": "in", "VDD": "inout", "VSS": "inout"},
     "biasgen": {"IOUT1": "out", "IOUT2": "out", "VDD": "inout", "VSS": "inout"},
+    "opamp_biased": {"INP": "in", "INN": "in", "OUT": "out", "IOUT2": "out", "VDD": "inout", "VSS": "inout"},
 }
 
 SWAPS = {
     "opamp": {"names": ("INP", "INN"), "order": ("OUT", "IBIAS")},
     "biasgen": {"names": ("IOUT1", "IOUT2"), "order": ("VDD", "VSS")},
+    "opamp_biased": {"names": ("INP", "INN"), "order": ("OUT", "IOUT2")},
 }
 
 
