@@ -8,7 +8,7 @@ export PDK_ROOT ?= /opt/pdk
 export KLAYOUT_PATH := $(PDK_ROOT)/$(PDK)/libs.tech/klayout
 
 BLOCKS := opamp biasgen
-# built from the two cells above, with no design file or LEF of its own
+# built from the two cells above, with no design file of its own
 COMBINED := opamp_biased
 
 .PHONY: all install netlists benches layouts signoff test size size-hand tables budget check-model bench-sizer clean
@@ -106,13 +106,16 @@ mc500: install cells/opamp.spice build/gds/opamp.gds
 	$(KLASIZE) mc opamp --samples 500 --seed 1 --netlist build/extracted/opamp.spice --work build/mc500
 
 .PHONY: picture
-picture: doc/opamp_layout.png doc/biasgen_layout.png
+picture: doc/opamp_layout.png doc/biasgen_layout.png doc/opamp_biased_layout.png
 
 doc/opamp_layout.png: build/gds/opamp.gds layout/snapshot.py
 	$(KLAYOUT) -zz -r layout/snapshot.py -rd gds=build/gds/opamp.gds -rd out=$@
 
 doc/biasgen_layout.png: build/gds/biasgen.gds layout/snapshot.py
 	$(KLAYOUT) -zz -r layout/snapshot.py -rd gds=build/gds/biasgen.gds -rd out=$@
+
+doc/opamp_biased_layout.png: build/gds/opamp_biased.gds layout/snapshot.py
+	$(KLAYOUT) -zz -r layout/snapshot.py -rd gds=build/gds/opamp_biased.gds -rd out=$@
 
 # weak and strong inversion beta multipliers at the 27 points of the reference's iout row
 .PHONY: study-biasgen

@@ -190,3 +190,53 @@ The reference's iout row already runs every corner at -40, 27 and 125 C, so ss a
      - iout and startup missed
 
 Both rows fail at both crossings. The summed current is centred by pairing the slow NMOS, whose larger VGS raises the CTAT term, with the high resistance that lowers both terms. With the pairing reversed the two effects add. No sizing of a current referred to one rppd can meet the window at these points, because the resistor spread alone is the 11/9 ratio of the window. The case is listed in signoff/pending (crossings:biasgen).
+
+Op-amp with its reference
+-------------------------
+
+opamp_biased was run at the op-amp's crossings ss_cold, ss_bcs and ff_wcs on the extracted netlist, with the loop, dc and startup testbenches of signoff/opamp_biased.toml. The bias current now comes from the reference, so the op-amp sees what the reference gives at each point (about 12.4 uA at ss_bcs and 7.7 to 8.3 uA at ff_wcs, from the reference's crossings above) instead of a source. Each cell gives the worst value over VDD/2 and 150 mV below and above it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - gain_db
+     - gbw_mhz
+     - pm_deg
+     - idd_ua
+     - offset sigma (mV)
+     - startup (uA)
+   * - bound
+     - >= 56
+     - >= 10
+     - >= 60
+     - <= 150
+     - <= 2
+     - >= 9
+   * - ss_cold
+     - 60.23 (+150 mV)
+     - 22.67 (-150 mV)
+     - 76.12 (+150 mV)
+     - 83.12 (+150 mV)
+     - 1.556
+     - 9.35 (125 C, 1.14 V)
+   * - ss_bcs
+     - 57.53 (+150 mV)
+     - 16.62 (-150 mV)
+     - 67.87 (VDD/2)
+     - 105.64 (+150 mV)
+     - 1.613
+     - 12.39 (125 C, 1.14 V)
+   * - ff_wcs
+     - 62.15 (+150 mV)
+     - 33.25 (-150 mV)
+     - 75.22 (+150 mV)
+     - 72.92 (+150 mV)
+     - 1.547
+     - 7.71 (125 C, 1.14 V)
+
+Every op-amp row holds at every crossing. The supply current at ss_bcs, the row that finding R9 gave the least room, is 102.9 uA at VDD/2 and 105.6 uA at 150 mV above it, against 150 uA; at VDD/2 the block draws 36 uA less than the 139 uA that R9 gave for the earlier op-amp. The gain at ss_bcs, with 12.4 uA from the reference, is 57.53 dB at its worst.
+
+The startup row misses at ff_wcs, at 7.71 to 8.29 uA over its four temperature and supply settings against 9 uA. This is the reference's own miss at that crossing (the table above and crossings:biasgen in signoff/pending), seen at the spare tap, and its cause lies in the reference, so it is mended with the reference and listed as crossings:opamp_biased until then. The startup row sets temperature and supply itself, so ss_cold repeats the values of ss_hot.
+
+The run was ``signoff sim CONFIG loop dc startup --corner ss_cold,ss_bcs,ff_wcs -j 3 --out build/crossings-biased/crossings`` on the tree of commit f1a6073, whose design files and layouts are those of the signed-off block, where CONFIG includes signoff/opamp_biased.toml and adds the corners ss_cold, ss_bcs and ff_wcs as for the op-amp above.

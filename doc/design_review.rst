@@ -95,8 +95,8 @@ Review of the second release
    * - R9
      - At ss_bcs the op-amp and its reference draw 138.8 uA together, and a full feed tap for the second tree takes the block past 150 uA. The reference's 12.4 uA there leaves the op-amp below 56 dB at the ends of its window.
      - wrong result
-     - Op-amp part fixed: the op-amp is sized for IBIAS of 7.5 to 13 uA and VDD/2 +- 150 mV, and signoff/opamp.toml holds gain, GBW, phase margin and supply current at IBIAS of 7.5, 9, 12 and 13 uA and over the window. Not built yet: the combined block opamp_biased, and the second tree's feed tap, which is to be scaled down.
-     - Op-amp part: ``signoff run signoff/opamp.toml`` at commit f214400 ended in SIGNOFF PASS with the rows at 7.5 and 13 uA (least gain 57.02 dB at ff_hot, 13 uA, 150 mV above VDD/2), and the crossings run of doc/crossings.rst at the same commit gave 57.11 dB at ss_bcs, 13 uA. The combined block's dc and loop benches at ss_bcs and ff_wcs are not run yet (pending: review:R9, blocks:opamp_biased).
+     - Op-amp part fixed: the op-amp is sized for IBIAS of 7.5 to 13 uA and VDD/2 +- 150 mV, and signoff/opamp.toml holds gain, GBW, phase margin and supply current at IBIAS of 7.5, 9, 12 and 13 uA and over the window. The combined block opamp_biased is built and signed off. Not built yet: the second tree's feed tap, which is to be scaled down.
+     - Op-amp part: ``signoff run signoff/opamp.toml`` at commit f214400 ended in SIGNOFF PASS with the rows at 7.5 and 13 uA (least gain 57.02 dB at ff_hot, 13 uA, 150 mV above VDD/2), and the crossings run of doc/crossings.rst at the same commit gave 57.11 dB at ss_bcs, 13 uA. Combined block: ``signoff run signoff/opamp_biased.toml`` at commit b209775 ended in SIGNOFF PASS, and the crossings run of doc/crossings.rst (commit f1a6073, the same design) gave 102.9 uA of supply current and 57.53 dB of gain at ss_bcs, with every op-amp row met at ss_cold, ss_bcs and ff_wcs. The second tree's feed tap is not built, so its share of the supply current at ss_bcs is not run yet (pending: review:R9).
    * - R10
      - A plain NMOS mirror for the sinks leaves no room for mismatch, because the diode's VGS runs from 0.55 to 0.70 V against the sinks' 0.65 V.
      - costly

@@ -11,7 +11,7 @@ from conftest import ROOT
 # cell boxes read from build/gds/biasgen.gds and build/gds/opamp.gds as built from the committed designs;
 # both change whenever either block is re-sized or its layout script changes
 BIASGEN_BOX_UM = (49.54, 34.74)
-OPAMP_BOX_UM = (66.57, 27.48)
+OPAMP_BOX_UM = (54.29, 36.08)
 GAP_UM = 0.31
 
 

@@ -1,6 +1,6 @@
 # klasize
 
-klasize sizes small analog blocks on the IHP SG13G2 1.2 V devices (sg13_lv_nmos, sg13_lv_pmos, cap_cmim and rppd) for the least silicon area that meets a fixed specification. It then carries each block through layout, sign-off and hand-over. The first block is a two-stage Miller op-amp (`opamp`) that drives 2 pF. A constant-gm bias reference (`biasgen`) follows.
+klasize sizes small analog blocks on the IHP SG13G2 1.2 V devices (sg13_lv_nmos, sg13_lv_pmos, cap_cmim and rppd) for the least silicon area that meets a fixed specification. It then carries each block through layout, sign-off and hand-over. The first block is a two-stage Miller op-amp (`opamp`) that drives 2 pF. A constant-gm bias reference (`biasgen`) follows, and `opamp_biased` is the op-amp biased by its own reference, laid out as one block (doc/opamp_biased.rst).
 
 A block is signed off only when `signoff run signoff/BLOCK.toml` ends in the line `SIGNOFF PASS`. `SIGNOFF OPEN` means that every failing item is on the pending list (signoff/pending), so it is not a sign-off.
 
@@ -55,7 +55,7 @@ PDK_ROOT must hold ihp-sg13g2 (the Makefile defaults to /opt/pdk), and every sim
 
 The optimiser is led by the equation model on device grids and corrected by the simulations it runs, and it reads the kit's corner sections once a run into flat model files proven equal to the kit's subcircuits (doc/sizer.rst). Each sizing runs a second study with the next seed and the same budget and ends in CONVERGENCE PASS or FAIL. The budgets are 800 candidates for the op-amp and 400 for the reference. On this machine with 4 workers (the default on 8 cores), one 800-candidate op-amp study took 1536 to 1585 s and one 400-candidate reference study about 980 s with the search of commit cb0690f, so `make size-biasgen` takes about 33 minutes with another sizing of 4 workers running beside it. The op-amp study holds its rows over the operating window and IBIAS of 7.5 to 13 uA, nine settings at each point, and one 800-candidate study took about 59 minutes with 4 workers at commit baae595, beside three other studies; `make size` runs two of them, one after the other. The committed op-amp is the result of `make size` (doc/opamp.rst). The committed reference came from Optuna's TPE search (`klasize size biasgen --search tpe --trials 400`) and is not the least area that the search now finds (doc/biasgen.rst). A study can be spread over several processes or machines with `--storage` and a database URL.
 
-cells/, benches/, designs/ and lef/ are generated and committed, and each file names its generator in its first line. The one exception is the reference's start point designs/biasgen.hand.toml, which no command writes: its sizes were taken from ngspice sweeps of the summed current. A test holds the committed netlists and benches equal to a fresh generation. symbols/ holds the xschem symbols of both blocks, and va/ the op-amp's Verilog-A macromodel.
+cells/, benches/, designs/ and lef/ are generated and committed, and each file names its generator in its first line. The one exception is the reference's start point designs/biasgen.hand.toml, which no command writes: its sizes were taken from ngspice sweeps of the summed current. A test holds the committed netlists and benches equal to a fresh generation. symbols/ holds the xschem symbols of the three blocks, and va/ the op-amp's Verilog-A macromodel.
 
 ## Repository
 

@@ -16,7 +16,7 @@ opamp_biased is the op-amp biased by its own reference, the block that a designe
 
 ## Specification
 
-Sign-off judges the rows at the corners below on the extracted layout netlist. The Where column gives the corner and any condition that the row adds, and Values counts the values judged. The worst value is the one nearest to or furthest past a limit, over build/signoff/opamp_biased/spec/values.csv from `signoff run signoff/opamp_biased.toml` on the commit b209775. A stretch row is recorded and gates nothing.
+Sign-off judges the rows at the corners below on the extracted layout netlist. The Where column gives the corner and any condition that the row adds, and Values counts the values judged. The worst value is the one nearest to or furthest past a limit, over build/signoff/opamp_biased/spec/values.csv from `signoff run signoff/opamp_biased.toml` on the commit 0d445bd. A stretch row is recorded and gates nothing.
 
 | Corner | Process | VDD (V) | Temperature (C) | Resistors | Capacitors |
 |---|---|---|---|---|---|
@@ -62,7 +62,7 @@ The layout is not pictured, because make picture draws only opamp and biasgen. I
 
 ## Sign-off
 
-Verdict: **PASS**, from `signoff run signoff/opamp_biased.toml` on the commit b209775.
+Verdict: **PASS**, from `signoff run signoff/opamp_biased.toml` on the commit 0d445bd.
 
 Checks and items that did not pass or had nothing to judge:
 
