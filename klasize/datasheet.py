@@ -14,8 +14,6 @@ from . import kit, ngspice, spec
 from .blocks import biasgen, opamp, opamp_biased
 
 BLOCKS = {"opamp": opamp, "biasgen": biasgen, "opamp_biased": opamp_biased}
-# make picture draws only these
-PICTURED = ("opamp", "biasgen")
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 # PARTIAL and ERROR runs leave checks out, so they cannot stand behind a datasheet
 VERDICTS = {"PASS", "OPEN", "FAIL"}
@@ -583,17 +581,12 @@ def layout_section(block, report, out_path, picture):
     area = figures.get(f"{block}.area_um2")
     if not isinstance(area, (int, float)) or isinstance(area, bool) or not math.isfinite(area):
         raise DatasheetError(f"the report has no figure {block}.area_um2")
-    if picture is None:
-        text = ["## Layout", "",
-                f"The layout is not pictured, because make picture draws only {' and '.join(PICTURED)}. Its bounding "
-                f"box is {area:.0f} um2 ({block}.area_um2 of the LVS check)."]
-    else:
-        picture = Path(picture)
-        if not picture.is_file():
-            raise DatasheetError(f"{picture} is missing; make picture makes it")
-        relative = Path(os.path.relpath(picture, Path(out_path).parent))
-        text = ["## Layout", "", f"![{block} layout]({relative.as_posix()})", "",
-                f"The layout's bounding box is {area:.0f} um2 ({block}.area_um2 of the LVS check)."]
+    picture = Path(picture)
+    if not picture.is_file():
+        raise DatasheetError(f"{picture} is missing; make picture makes it")
+    relative = Path(os.path.relpath(picture, Path(out_path).parent))
+    text = ["## Layout", "", f"![{block} layout]({relative.as_posix()})", "",
+            f"The layout's bounding box is {area:.0f} um2 ({block}.area_um2 of the LVS check)."]
     text += ["", "| Check | Item | Status | Result |", "|---|---|---|---|"]
     for check, name in (("drc", block), ("lvs", block), ("lvs", f"{block}/port_order"), ("pex", block),
                         ("lef", f"{block}/size"), ("lef", f"{block}/pins")):
@@ -740,8 +733,7 @@ def build(block, root=".", run_dir=None, out=None, limits_path=None, config_path
     scratch = Path(scratch or f"build/datasheet/{block}")
     netlist = Path(netlist or f"build/extracted/{block}.spice")
     mismatch_path = Path(mismatch_path or f"build/mismatch/{block}/report.md")
-    if picture is None and block in PICTURED:
-        picture = f"doc/{block}_layout.png"
+    picture = Path(picture or f"doc/{block}_layout.png")
     document = Path(document or f"doc/{block}.rst")
 
     values_path, report_path = run_dir / "spec" / "values.csv", run_dir / "report.json"

@@ -366,7 +366,7 @@ def test_the_combined_sheet_is_written(root, cases, tmp_path, monkeypatch):
     assert ("| startup | spare tap 5 us after release of the held zero state, 0 V supply ramp | at least 9 uA "
             "| 9.351 uA | ss_hot temp=-40 vdd=1.14 | 16 | met |") in text
     assert "| lef | opamp_biased/size | pass | 104.14 by 36.08 um |" in text
-    assert "The layout is not pictured" in text and "![" not in text
+    assert "![opamp_biased layout](../../" in text
     assert "Verdict: **PASS**" in text
     assert not figures and all(line.met for line in lines if not line.row.stretch)
 
