@@ -16,7 +16,7 @@ opamp_biased is the op-amp biased by its own reference, the block that a designe
 
 ## Specification
 
-Sign-off judges the rows at the corners below on the extracted layout netlist. The Where column gives the corner and any condition that the row adds, and Values counts the values judged. The worst value is the one nearest to or furthest past a limit, over build/signoff/opamp_biased/spec/values.csv from `signoff run signoff/opamp_biased.toml` on the working tree on top of commit e005c7a, with uncommitted changes. A stretch row is recorded and gates nothing.
+Sign-off judges the rows at the corners below on the extracted layout netlist. The Where column gives the corner and any condition that the row adds, and Values counts the values judged. The worst value is the one nearest to or furthest past a limit, over build/signoff/opamp_biased/spec/values.csv from `signoff run signoff/opamp_biased.toml` on the commit f2d4fef. A stretch row is recorded and gates nothing.
 
 | Corner | Process | VDD (V) | Temperature (C) | Resistors | Capacitors |
 |---|---|---|---|---|---|
@@ -64,7 +64,7 @@ The layout's bounding box is 3757 um2 (opamp_biased.area_um2 of the LVS check).
 
 ## Sign-off
 
-Verdict: **PASS**, from `signoff run signoff/opamp_biased.toml` on the working tree on top of commit e005c7a, with uncommitted changes.
+Verdict: **PASS**, from `signoff run signoff/opamp_biased.toml` on the commit f2d4fef.
 
 Checks and items that did not pass or had nothing to judge:
 
