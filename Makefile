@@ -83,6 +83,11 @@ mismatch-biasgen: install layouts
 check-model: install
 	$(KLASIZE) check-model opamp
 
+# needs designs/opamp_fc.toml beside the hand point; a missing one fails the check
+.PHONY: check-model-fc
+check-model-fc: install
+	$(KLASIZE) check-model opamp_fc
+
 bench-sizer: install
 	$(KLASIZE) bench-sizer opamp
 

@@ -1,3 +1,4 @@
+import argparse
 import json
 import math
 import re
@@ -9,11 +10,14 @@ from pathlib import Path
 import numpy as np
 
 from . import kit, ngspice, spec
-from .blocks import opamp
+from .blocks import opamp, opamp_fc
 
-DESIGNS = ["designs/opamp.toml", "designs/opamp.hand.toml"]
-LIMITS = "signoff/opamp.limits.toml"
-WORK = "build/check-model/opamp"
+# op-amps that check-model, mc and va take by name
+BLOCKS = {block.BLOCK: block for block in (opamp, opamp_fc)}
+
+DESIGNS = ["designs/{block}.toml", "designs/{block}.hand.toml"]
+LIMITS = "signoff/{block}.limits.toml"
+WORK = "build/check-model/{block}"
 MAX_WORKERS = 2
 
 RATIO_BOUND = 1.5
@@ -28,9 +32,14 @@ FIT_ERROR_MAX = 0.02
 # a single zero lumps them into one zero about 1.5 times too low.
 FIT_ZEROS = 3
 FIT_POLES = 3
+# the folded cascode's folding nodes and cascode mirror leave a fit of three zeros and
+# three poles up to 100 percent off, so the order is raised one zero and one pole at a
+# time until the fit lies within FIT_ERROR_MAX. The lowest such order is kept, because
+# a higher one can split a pole into a pole-zero doublet and shift the second pole.
+FIT_ORDER_MAX = 6
 
-RZ_LINE = re.compile(r"^XRZ\s+n1\s+nz\s+VSS\s+rppd\b.*$", re.M)
-CC_LINE = re.compile(r"^(XCC\s+nz\s+OUT\s+cap_cmim\s+w=)(\S+?)u(\s+l=)(\S+?)u(.*)$", re.M)
+RZ_LINE = re.compile(r"^XRZ\s+(\S+)\s+(\S+)\s+VSS\s+rppd\b.*$", re.M)
+CC_LINE = re.compile(r"^(XCC\s+(\S+)\s+(\S+)\s+cap_cmim\s+w=)(\S+?)u(\s+l=)(\S+?)u(.*)$", re.M)
 
 # the zero that belongs to Cc is told from the others by a second run with Cc
 # 10 percent larger: gm6/Cc moves with it, while a zero of the first stage stays
@@ -39,6 +48,9 @@ CC_FACTOR = 1.1
 POLE_LINE = re.compile(r"^\s*pole\(\d+\)\s*=\s*(\S+?)\s*,\s*(\S+)\s*$", re.M)
 
 JUDGED = ["gbw", "p2", "z"]
+# model over fit, printed beside the judged ratios: p2 from gm6/C2 alone, and the folded cascode's
+# Miller split without the folding-node pole
+SHOWN = ["p2_simple", "p2_miller"]
 
 # small-signal quantities of each MOS instance that the linear follower is built from.
 # PSP's charge model is not reciprocal (cdg is not cgd), so the whole intrinsic
@@ -59,39 +71,58 @@ class CheckError(Exception):
     pass
 
 
+# blocks
+
+def block_named(name):
+    if name not in BLOCKS:
+        raise CheckError(f"unknown op-amp {name!r}; known: {', '.join(BLOCKS)}")
+    return BLOCKS[name]
+
+
 # netlists
 
+def passive_nodes(text):
+    """The two nets of Rz and of Cc in a schematic netlist."""
+    rz = RZ_LINE.findall(text)
+    if len(rz) != 1:
+        raise CheckError(f"expected one 'XRZ a b VSS rppd' line in the netlist, found {len(rz)}")
+    cc = CC_LINE.findall(text)
+    if len(cc) != 1:
+        raise CheckError(f"expected one 'XCC a b cap_cmim' line in the netlist, found {len(cc)}")
+    return rz[0], (cc[0][1], cc[0][2])
+
+
 def short_rz(text):
-    """The netlist with Rz replaced by a zero-volt source between n1 and nz."""
+    """The netlist with Rz replaced by a zero-volt source between its two nets."""
     found = RZ_LINE.findall(text)
     if len(found) != 1:
-        raise CheckError(f"expected one 'XRZ n1 nz VSS rppd' line in the netlist, found {len(found)}")
-    return RZ_LINE.sub("VRZ n1 nz 0", text)
+        raise CheckError(f"expected one 'XRZ a b VSS rppd' line in the netlist, found {len(found)}")
+    return RZ_LINE.sub(lambda match: f"VRZ {match.group(1)} {match.group(2)} 0", text)
 
 
 def scale_cc(text, factor):
     """The netlist with the area of Cc multiplied by factor, kept square."""
     found = CC_LINE.findall(text)
     if len(found) != 1:
-        raise CheckError(f"expected one 'XCC nz OUT cap_cmim' line in the netlist, found {len(found)}")
+        raise CheckError(f"expected one 'XCC a b cap_cmim' line in the netlist, found {len(found)}")
     side = math.sqrt(factor)
 
     def scaled(match):
-        width, length = float(match.group(2)) * side, float(match.group(4)) * side
-        return f"{match.group(1)}{width:.4g}u{match.group(3)}{length:.4g}u{match.group(5)}"
+        width, length = float(match.group(4)) * side, float(match.group(6)) * side
+        return f"{match.group(1)}{width:.4g}u{match.group(5)}{length:.4g}u{match.group(7)}"
 
     return CC_LINE.sub(scaled, text)
 
 
 # open-loop response
 
-def response_deck(corner, netlist_path):
-    deck = opamp.open_loop_deck()
+def response_deck(corner, netlist_path, block=opamp):
+    deck = block.open_loop_deck()
     if "let loopgain =" not in deck or "\n.endc" not in deck:
         raise CheckError("the open-loop deck no longer defines loopgain in a .control section")
     store = "wrdata response.txt real(loopgain) imag(loopgain)\n.endc"
     deck = deck.replace("\n.endc", "\n" + store, 1)
-    return ngspice.with_header(deck, opamp.header(corner, netlist_path))
+    return ngspice.with_header(deck, block.header(corner, netlist_path))
 
 
 def read_response(path):
@@ -202,6 +233,18 @@ def fit(frequency, response, zeros=FIT_ZEROS, poles=FIT_POLES, iterations=60):
     return result
 
 
+def fit_lowest(frequency, response, lowest=FIT_POLES):
+    """The fit of lowest order, from lowest zeros and poles up to FIT_ORDER_MAX, within FIT_ERROR_MAX."""
+    errors = []
+    for order in range(lowest, FIT_ORDER_MAX + 1):
+        result = fit(frequency, response, zeros=FIT_ZEROS + order - FIT_POLES, poles=order)
+        if result.error <= FIT_ERROR_MAX:
+            return result
+        errors.append(f"{result.error:.1%} with {order} poles")
+    raise ngspice.SimulationError(
+        f"the fit misses the response by more than {FIT_ERROR_MAX:.0%} ({', '.join(errors)})")
+
+
 def _distinct(roots):
     """Roots sorted by magnitude, each conjugate pair once."""
     kept = [root for root in roots if root.imag >= 0 or abs(root.imag) <= 1e-9 * abs(root)]
@@ -263,19 +306,19 @@ def _mhz(roots):
 
 # closed-loop poles
 
-def pz_deck(netlist_path):
+def pz_deck(netlist_path, block=opamp):
     # .pz on the kit's OSDI devices gives up or returns right-half-plane poles, so
     # it runs on the linearised netlist. The pz input may not sit across a voltage
     # source, so Vcm reaches INP through 1 ohm.
     return "\n".join([
-        "opamp closed-loop poles, unity follower linearised at its operating point, Rz shorted "
+        f"{block.BLOCK} closed-loop poles, unity follower linearised at its operating point, Rz shorted "
         "(generated by klasize check-model)",
         f".include {Path(netlist_path).resolve()}",
         "Vdd vdd 0 0",
         "Vss vss 0 0",
         "Vcm cm 0 0",
         "Rin cm inp 1",
-        "xdut inp out out ibias vdd vss opamp",
+        f"xdut inp out out ibias vdd vss {block.BLOCK}",
         "Cl out 0 2p",
         ".control",
         "pz inp 0 out 0 vol pol",
@@ -317,23 +360,24 @@ def read_pz(result, gbw_hz):
 
 # linearised follower
 
-def linear_op_deck(design):
+def linear_op_deck(design, block=opamp):
     """Operating point of the Rz-shorted follower with the quantities the linear netlist needs."""
+    # every op-amp's benches are drawn by opamp's functions, so its IBIAS holds for each
     lines = [
-        "opamp operating point for the linearised follower, Rz shorted (generated by klasize check-model)",
+        f"{block.BLOCK} operating point for the linearised follower, Rz shorted (generated by klasize check-model)",
         f".param ibias={opamp.IBIAS:g}",
         "Vdd vdd 0 dc {vdd}",
         "Vss vss 0 0",
         "Ibias vdd ibias {ibias}",
         "Vcm cm 0 dc {vdd/2}",
         "Rin cm inp 1",
-        "xdut inp out out ibias vdd vss opamp",
+        f"xdut inp out out ibias vdd vss {block.BLOCK}",
         "Cl out 0 2p",
         ".control",
         "op",
     ]
-    for name, (kind, *_nets) in opamp.TOPOLOGY.items():
-        model = opamp.MODELS[kind]
+    for name, (kind, *_nets) in block.TOPOLOGY.items():
+        model = block.MODELS[kind]
         for instance in design.devices[name].instances():
             for quantity in LINEAR_QUANTITIES:
                 label = f"{instance.lower()}_{quantity}"
@@ -344,10 +388,10 @@ def linear_op_deck(design):
     return "\n".join(lines)
 
 
-def linear_point(design, corner, netlist_path, folder):
+def linear_point(design, corner, netlist_path, folder, block=opamp):
     """Small-signal values of every MOS instance and of Cc at one corner."""
-    deck = ngspice.with_header(linear_op_deck(design), opamp.header(corner, netlist_path))
-    instances = [instance for name in opamp.TOPOLOGY for instance in design.devices[name].instances()]
+    deck = ngspice.with_header(linear_op_deck(design, block), block.header(corner, netlist_path))
+    instances = [instance for name in block.TOPOLOGY for instance in design.devices[name].instances()]
     names = [f"{instance.lower()}_{quantity}" for instance in instances for quantity in LINEAR_QUANTITIES]
     values = ngspice.expect(ngspice.run(deck, folder), names + list(CC_QUANTITIES))
     point = {label: values[label] for label in CC_QUANTITIES}
@@ -406,11 +450,13 @@ def linear_element_lines(instance, nets, values):
     return lines, sensed
 
 
-def linear_netlist(design, point, generator="klasize check-model opamp"):
+def linear_netlist(design, point, generator=None, block=opamp):
     """The op-amp with every MOS instance replaced by its small-signal equivalent, Rz shorted."""
+    generator = generator or f"klasize check-model {block.BLOCK}"
+    (rz_plus, rz_minus), (cc_plus, cc_minus) = passive_nodes(block.netlist(design))
     elements = []
     sensed = []
-    for name, (_kind, *nets) in opamp.TOPOLOGY.items():
+    for name, (_kind, *nets) in block.TOPOLOGY.items():
         for instance in design.devices[name].instances():
             values = {quantity: _value(point, instance, quantity) for quantity in LINEAR_QUANTITIES}
             lines, nodes = linear_element_lines(instance, nets, values)
@@ -418,18 +464,18 @@ def linear_netlist(design, point, generator="klasize check-model opamp"):
             sensed += [node for node in nodes if node not in sensed]
 
     lines = [
-        f"* opamp: small-signal equivalent at one operating point, Rz shorted, generated by {generator}",
-        f".subckt {opamp.BLOCK} {' '.join(opamp.PORTS)}",
+        f"* {block.BLOCK}: small-signal equivalent at one operating point, Rz shorted, generated by {generator}",
+        f".subckt {block.BLOCK} {' '.join(block.PORTS)}",
     ]
     for node in sensed:
         lines += [f"ES_{node} es_{node} 0 {node} 0 1", f"CS_{node} es_{node} zs_{node} {SENSE_FARAD:g}",
                   f"VS_{node} zs_{node} 0 0"]
     lines += elements
     lines += [
-        "VRZ n1 nz 0",
-        f"RCC nz ncc {_value(point, None, 'cc_ohm'):.6g}",
-        f"CCC ncc OUT {_value(point, None, 'cc_farad'):.6g}",
-        f".ends {opamp.BLOCK}",
+        f"VRZ {rz_plus} {rz_minus} 0",
+        f"RCC {cc_plus} ncc {_value(point, None, 'cc_ohm'):.6g}",
+        f"CCC ncc {cc_minus} {_value(point, None, 'cc_farad'):.6g}",
+        f".ends {block.BLOCK}",
     ]
     return "\n".join(lines) + "\n"
 
@@ -463,16 +509,16 @@ def hold_to_real(real, linear, gbw_hz):
     return crossing, deviation
 
 
-def linear_follower(design, corner, netlist_path, folder, gbw_hz, real):
+def linear_follower(design, corner, netlist_path, folder, gbw_hz, real, block=opamp):
     """Linear netlist of the Rz-shorted op-amp at one corner, held to the real loop gain."""
     folder = Path(folder)
-    point = linear_point(design, corner, netlist_path, folder / "op")
-    path = folder / "opamp_linear.spice"
-    path.write_text(linear_netlist(design, point))
+    point = linear_point(design, corner, netlist_path, folder / "op", block)
+    path = folder / f"{block.BLOCK}_linear.spice"
+    path.write_text(linear_netlist(design, point, block=block))
 
     # the same open-loop deck as the real devices get, held to their response up to
     # the top of the pz band, so a wrong sign or a missing capacitance shows
-    result = ngspice.run(response_deck(corner, path), folder / "ac")
+    result = ngspice.run(response_deck(corner, path, block), folder / "ac")
     if result.failures:
         raise ngspice.SimulationError("; ".join(result.failures))
     crossing, deviation = hold_to_real(real, read_response(folder / "ac" / "response.txt"), gbw_hz)
@@ -530,45 +576,45 @@ class Netlists:
     scaled: Path
 
 
-def write_netlists(design, folder):
+def write_netlists(design, folder, block=opamp):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    text = opamp.netlist(design, generator="klasize check-model opamp")
-    design_path = folder / "opamp.spice"
-    shorted_path = folder / "opamp_rz_short.spice"
-    scaled_path = folder / "opamp_rz_short_cc.spice"
+    text = block.netlist(design, generator=f"klasize check-model {block.BLOCK}")
+    design_path = folder / f"{block.BLOCK}.spice"
+    shorted_path = folder / f"{block.BLOCK}_rz_short.spice"
+    scaled_path = folder / f"{block.BLOCK}_rz_short_cc.spice"
     design_path.write_text(text)
     shorted_path.write_text(short_rz(text))
     scaled_path.write_text(scale_cc(short_rz(text), CC_FACTOR))
     return Netlists(design_path, shorted_path, scaled_path)
 
 
-def _fitted_response(corner, netlist, folder):
-    result = ngspice.run(response_deck(corner, netlist), folder)
+def _fitted_response(corner, netlist, folder, block=opamp, lowest=FIT_POLES):
+    result = ngspice.run(response_deck(corner, netlist, block), folder)
     if result.failures:
         raise ngspice.SimulationError("; ".join(result.failures))
     frequency, response = read_response(Path(folder) / "response.txt")
     crossing = unity_hz(frequency, response)
     if crossing is None:
         raise ngspice.SimulationError("the loop gain never crosses unity")
-    result = fit(frequency, response)
-    if not result.error <= FIT_ERROR_MAX:
-        raise ngspice.SimulationError(
-            f"the fit misses the response by {result.error:.1%} (at most {FIT_ERROR_MAX:.0%})")
-    return result, crossing
+    return fit_lowest(frequency, response, lowest), crossing
 
 
-def open_loop(corner, netlists, folder):
+def open_loop(corner, netlists, folder, block=opamp):
     """Fitted loop gain of the Rz-shorted copy, with its figures."""
     folder = Path(folder)
-    result, crossing = _fitted_response(corner, netlists.shorted, folder)
-    scaled, _ = _fitted_response(corner, netlists.scaled, folder / "cc")
+    result, crossing = _fitted_response(corner, netlists.shorted, folder, block)
+
+    # the run with Cc scaled starts at the same order, so that its zeros pair with the first run's
+    order = len(result.denominator) - 1
+    scaled, _ = _fitted_response(corner, netlists.scaled, folder / "cc", block, order)
     figures = loop_figures(result, scaled)
     figures["unity_mhz"] = crossing / 1e6
+    figures["poles"] = order
     return result, figures
 
 
-def check_corner(label, design, corner, netlists, folder, pz=True):
+def check_corner(label, design, corner, netlists, folder, pz=True, block=opamp):
     folder = Path(folder)
     row = Row(label, corner["name"])
 
@@ -579,13 +625,14 @@ def check_corner(label, design, corner, netlists, folder, pz=True):
             row.problems.append(f"{name}: {error}")
             return None
 
-    op = step("op", lambda: opamp.operating_point(design, corner, netlists.design, folder / "op"))
-    model = opamp.model(design, op, corner) if op else None
-    loop = step("loop", lambda: opamp.simulate("loop", corner, netlists.design, folder / "loop"))
-    fitted = step("open loop", lambda: open_loop(corner, netlists, folder / "open"))
+    op = step("op", lambda: block.operating_point(design, corner, netlists.design, folder / "op"))
+    model = block.model(design, op, corner) if op else None
+    loop = step("loop", lambda: block.simulate("loop", corner, netlists.design, folder / "loop"))
+    fitted = step("open loop", lambda: open_loop(corner, netlists, folder / "open", block))
 
     if model:
-        row.figures.update({f"model_{name}": model[name] for name in ("gbw_mhz", "p2_mhz", "p2_simple_mhz", "z_mhz")})
+        shown = ["gbw_mhz", "p2_mhz", "p2_simple_mhz", "p2_miller_mhz", "p_fold_mhz", "z_mhz"]
+        row.figures.update({f"model_{name}": model[name] for name in shown if name in model})
     if loop:
         row.figures["loop_gbw_mhz"] = loop["gbw_mhz"]
     if fitted:
@@ -596,7 +643,9 @@ def check_corner(label, design, corner, netlists, folder, pz=True):
         figures = fitted[1]
         row.ratios["p2"] = model["p2_mhz"] / figures["p2_mhz"]
         row.ratios["z"] = model["z_mhz"] / figures["z_mhz"]
-        row.ratios["p2_simple"] = model["p2_simple_mhz"] / figures["p2_mhz"]
+        for name in SHOWN:
+            if f"{name}_mhz" in model:
+                row.ratios[name] = model[f"{name}_mhz"] / figures["p2_mhz"]
 
     if pz and fitted:
         # the band is taken from the shorted loop, which is what the .pz sees
@@ -607,11 +656,11 @@ def check_corner(label, design, corner, netlists, folder, pz=True):
             row.figures["fit_closed_mhz"] = abs(target) / 1e6
             linear = step("linear", lambda: linear_follower(
                 design, corner, netlists.shorted, folder / "linear", gbw_hz,
-                read_response(folder / "open" / "response.txt")))
+                read_response(folder / "open" / "response.txt"), block))
             if linear:
                 row.figures["linear_gbw_mhz"] = linear[1] / 1e6
                 row.figures["linear_deviation"] = linear[2]
-            result = step("pz", lambda: ngspice.run(pz_deck(linear[0]), folder / "pz")) if linear else None
+            result = step("pz", lambda: ngspice.run(pz_deck(linear[0], block), folder / "pz")) if linear else None
             found = step("pz", lambda: read_pz(result, gbw_hz)) if result else None
             if found:
                 nearest = nearest_pole(target, found)
@@ -624,26 +673,23 @@ def check_corner(label, design, corner, netlists, folder, pz=True):
 
 def register(subparsers):
     sub = subparsers.add_parser("check-model", help="hold the equation model to ngspice (GBW, p2, zero, .pz)")
-    sub.add_argument("block", choices=["opamp"])
+    sub.add_argument("block", choices=list(BLOCKS))
     sub.add_argument("--design", dest="designs", action="append", default=None,
-                     help=f"design file, repeatable (default: {' and '.join(DESIGNS)}, each that exists)")
-    sub.add_argument("--limits", default=LIMITS)
-    sub.add_argument("--work", default=WORK)
+                     help=f"design file, repeatable (default: {' and '.join(DESIGNS)}, both required)")
+    sub.add_argument("--limits", default=None, help=f"default {LIMITS}")
+    # the top-level parser fills a work folder of None with the sizer's, so this one is left unset
+    sub.add_argument("--work", default=argparse.SUPPRESS, help=f"default {WORK}")
     sub.add_argument("--workers", type=int, default=MAX_WORKERS,
                      help=f"corners run at once, at most {MAX_WORKERS}")
     sub.set_defaults(run=command)
 
 
-def _design_paths(named):
-    if named:
-        paths = [Path(path) for path in named]
-        for path in paths:
-            if not path.is_file():
-                raise CheckError(f"{path}: design file is missing")
-        return paths
-    paths = [Path(path) for path in DESIGNS if Path(path).is_file()]
-    if not paths:
-        raise CheckError(f"no design file: none of {', '.join(DESIGNS)} exists")
+def _design_paths(named, block=opamp):
+    paths = [Path(path) for path in named] if named else [Path(path.format(block=block.BLOCK)) for path in DESIGNS]
+    missing = [str(path) for path in paths if not path.is_file()]
+    if missing:
+        hint = "" if named else " (name the design files to check with --design)"
+        raise CheckError(f"design file is missing: {', '.join(missing)}{hint}")
     return paths
 
 
@@ -654,7 +700,9 @@ def _line(row):
 
     text = "  ".join(shown(name) for name in JUDGED + ["pz"])
     simple = row.ratios.get("p2_simple")
-    text += f"  (p2_simple {simple:.3f})" if simple is not None else "  (p2_simple ---)"
+    notes = [f"p2_simple {simple:.3f}" if simple is not None else "p2_simple ---"]
+    notes += [f"{name} {row.ratios[name]:.3f}" for name in SHOWN[1:] if name in row.ratios]
+    text += f"  ({', '.join(notes)})"
     text = f"{row.design:<20} {row.corner:<8} {text}  {row.verdict}"
     if row.misses:
         text += f": {', '.join(row.misses)}"
@@ -663,10 +711,10 @@ def _line(row):
     return text
 
 
-def run_check(design_paths, limits_path, work, workers=MAX_WORKERS, out=None):
+def run_check(design_paths, limits_path, work, workers=MAX_WORKERS, out=None, block=opamp):
     out = out or sys.stdout
     limits = spec.read(limits_path)
-    designs = [(Path(path), opamp.load(path)) for path in design_paths]
+    designs = [(Path(path), block.load(path)) for path in design_paths]
     work = Path(work)
     jobs = []
     stems = set()
@@ -676,16 +724,17 @@ def run_check(design_paths, limits_path, work, workers=MAX_WORKERS, out=None):
             stem += "_"
         stems.add(stem)
         folder = work / stem
-        netlists = write_netlists(design, folder)
+        netlists = write_netlists(design, folder, block)
         for corner in limits.corners:
             jobs.append((path.name, design, corner, netlists, folder / corner["name"]))
 
     workers = max(1, min(workers or MAX_WORKERS, MAX_WORKERS))
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        rows = list(pool.map(lambda job: check_corner(*job), jobs))
+        rows = list(pool.map(lambda job: check_corner(*job, block=block), jobs))
 
+    unjudged = [name for name in SHOWN if any(name in row.ratios for row in rows)] or SHOWN[:1]
     print(f"model/ngspice at IBIAS {opamp.IBIAS * 1e6:g} uA: gbw, p2 and z within 1/{RATIO_BOUND:g} to "
-          f"{RATIO_BOUND:g}, pz within {PZ_TOLERANCE:.0%} (p2_simple not judged)", file=out)
+          f"{RATIO_BOUND:g}, pz within {PZ_TOLERANCE:.0%} ({' and '.join(unjudged)} not judged)", file=out)
     print(f"pz: ngspice .pz on the unity follower with every MOS replaced by its small-signal equivalent "
           f"at the operating point, whose open-loop response must lie within {LINEAR_TOLERANCE:.0%} of the real "
           f"devices' up to {PZ_BAND:g} GBW", file=out)
@@ -700,7 +749,10 @@ def run_check(design_paths, limits_path, work, workers=MAX_WORKERS, out=None):
 
 def command(args):
     try:
-        rows = run_check(_design_paths(args.designs), args.limits, args.work, args.workers)
+        block = block_named(args.block)
+        limits = args.limits or LIMITS.format(block=block.BLOCK)
+        work = getattr(args, "work", None) or WORK.format(block=block.BLOCK)
+        rows = run_check(_design_paths(args.designs, block), limits, work, args.workers, block=block)
     except (CheckError, spec.SpecError, opamp.DesignError, kit.KitError, ngspice.SimulationError) as error:
         print(f"klasize check-model: {error}", file=sys.stderr)
         print("CHECK-MODEL FAILED")

@@ -1,3 +1,4 @@
+import argparse
 import math
 import re
 import statistics
@@ -8,26 +9,32 @@ from pathlib import Path
 
 from . import kit, ngspice, spec
 from .blocks import opamp
+from .modelcheck import BLOCKS
+
+NETLIST = "build/extracted/{block}.spice"
+DESIGN = "designs/{block}.toml"
+LIMITS = "signoff/{block}.limits.toml"
+WORK = "build/mc/{block}"
 
 
 class MonteCarloError(Exception):
     pass
 
 
-def offset_deck(netlist_path, corner, samples, seed):
+def offset_deck(netlist_path, corner, samples, seed, block=opamp):
     """The dc bench with one follower a sample, drawn from the mismatch library under a fixed seed."""
     if samples < 2:
         raise MonteCarloError("a sigma needs at least 2 samples")
-    copies = [(f"s{index:04d}", opamp.BLOCK, None) for index in range(samples)]
-    deck = opamp.BENCHES["dc"].deck(copies)
+    copies = [(f"s{index:04d}", block.BLOCK, None) for index in range(samples)]
+    deck = block.BENCHES["dc"].deck(copies)
     # set rndseed does not repeat a draw; .option seed does
     header = kit.corner_header(corner, mismatch=True)
     header += f".option seed={seed}\n.param ibias=10u\n.include {Path(netlist_path).resolve()}\n"
     return ngspice.with_header(deck, header), [tag for tag, _cell, _ibias in copies]
 
 
-def offsets(netlist_path, corner, samples, seed, folder):
-    deck, tags = offset_deck(netlist_path, corner, samples, seed)
+def offsets(netlist_path, corner, samples, seed, folder, block=opamp):
+    deck, tags = offset_deck(netlist_path, corner, samples, seed, block)
     result = ngspice.run(deck, folder, timeout=3600)
     copies, shared = ngspice.split(result, tags, ["vos_mv"])
     if shared:
@@ -59,7 +66,7 @@ DISTINCT_MIN = 0.99
 SUBCKT = re.compile(r"^[ \t]*\.subckt[ \t]+(\S+)((?:[ \t]+\S+)*)[ \t]*$", re.I | re.M)
 
 
-def check_netlist(path):
+def check_netlist(path, block=opamp):
     """The file must hold the block's subcircuit with the schematic's port order."""
     path = Path(path)
     if not path.is_file():
@@ -68,14 +75,14 @@ def check_netlist(path):
         text = path.read_text()
     except (OSError, UnicodeDecodeError) as error:
         raise MonteCarloError(f"{path}: cannot be read: {error}") from None
-    found = [(name, ports.split()) for name, ports in SUBCKT.findall(text) if name.lower() == opamp.BLOCK]
+    found = [(name, ports.split()) for name, ports in SUBCKT.findall(text) if name.lower() == block.BLOCK]
     if len(found) != 1:
-        raise MonteCarloError(f"{path}: expected one .subckt {opamp.BLOCK}, found {len(found)}")
+        raise MonteCarloError(f"{path}: expected one .subckt {block.BLOCK}, found {len(found)}")
     ports = [port.upper() for port in found[0][1]]
-    if ports != opamp.PORTS:
-        raise MonteCarloError(f"{path}: ports {' '.join(ports)} are not {' '.join(opamp.PORTS)}")
+    if ports != block.PORTS:
+        raise MonteCarloError(f"{path}: ports {' '.join(ports)} are not {' '.join(block.PORTS)}")
     if not re.search(r"^[ \t]*\.ends\b", text, re.I | re.M):
-        raise MonteCarloError(f"{path}: .subckt {opamp.BLOCK} has no .ends")
+        raise MonteCarloError(f"{path}: .subckt {block.BLOCK} has no .ends")
     return path
 
 
@@ -96,15 +103,16 @@ def deck_seeds(seed, samples, per_deck=DECK_SAMPLES):
     return [(count, seed * 1000 + index) for index, count in enumerate(counts)]
 
 
-def split_offsets(netlist_path, corner, samples, seed, folder, per_deck=DECK_SAMPLES, workers=MAX_DECKS_AT_ONCE):
+def split_offsets(netlist_path, corner, samples, seed, folder, per_deck=DECK_SAMPLES, workers=MAX_DECKS_AT_ONCE,
+                  block=opamp):
     """Offsets of every sample over several decks, each with its own fixed seed."""
-    netlist_path = check_netlist(netlist_path)
+    netlist_path = check_netlist(netlist_path, block)
     plan = deck_seeds(seed, samples, per_deck)
     folder = Path(folder)
 
     def one(job):
         index, (count, deck_seed) = job
-        return offsets(netlist_path, corner, count, deck_seed, folder / f"deck{index:02d}")
+        return offsets(netlist_path, corner, count, deck_seed, folder / f"deck{index:02d}", block)
 
     workers = max(1, min(workers, MAX_DECKS_AT_ONCE))
     with ThreadPoolExecutor(max_workers=workers) as pool:
@@ -120,14 +128,14 @@ def check_distinct(values):
         raise MonteCarloError(f"only {distinct} of {len(values)} samples differ: mismatch or the seed is not in effect")
 
 
-def model_sigma_mv(design, corner, folder):
+def model_sigma_mv(design, corner, folder, block=opamp):
     """The offset model on the schematic's operating point at the design's IBIAS."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    netlist_path = folder / "opamp.spice"
-    netlist_path.write_text(opamp.netlist(design, generator="klasize mc opamp"))
-    op = opamp.operating_point(design, corner, netlist_path, folder / "op", ibias=design.ibias_ua * 1e-6)
-    return opamp.offset_sigma(design, op) * 1e3
+    netlist_path = folder / f"{block.BLOCK}.spice"
+    netlist_path.write_text(block.netlist(design, generator=f"klasize mc {block.BLOCK}"))
+    op = block.operating_point(design, corner, netlist_path, folder / "op", ibias=design.ibias_ua * 1e-6)
+    return block.offset_sigma(design, op) * 1e3
 
 
 def judge(measured_mv, model_mv, samples):
@@ -149,18 +157,21 @@ def judge(measured_mv, model_mv, samples):
 
 def command(args):
     started = time.monotonic()
+    block = BLOCKS[args.block]
+    netlist = args.netlist or NETLIST.format(block=args.block)
+    limits_path = args.limits or LIMITS.format(block=args.block)
+    work = Path(getattr(args, "work", None) or WORK.format(block=args.block))
     try:
-        limits = spec.read(args.limits)
+        limits = spec.read(limits_path)
         corners = {corner["name"]: corner for corner in limits.points()}
         if args.corner not in corners:
-            raise MonteCarloError(f"corner {args.corner!r} is not in {args.limits}")
+            raise MonteCarloError(f"corner {args.corner!r} is not in {limits_path}")
         corner = corners[args.corner]
-        design = opamp.load(args.design)
-        work = Path(args.work)
-        values, plan = split_offsets(args.netlist, corner, args.samples, args.seed, work / "samples",
-                                     args.per_deck, args.workers)
+        design = block.load(args.design or DESIGN.format(block=args.block))
+        values, plan = split_offsets(netlist, corner, args.samples, args.seed, work / "samples",
+                                     args.per_deck, args.workers, block)
         measured, error = sigma(values)
-        model_mv = model_sigma_mv(design, corner, work / "model")
+        model_mv = model_sigma_mv(design, corner, work / "model", block)
     except (MonteCarloError, spec.SpecError, opamp.DesignError, kit.KitError, ngspice.SimulationError) as error:
         print(f"klasize mc: {error}", file=sys.stderr)
         print("MC FAILED")
@@ -170,7 +181,7 @@ def command(args):
     misses = judge(measured, model_mv, len(values))
     mean = statistics.fmean(values)
     lines = [
-        f"netlist {args.netlist}, corner {args.corner}, IBIAS {design.ibias_ua:g} uA",
+        f"netlist {netlist}, corner {args.corner}, IBIAS {design.ibias_ua:g} uA",
         f"samples {len(values)} in {len(plan)} decks, seeds {' '.join(str(seed) for _count, seed in plan)}",
         f"vos_mv sigma {measured:.4f} mV, standard error {error:.4f} mV, mean {mean:.4f} mV",
         f"offset model {model_mv:.4f} mV",
@@ -189,14 +200,15 @@ def command(args):
 
 def register(subparsers):
     sub = subparsers.add_parser("mc", help="offset sigma by Monte Carlo mismatch, held against the offset model")
-    sub.add_argument("block", choices=[opamp.BLOCK])
-    sub.add_argument("--netlist", default="build/extracted/opamp.spice")
+    sub.add_argument("block", choices=list(BLOCKS))
+    sub.add_argument("--netlist", default=None, help=f"default {NETLIST}")
     sub.add_argument("--samples", type=int, default=500)
     sub.add_argument("--seed", type=int, default=1)
     sub.add_argument("--corner", default="tt")
-    sub.add_argument("--limits", default="signoff/opamp.limits.toml")
-    sub.add_argument("--design", default="designs/opamp.toml")
-    sub.add_argument("--work", default="build/mc500")
+    sub.add_argument("--limits", default=None, help=f"default {LIMITS}")
+    sub.add_argument("--design", default=None, help=f"default {DESIGN}")
+    # the top-level parser fills a work folder of None with the sizer's, so this one is left unset
+    sub.add_argument("--work", default=argparse.SUPPRESS, help=f"default {WORK}")
     sub.add_argument("--per-deck", type=int, default=DECK_SAMPLES)
     sub.add_argument("--workers", type=int, default=MAX_DECKS_AT_ONCE, help=f"decks at once, at most {MAX_DECKS_AT_ONCE}")
     sub.set_defaults(run=command)

@@ -5,7 +5,7 @@ import sys
 import pytest
 
 from klasize import montecarlo, spec
-from klasize.blocks import opamp
+from klasize.blocks import opamp, opamp_fc
 
 pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
 
@@ -135,3 +135,38 @@ def test_short_run_is_a_miss_of_the_command(root, tmp_path):
     assert done.returncode == 1, done.stdout + done.stderr
     assert "MC MISS" in done.stdout
     assert (tmp_path / "mc" / "report.txt").is_file()
+
+
+# block by name
+
+def test_netlist_of_the_other_op_amp_is_refused(root, tmp_path):
+    with pytest.raises(montecarlo.MonteCarloError, match="expected one .subckt opamp_fc"):
+        montecarlo.check_netlist(root / "cells" / "opamp.spice", opamp_fc)
+
+
+def test_unknown_block_is_refused_by_the_command(root):
+    done = subprocess.run([sys.executable, "-m", "klasize", "mc", "noblock"], cwd=root, capture_output=True, text=True)
+    assert done.returncode == 2
+    assert "invalid choice: 'noblock'" in done.stderr
+
+
+def test_folded_cascode_paths_default_from_its_name(root, tmp_path):
+    for folder, name in (("signoff", "opamp_fc.limits.toml"), ("designs", "opamp_fc.hand.toml")):
+        (tmp_path / folder).mkdir(exist_ok=True)
+        shutil.copy(root / folder / name, tmp_path / folder / name.replace(".hand", ""))
+    done = subprocess.run([sys.executable, "-m", "klasize", "mc", "opamp_fc"], cwd=tmp_path,
+                          capture_output=True, text=True)
+    assert done.returncode == 2
+    assert "build/extracted/opamp_fc.spice: netlist is missing" in done.stderr
+
+
+def test_short_run_on_the_folded_cascode(root, tmp_path):
+    design = root / "designs" / "opamp_fc.hand.toml"
+    netlist = tmp_path / "opamp_fc.spice"
+    netlist.write_text(opamp_fc.netlist(opamp_fc.load(design)))
+    done = subprocess.run([sys.executable, "-m", "klasize", "mc", "opamp_fc", "--design", str(design),
+                           "--netlist", str(netlist), "--samples", "4", "--per-deck", "2",
+                           "--work", str(tmp_path / "mc")], cwd=root, capture_output=True, text=True)
+    assert done.returncode == 1, done.stdout + done.stderr
+    assert "MC MISS: 4 samples are too few" in done.stdout
+    assert (tmp_path / "mc" / "report.txt").read_text().startswith("# written by klasize mc opamp_fc\n")

@@ -7,8 +7,10 @@ import numpy as np
 import pytest
 
 from klasize import cli, ngspice, spec, va
+from klasize.blocks import opamp_fc
 
 ROOT = Path(__file__).resolve().parent.parent
+LOOP_BENCH = va.LOOP_BENCH.format(block="opamp")
 
 HEADER = "row,where,value,unit,netlist\n"
 
@@ -42,12 +44,12 @@ def osdi(tmp_path_factory):
 
 @pytest.fixture
 def tt(root):
-    return spec.read(root / va.LIMITS).corners[0]
+    return spec.read(root / va.LIMITS.format(block="opamp")).corners[0]
 
 
 def loop(root, tt, parameters, folder, osdi):
     params = va.write_params(parameters, "tt", folder / "opamp_tt.params")
-    return va.run_model(root / va.LOOP_BENCH, tt, params, osdi, folder / "run")
+    return va.run_model(root / LOOP_BENCH, tt, params, osdi, folder / "run")
 
 
 # model through ngspice
@@ -111,13 +113,13 @@ def test_unknown_model_parameter_fails(root, tt, tmp_path, osdi):
     params = va.write_params(one_pole(), "tt", tmp_path / "opamp_tt.params")
     params.write_text(params.read_text().replace("rbias=", "bogus=1 rbias="))
     with pytest.raises(va.ModelError, match="unrecognized parameter"):
-        va.run_model(root / va.LOOP_BENCH, tt, params, osdi, tmp_path / "run")
+        va.run_model(root / LOOP_BENCH, tt, params, osdi, tmp_path / "run")
 
 
 def test_missing_compiled_model_fails(root, tt, tmp_path):
     params = va.write_params(one_pole(), "tt", tmp_path / "opamp_tt.params")
     with pytest.raises(va.ModelError, match="compiled model is missing"):
-        va.run_model(root / va.LOOP_BENCH, tt, params, tmp_path / "none.osdi", tmp_path / "run")
+        va.run_model(root / LOOP_BENCH, tt, params, tmp_path / "none.osdi", tmp_path / "run")
 
 
 def test_missing_openvaf_fails(root, tmp_path, monkeypatch):
@@ -272,3 +274,31 @@ def test_command_without_values_fails(root, tmp_path, monkeypatch, capsys):
     status = cli.main(["va", "opamp", "--values", str(tmp_path / "values.csv"), "--work", str(tmp_path / "va")])
     assert status == 2
     assert "signoff run signoff/opamp.toml" in capsys.readouterr().err
+
+
+# block by name
+
+def test_parameters_of_the_folded_cascode_name_its_cell(tmp_path):
+    written = va.Parameters(a0=1.4e4, p1=1.3e3, p2=30e6, z=-72e6, idd=120e-6, rbias=60e3)
+    path = va.write_params(written, "tt", tmp_path / "opamp_fc_tt.params", block=opamp_fc)
+    text = path.read_text()
+    assert ".subckt opamp_fc INP INN OUT IBIAS VDD VSS" in text
+    assert "Nmodel INP INN OUT IBIAS VDD VSS opamp_fc_tt" in text
+    assert va.read_params(path).p2 == pytest.approx(30e6)
+
+
+def test_folded_cascode_paths_default_from_its_name(root, tmp_path, monkeypatch, capsys):
+    (tmp_path / "signoff").mkdir()
+    shutil.copy(root / "signoff" / "opamp_fc.limits.toml", tmp_path / "signoff")
+    monkeypatch.chdir(tmp_path)
+    status = cli.main(["va", "opamp_fc"])
+    assert status == 2
+    assert "build/signoff/opamp_fc/spec/values.csv is missing: run `signoff run signoff/opamp_fc.toml` first" in (
+        capsys.readouterr().err)
+
+
+def test_unknown_block_is_refused_by_the_command(capsys):
+    with pytest.raises(SystemExit) as raised:
+        cli.main(["va", "noblock"])
+    assert raised.value.code == 2
+    assert "invalid choice: 'noblock'" in capsys.readouterr().err
