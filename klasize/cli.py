@@ -4,11 +4,13 @@ import os
 import sys
 from pathlib import Path
 
-from . import datasheet, flat, flatproof, kit, modelcheck, montecarlo, ngspice, spec, study_biasgen, tables, va, window
-from .blocks import biasgen, opamp, opamp_biased
+from . import datasheet, flat, flatproof, kit, modelcheck, montecarlo, ngspice, spec, tables, va, window
+from .blocks import biasgen, biasgen_study, opamp, opamp_biased, opamp_fc
 from .optimize import OptimiserError
 
-BLOCKS = {"opamp": opamp, "biasgen": biasgen, "opamp_biased": opamp_biased}
+BLOCKS = {"opamp": opamp, "biasgen": biasgen, "opamp_biased": opamp_biased, "opamp_fc": opamp_fc}
+# blocks that the optimiser sizes through the op-amp's search, with the window and IBIAS range
+OPAMPS = (opamp, opamp_fc)
 
 
 def _block(name):
@@ -70,40 +72,54 @@ def command_size(args):
     limits = spec.read(args.limits)
     if not args.hand:
         return command_optimise(args, block, limits)
-    if block is biasgen:
-        raise SystemExit("klasize: biasgen has no --hand sizing; its start point designs/biasgen.hand.toml is not generated")
+    if block not in OPAMPS:
+        raise SystemExit(f"klasize: {args.block} has no --hand sizing; its start point designs/{args.block}.hand.toml "
+                         "is not generated")
     tables_dir = Path(args.tables)
     if not (tables_dir / "sg13_lv_nmos_tt.npz").is_file():
         tables.build(tables_dir)
     work = Path(args.work)
     design = block.size_hand(limits, tables_dir, work / "hand", workers=_workers(args.workers))
-    status = _report(block, design, limits, work, "klasize size opamp --hand", args.workers)
-    _write(args.out, block.dump(design, "klasize size opamp --hand"))
+    status = _report(block, design, limits, work, f"klasize size {args.block} --hand", args.workers)
+    _write(args.out, block.dump(design, f"klasize size {args.block} --hand"))
     return status
 
 
-def command_optimise(args, block, limits):
-    from . import optimize, optimize_biasgen
+def _sizer(block):
+    """The sizing module of a block and the settings that name the block to it."""
+    from . import optimize
 
-    sizer = optimize_biasgen if block is biasgen else optimize
+    if block is biasgen:
+        from .blocks import biasgen_sizer
+
+        return biasgen_sizer, {}
+    if block in OPAMPS:
+        return optimize, {"block": block}
+    raise SystemExit(f"klasize: {block.BLOCK} is not sized by the optimiser")
+
+
+def command_optimise(args, block, limits):
+    from . import optimize
+
+    sizer, named = _sizer(block)
     start = block.load(args.start)
     work = Path(args.work)
-    settings = dict(workers=_workers(args.workers), storage=args.storage, method=args.search)
-    if block is opamp:
+    settings = dict(workers=_workers(args.workers), storage=args.storage, method=args.search, **named)
+    if block in OPAMPS:
         settings["window_v"] = args.window / 1000
     study = sizer.run(limits, start, args.trials, args.batch, args.seed, work, **settings)
     best = optimize.best_trial(study)
     command = (f"klasize size {args.block} --search {args.search} --trials {args.trials} --batch {args.batch} "
-               f"--seed {args.seed}" + (f" --window {args.window:g}" if block is opamp else ""))
+               f"--seed {args.seed}" + (f" --window {args.window:g}" if block in OPAMPS else ""))
     if args.storage:
         command += f" --storage {optimize.storage_for(args.storage, work).render_as_string(hide_password=True)}"
-    text = sizer.report(study, start, limits, command)
+    text = sizer.report(study, start, limits, command, **named)
 
     second = None
     if args.second_seed is not None:
         print(f"second seed {args.second_seed}, the same budget, in {work / 'second'}")
         other = sizer.run(limits, start, args.trials, args.batch, args.second_seed, work / "second",
-                          name=f"{sizer.STUDY}-seed{args.second_seed}", **settings)
+                          name=f"{block.BLOCK}-seed{args.second_seed}", **settings)
         second = optimize.least_after(other, math.inf)
     lines, converged = optimize.convergence_lines(args.seed, args.second_seed, optimize.least_after(study, math.inf),
                                                   second)
@@ -112,7 +128,7 @@ def command_optimise(args, block, limits):
     if best is None:
         print("klasize: no trial meets every constraint; designs are left as they are", file=sys.stderr)
         return 1
-    design = sizer.best_design(best, start)
+    design = sizer.best_design(best, start, **named)
     design.run = {"seed": args.seed, "trials": args.trials, "batch": args.batch, "trial": best.number,
                   "start": str(args.start)}
     _write(args.out, block.dump(design, command))
@@ -233,10 +249,10 @@ def command_bench_sizer(args):
 
 
 def command_bench_search(args):
-    from . import optimize, optimize_biasgen
+    from . import optimize
 
     block = _block(args.block)
-    sizer = optimize_biasgen if block is biasgen else optimize
+    sizer, named = _sizer(block)
     limits = spec.read(args.limits)
     start = block.load(args.start)
     counts = sorted(args.at)
@@ -245,7 +261,7 @@ def command_bench_search(args):
     for method in ("tpe", "model"):
         for seed in args.seeds:
             study = sizer.run(limits, start, counts[-1], args.batch, seed, work / f"{method}-seed{seed}",
-                              workers=_workers(args.workers), method=method)
+                              workers=_workers(args.workers), method=method, **named)
             for count in counts:
                 trial = optimize.least_after(study, count)
                 rows.append((method, seed, count, trial))
@@ -317,7 +333,7 @@ def parser():
 
     modelcheck.register(commands)
     montecarlo.register(commands)
-    study_biasgen.register(commands)
+    biasgen_study.register(commands)
     va.register(commands)
     datasheet.register(commands)
     flatproof.register(commands)

@@ -6,7 +6,8 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import flat, ngspice, optimize, optimize_biasgen, spec
+from . import flat, ngspice, optimize, spec
+from .blocks import biasgen_sizer
 from .blocks import biasgen, opamp
 
 SEED = 1
@@ -19,7 +20,7 @@ def candidates(block):
         drawn = optimize.sample_designs(start, 2, SEED)[1]
     else:
         start = biasgen.load("designs/biasgen.hand.toml")
-        drawn = optimize_biasgen.design_from(optimize.sample_params(optimize_biasgen.SPACE, random.Random(SEED)), start)
+        drawn = biasgen_sizer.design_from(optimize.sample_params(biasgen_sizer.SPACE, random.Random(SEED)), start)
     return [("committed", block.load(f"designs/{block.BLOCK}.toml")), (f"drawn with seed {SEED}", drawn)]
 
 

@@ -14,23 +14,7 @@ import numpy
 from . import flat, kit, ngspice
 from .blocks import opamp
 
-# search space: low, high, step (None for an integer)
-SPACE = {
-    "w1": (1.0, 16.0, 0.01),
-    "l1": (0.5, 4.0, 0.05),
-    "w3": (0.5, 8.0, 0.01),
-    "l3": (0.3, 2.0, 0.05),
-    "w8": (0.5, 8.0, 0.01),
-    "l8": (0.5, 4.0, 0.05),
-    "n7": (3, 10, None),
-    "w6": (0.5, 8.0, 0.01),
-    "n6": (2, 16, None),
-    "l6": (0.13, 1.0, 0.01),
-    "cc": (12.0, 32.0, 0.1),
-    "rz": (2.0, 30.0, 0.1),
-}
 BENCHES = ["loop", "dc"]
-STUDY = "opamp"
 # the study holds every binding row at the ends and the middle of the IBIAS range that the reference can
 # give at the crossings, and at both ends of the input window about VDD/2
 CURRENTS_UA = [7.5, 10.0, 13.0]
@@ -41,77 +25,7 @@ class OptimiserError(Exception):
     pass
 
 
-def design_from(params, ibias_range_ua=(9.0, 12.0)):
-    """A design on the PCell grid from one set of search parameters."""
-    value = {name: round(float(params[name]), 6) for name in SPACE}
-    devices = {
-        "M1": opamp.snapped_mos("M1", value["w1"], value["l1"], 1, 2),
-        "M2": opamp.snapped_mos("M2", value["w1"], value["l1"], 1, 2),
-        "M3": opamp.snapped_mos("M3", value["w3"], value["l3"], 1, 2),
-        "M4": opamp.snapped_mos("M4", value["w3"], value["l3"], 1, 2),
-        "M5": opamp.snapped_mos("M5", value["w8"], value["l8"]),
-        "M8": opamp.snapped_mos("M8", value["w8"], value["l8"]),
-        "M7": opamp.snapped_mos("M7", value["w8"] * int(value["n7"]), value["l8"], int(value["n7"])),
-        "M6": opamp.snapped_mos("M6", value["w6"] * int(value["n6"]), value["l6"], int(value["n6"])),
-    }
-    design = opamp.Design(devices=devices, rz_w=opamp.RZ_WIDTH_UM, rz_l=kit.snap(value["rz"]),
-                          cc_w=kit.snap(value["cc"]), cc_l=kit.snap(value["cc"]),
-                          ibias_range_ua=list(ibias_range_ua), method="optimiser")
-    return design.check()
-
-
-def params_of(design):
-    """Search parameters of a design of the same structure (the hand point)."""
-    devices = design.devices
-    if devices["M1"].units != 2 or devices["M3"].units != 2 or devices["M8"].ng != 1:
-        raise OptimiserError("the start point does not have the optimiser's structure")
-    if abs(devices["M7"].finger - devices["M8"].w) > 1e-6 or devices["M7"].l != devices["M8"].l:
-        raise OptimiserError("the start point's M7 is not fingers of M8")
-    if abs(design.cc_w - design.cc_l) > 1e-6:
-        raise OptimiserError("the start point's Cc is not square")
-    params = {
-        "w1": devices["M1"].w, "l1": devices["M1"].l,
-        "w3": devices["M3"].w, "l3": devices["M3"].l,
-        "w8": devices["M8"].w, "l8": devices["M8"].l, "n7": devices["M7"].ng,
-        "w6": round(devices["M6"].finger, 6), "n6": devices["M6"].ng, "l6": devices["M6"].l,
-        "cc": design.cc_w, "rz": design.rz_l,
-    }
-    for name, value in params.items():
-        low, high, step = SPACE[name]
-        if not low <= value <= high:
-            raise OptimiserError(f"start point {name} = {value} lies outside {low} to {high}")
-        if step is not None and abs(round((value - low) / step) * step + low - value) > 1e-6:
-            raise OptimiserError(f"start point {name} = {value} is off the {step} step")
-    return params
-
-
 # evaluation
-
-def offset_probes(design):
-    """Operating-point lines that the offset model needs, printed under each copy's tag."""
-    def lines(tag):
-        out = []
-        for quantity, name in (("gm", "M1"), ("gm", "M3"), ("ids", "M1")):
-            device = design.devices[name]
-            terms = " + ".join(
-                f"abs(@n.{opamp._node('xdut', tag)}.{instance.lower()}.n{opamp.MODELS[device.kind]}[{quantity}])"
-                for instance in device.instances())
-            figure = opamp._figure(f"{quantity}_{name.lower()}", tag)
-            out += [f"let {figure} = {terms}", f"print {figure}"]
-        return out
-    return lines
-
-
-PROBE_NAMES = ["gm_m1", "gm_m3", "ids_m1"]
-
-
-def offset_from(design, figures):
-    op = {
-        "M1": {"gm": figures["gm_m1"], "ids": figures["ids_m1"]},
-        "M3": {"gm": figures["gm_m3"]},
-    }
-    return opamp.offset_sigma(design, op) * 1e3
-
 
 @dataclass
 class Evaluation:
@@ -121,10 +35,10 @@ class Evaluation:
     stepped: int = 0
 
 
-def _names(bench):
-    names = list(opamp.BENCHES[bench].figures)
+def _names(bench, block):
+    names = list(block.BENCHES[bench].figures)
     if bench == "dc":
-        names += PROBE_NAMES
+        names += opamp.probe_names(block)
     return names
 
 
@@ -134,7 +48,7 @@ def where(key):
     return f"{point} {current:g}uA" + (f" {1000 * offset:+.0f}mV" if offset else "")
 
 
-def evaluate(designs, points, currents, work_dir, workers=2, library=None, offsets=(0.0,)):
+def evaluate(designs, points, currents, work_dir, workers=2, library=None, offsets=(0.0,), block=opamp):
     """Loop and dc benches of every candidate at every point, IBIAS current and input offset, one run each.
 
     Each run is the committed bench deck with the candidate's netlist. The library gives the model
@@ -143,20 +57,20 @@ def evaluate(designs, points, currents, work_dir, workers=2, library=None, offse
     """
     work_dir = Path(work_dir)
     own = library is None
-    library = library or flat.Library(work_dir / "models", generator="klasize size opamp")
+    library = library or flat.Library(work_dir / "models", generator=f"klasize size {block.BLOCK}")
     jobs = [(index, point, current, offset, bench) for index in range(len(designs)) for point in points
             for current in currents for offset in offsets for bench in BENCHES]
 
     def one(job):
         index, point, current, offset, bench = job
-        deck = opamp.BENCHES[bench].deck(extra=offset_probes(designs[index]) if bench == "dc" else None)
+        deck = block.BENCHES[bench].deck(extra=opamp.offset_probes(designs[index], block) if bench == "dc" else None)
         deck = deck.replace(".param ibias=10u\n", f".param ibias={current:g}u\n")
         deck = deck.replace(".param dvcm=0\n", f".param dvcm={offset:g}\n")
-        header = library.header(point, opamp.netlist(designs[index], generator="klasize size opamp"))
+        header = library.header(point, opamp.netlist(designs[index], f"klasize size {block.BLOCK}", block))
         folder = work_dir / f"c{index:03d}_{point['name']}_{current:g}uA_{1000 * offset:+.0f}mV_{bench}"
         result = ngspice.run(ngspice.with_header(deck, header), folder)
         try:
-            outcome = ngspice.expect(result, _names(bench))
+            outcome = ngspice.expect(result, _names(bench, block))
             shutil.rmtree(folder)
         except ngspice.SimulationError as error:
             outcome = str(error)
@@ -178,22 +92,30 @@ def evaluate(designs, points, currents, work_dir, workers=2, library=None, offse
         figures = evaluation.figures.setdefault(key, {})
         figures.update(outcome)
         if bench == "dc":
-            figures["offset_mv"] = offset_from(designs[index], outcome)
+            figures.update(opamp.derived(designs[index], outcome, block))
     return evaluations
 
 
 # constraints
 
-def bounds(limits):
+def bounds(limits, block=opamp):
     """The binding rows as (figure, lower, upper) with the sizing margins kept."""
-    return opamp.paper_limits(limits)
+    return block.paper_limits(limits)
 
 
-def constraints(design, evaluation, limits):
+def _scale(limits, row, low, high, block):
+    """A row's violations are normalised to its limit, and a bound of the model alone to the block's scale."""
+    if any(entry.name == row for entry in limits.rows):
+        limit = limits.row(row)
+        return abs(limit.min if limit.min is not None else limit.max)
+    return block.MODEL_SCALES[row]
+
+
+def constraints(design, evaluation, limits, block=opamp):
     """Normalised violation of each binding row, worst over the points (at most 0 is met), and where."""
     result = {}
-    for row, (figure, low, high) in bounds(limits).items():
-        scale = abs(limits.row(row).min if limits.row(row).min is not None else limits.row(row).max)
+    for row, (figure, low, high) in bounds(limits, block).items():
+        scale = _scale(limits, row, low, high, block)
         if evaluation.failure:
             result[row] = (1.0, evaluation.failure)
             continue
@@ -217,15 +139,15 @@ def constraints(design, evaluation, limits):
     return result
 
 
-def binding_at_points(evaluation, limits):
+def binding_at_points(evaluation, limits, block=opamp):
     """For each point, current and input offset, the row with the least margin."""
     table = {}
     for key, figures in evaluation.figures.items():
         least = None
-        for row, (figure, low, high) in bounds(limits).items():
+        for row, (figure, low, high) in bounds(limits, block).items():
             if figure not in figures:
                 continue
-            scale = abs(limits.row(row).min if limits.row(row).min is not None else limits.row(row).max)
+            scale = _scale(limits, row, low, high, block)
             margin = (figures[figure] - low) / scale if low is not None else (high - figures[figure]) / scale
             if least is None or margin < least[1]:
                 least = (row, margin, figures[figure])
@@ -237,7 +159,7 @@ def binding_at_points(evaluation, limits):
 
 def suggest(trial, space=None):
     params = {}
-    for name, (low, high, step) in (space or SPACE).items():
+    for name, (low, high, step) in (space or opamp.SPACE).items():
         if step is None:
             params[name] = trial.suggest_int(name, low, high)
         else:
@@ -449,12 +371,13 @@ def history(study, space):
 
 
 class Sizer:
-    """The op-amp as the search sees it: its space, designs, runs, constraints and model on paper."""
+    """An op-amp as the search sees it: its space, designs, runs, constraints and model on paper."""
 
-    block = opamp.BLOCK
-    space = SPACE
-
-    def __init__(self, limits, start, tables_dir="build/tables", window_v=WINDOW_V, currents=CURRENTS_UA):
+    def __init__(self, limits, start, tables_dir="build/tables", window_v=WINDOW_V, currents=CURRENTS_UA,
+                 block=opamp):
+        self.kind = block
+        self.block = block.BLOCK
+        self.space = block.SPACE
         self.limits = limits
         self.start = start
         self.points = limits.points()
@@ -468,34 +391,38 @@ class Sizer:
 
         if self.paper is None:
             self.paper = Problem(self.limits, self.points, self.currents, tables.Grids(self.tables_dir),
-                                 self.offsets)
+                                 self.offsets, self.kind)
         return self.paper
 
     def design(self, params):
-        return design_from(params, (min(self.currents), max(self.currents)))
+        return self.kind.design_from(params, (min(self.currents), max(self.currents)))
 
     def evaluate(self, designs, folder, workers, library):
-        return evaluate(designs, self.points, self.currents, folder, workers, library, self.offsets)
+        return evaluate(designs, self.points, self.currents, folder, workers, library, self.offsets, self.kind)
 
     def judge(self, trial, design, evaluation):
         """The constraint of each binding row; the trial keeps the worst points and the binding rows."""
-        violations = constraints(design, evaluation, self.limits)
+        violations = constraints(design, evaluation, self.limits, self.kind)
         trial.set_user_attr("constraints", [violations[row][0] for row in violations])
         trial.set_user_attr("worst", {row: [value, where] for row, (value, where) in violations.items()})
         trial.set_user_attr("failure", evaluation.failure)
         trial.set_user_attr("bbox", design.bbox_estimate_um2())
         trial.set_user_attr("binding", [[*key, *least] for key, least
-                                        in binding_at_points(evaluation, self.limits).items() if least])
+                                        in binding_at_points(evaluation, self.limits, self.kind).items() if least])
         return {row: value for row, (value, _where) in violations.items()}
 
 
 def run(limits, start, trials, batch, seed, work_dir, workers=2, log=sys.stdout, storage=None, method="model",
-        name=STUDY, window_v=WINDOW_V):
+        name=None, window_v=WINDOW_V, block=opamp):
     """Least drawn area over every point, IBIAS current and input offset, from the start design, with a
     fixed trial count and seed."""
-    sizer = Sizer(limits, start, window_v=window_v)
+    sizer = Sizer(limits, start, window_v=window_v, block=block)
     conditions = {"currents_ua": sizer.currents, "offsets_v": sizer.offsets}
-    study = open_study(name, params_of(start), trials, batch, seed, work_dir, storage, method, conditions)
+    try:
+        params = block.params_of(start)
+    except opamp.DesignError as error:
+        raise OptimiserError(str(error)) from None
+    study = open_study(name or block.BLOCK, params, trials, batch, seed, work_dir, storage, method, conditions)
     return drive(study, sizer, trials, batch, seed, work_dir, workers, log, method)
 
 
@@ -509,8 +436,8 @@ def progress(study, trials, begun, log):
           file=log, flush=True)
 
 
-def best_design(trial, start):
-    return design_from(trial.params, (min(CURRENTS_UA), max(CURRENTS_UA)))
+def best_design(trial, start, block=opamp):
+    return block.design_from(trial.params, (min(CURRENTS_UA), max(CURRENTS_UA)))
 
 
 # drawn areas this close count as equal, and the smaller floorplan estimate is taken among them
@@ -578,7 +505,7 @@ def convergence_lines(first_seed, second_seed, first, second):
     return lines, passed
 
 
-def report(study, start, limits, command):
+def report(study, start, limits, command, block=opamp):
     """Trials, least area and the binding row at each point of the best trial."""
     import optuna
 
@@ -587,7 +514,7 @@ def report(study, start, limits, command):
     failed = [t for t in completed if t.user_attrs.get("failure")]
     best = best_trial(study)
     lines = [
-        f"# Sizing of {opamp.BLOCK}",
+        f"# Sizing of {block.BLOCK}",
         "",
         f"Command: `{command}`.",
         "",
@@ -601,7 +528,7 @@ def report(study, start, limits, command):
     if best is None:
         lines += ["| least feasible area | none |", ""]
         return "\n".join(lines) + "\n"
-    design = best_design(best, start)
+    design = best_design(best, start, block)
     lines += [
         f"| least feasible area | {best.value:.1f} um2 (trial {best.number}) |",
         f"| bounding-box estimate | {design.bbox_estimate_um2():.0f} um2 |",
@@ -638,7 +565,7 @@ def sample_designs(start, count, seed):
     generator = random.Random(seed)
     designs = [start]
     while len(designs) < count:
-        designs.append(design_from(sample_params(SPACE, generator), start.ibias_range_ua))
+        designs.append(opamp.design_from(sample_params(opamp.SPACE, generator), start.ibias_range_ua))
     return designs
 
 
@@ -707,25 +634,6 @@ def benchmark(designs, points, currents, work_dir, library=None):
 
 # search on the equation model
 
-def stacked(values, ibias_range_ua=(9.0, 12.0)):
-    """A design whose sizes are arrays, one entry a row of search values, for the model on paper."""
-    value = {name: values[:, index] for index, name in enumerate(SPACE)}
-    ones = numpy.ones(len(values))
-    mos = lambda name, w, l, ng, units: opamp.Mos(name, w, l, ng, units * ones)
-    devices = {
-        "M1": mos("M1", value["w1"], value["l1"], ones, 2),
-        "M2": mos("M2", value["w1"], value["l1"], ones, 2),
-        "M3": mos("M3", value["w3"], value["l3"], ones, 2),
-        "M4": mos("M4", value["w3"], value["l3"], ones, 2),
-        "M5": mos("M5", value["w8"], value["l8"], ones, 1),
-        "M8": mos("M8", value["w8"], value["l8"], ones, 1),
-        "M7": mos("M7", value["w8"] * value["n7"], value["l8"], value["n7"], 1),
-        "M6": mos("M6", value["w6"] * value["n6"], value["l6"], value["n6"], 1),
-    }
-    return opamp.Design(devices=devices, rz_w=opamp.RZ_WIDTH_UM * ones, rz_l=value["rz"], cc_w=value["cc"],
-                        cc_l=value["cc"], ibias_range_ua=list(ibias_range_ua), method="paper")
-
-
 # the model's GBW is its unity crossing, which is what the loop bench measures
 PAPER_FIGURES = {"gbw_mhz": "unity_mhz"}
 
@@ -733,13 +641,14 @@ PAPER_FIGURES = {"gbw_mhz": "unity_mhz"}
 class Problem:
     """The op-amp's constraints as columns of violations, on paper and from simulated figures."""
 
-    def __init__(self, limits, points, currents, grids, offsets=(0.0,)):
+    def __init__(self, limits, points, currents, grids, offsets=(0.0,), block=opamp):
+        self.block = block
         self.limits = limits
         self.points = points
         self.currents = list(currents)
         self.offsets = list(offsets)
         self.grids = grids
-        self.bounds = bounds(limits)
+        self.bounds = bounds(limits, block)
         self.keys = []
         for row, (figure, _low, _high) in self.bounds.items():
             if figure == "bbox_um2":
@@ -750,8 +659,7 @@ class Problem:
 
     def _violation(self, row, value):
         figure, low, high = self.bounds[row]
-        limit = self.limits.row(row)
-        scale = abs(limit.min if limit.min is not None else limit.max)
+        scale = _scale(self.limits, row, low, high, self.block)
         value = numpy.where(numpy.isfinite(value), value, numpy.nan)
         violation = (low - value) / scale if low is not None else (value - high) / scale
         return numpy.where(numpy.isnan(violation), 1.0, violation)
@@ -759,11 +667,11 @@ class Problem:
     def paper(self, values):
         from . import search
 
-        design = stacked(values, (min(self.currents), max(self.currents)))
+        design = self.block.stacked(values, (min(self.currents), max(self.currents)))
         figures = {}
         for offset in self.offsets:
-            for (point, current), values_at in opamp.evaluate_on_paper(design, self.points, self.currents,
-                                                                       self.grids, offset).items():
+            for (point, current), values_at in self.block.evaluate_on_paper(design, self.points, self.currents,
+                                                                            self.grids, offset).items():
                 figures[(point, current, offset)] = values_at
         bbox = design.bbox_estimate_um2()
         columns = []

@@ -5,7 +5,7 @@ import statistics
 import pytest
 
 from klasize import ngspice, spec
-from klasize import optimize_biasgen as sizing
+from klasize.blocks import biasgen_sizer as sizing
 from klasize.blocks import biasgen
 
 from conftest import ROOT

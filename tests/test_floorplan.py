@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from klasize import optimize
+from klasize.blocks import opamp
 
 CASES_FILE = Path(__file__).resolve().parent / "cases" / "opamp_boxes.toml"
 GENERATOR_LINE = "# written by tests/cases/make_opamp_boxes.py"
@@ -37,7 +37,7 @@ def load_cases(path):
             raise CasesError(f"{path}: case {index} has no name of its own")
         names.add(name)
         params = case.get("params")
-        if not isinstance(params, dict) or set(params) != set(optimize.SPACE):
+        if not isinstance(params, dict) or set(params) != set(opamp.SPACE):
             raise CasesError(f"{path}: {name} does not hold exactly the search parameters")
         if "error" in case:
             if not isinstance(case["error"], str) or "width_um" in case or "height_um" in case:
@@ -55,7 +55,7 @@ def within(estimate, box, tolerance=TOLERANCE):
 
 
 def estimate_and_box(case):
-    design = optimize.design_from(case["params"])
+    design = opamp.design_from(case["params"])
     return design.bbox_estimate_um2(), case["width_um"] * case["height_um"]
 
 

@@ -23,15 +23,15 @@ def figures(gain=60.0, gbw=15.0, pm=70.0, idd=90.0, offset=1.0):
 
 
 def test_start_point_round_trips(hand):
-    again = optimize.design_from(optimize.params_of(hand), hand.ibias_range_ua)
+    again = opamp.design_from(opamp.params_of(hand), hand.ibias_range_ua)
     assert opamp.netlist(again) == opamp.netlist(hand)
 
 
 def test_sizes_snap_to_the_pcell_grid(hand):
-    params = optimize.params_of(hand)
+    params = opamp.params_of(hand)
     params["w1"] = 9.7049
     params["l6"] = 0.1301
-    design = optimize.design_from(params)
+    design = opamp.design_from(params)
     assert design.devices["M1"].w == 9.70
     assert design.devices["M6"].l == 0.13
 
@@ -129,7 +129,7 @@ def test_smoke_run_is_reproducible(limits, hand, tmp_path):
     second = optimize.run(limits, hand, trials=4, batch=2, seed=5, work_dir=tmp_path / "b", workers=2, method="tpe")
     assert [t.params for t in first.trials] == [t.params for t in second.trials]
     assert [t.value for t in first.trials] == [t.value for t in second.trials]
-    assert first.trials[0].params == optimize.params_of(hand)
+    assert first.trials[0].params == opamp.params_of(hand)
     best = optimize.best_trial(first)
     # the hand point was sized for 9 to 12 uA at VDD/2, so it need not meet the window and the wider range
     assert best is None or best.value <= hand.drawn_area_um2() + 1e-9

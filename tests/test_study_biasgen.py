@@ -5,7 +5,7 @@ import shutil
 import pytest
 
 from klasize import cli, ngspice, spec
-from klasize import study_biasgen as study
+from klasize.blocks import biasgen_study as study
 
 needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
 

@@ -89,8 +89,8 @@ def main():
     ]
     failures = 0
     for name, design in chosen_designs(args.seed):
-        params = optimize.params_of(design)
-        rebuilt = optimize.design_from(params, design.ibias_range_ua)
+        params = opamp.params_of(design)
+        rebuilt = opamp.design_from(params, design.ibias_range_ua)
         if rebuilt.devices != design.devices or (rebuilt.rz_w, rebuilt.rz_l, rebuilt.cc_w, rebuilt.cc_l) != (
                 design.rz_w, design.rz_l, design.cc_w, design.cc_l):
             raise SystemExit(f"{name}: the search parameters do not rebuild the design")

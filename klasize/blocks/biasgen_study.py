@@ -4,8 +4,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from . import kit, ngspice, spec
-from .blocks import biasgen
+from .. import kit, ngspice, spec
+from . import biasgen
 
 TARGET_UA = 10.0
 TOLERANCE_UA = 0.02

@@ -7,9 +7,9 @@ from pathlib import Path
 
 import numpy
 
-from . import flat, kit, ngspice, optimize
-from .blocks import biasgen
-from .optimize import OptimiserError
+from .. import flat, kit, ngspice, optimize
+from ..optimize import OptimiserError
+from . import biasgen
 
 # search space: low, high, step (None for an integer)
 SPACE = {
@@ -180,7 +180,7 @@ class Sizer:
         self.paper = None
 
     def problem(self):
-        from . import tables
+        from .. import tables
 
         if self.paper is None:
             self.paper = Problem(self.limits, self.start, tables.Grids(self.tables_dir))
@@ -276,7 +276,7 @@ class Problem:
         return below, above
 
     def paper(self, values):
-        from . import search
+        from .. import search
 
         design = stacked(values, self.start)
         low, high = {}, {}
