@@ -494,10 +494,6 @@ def test_folded_cascode_hand_point_passes_with_pz(root, tmp_path):
     assert all(row.verdict == "pass" for row in rows), out.getvalue()
 
 
-@pytest.mark.xfail(raises=AssertionError, strict=True, reason=(
-    "at tt the model puts the folding-node pole at 6.21 MHz and the Miller split at 28.76 MHz, and the fit gives "
-    "p2 = 12.35 MHz: p2_miller is 2.33 times the fit and p2 with the fold pole is 0.503 times, so both miss the "
-    "factor of 1.5. gm12/(2 pi C) with cgg of M12 puts the pole about twice too low on a long cascode"))
 def test_fold_pole_below_the_miller_split_is_held_by_p2(root, cases, tmp_path):
     design = opamp_fc.load(cases / "opamp_fc_fold_low.toml")
     netlists = modelcheck.write_netlists(design, tmp_path, opamp_fc)

@@ -58,9 +58,15 @@ def test_gbw_and_the_folding_pole_as_a_hand_calculation(hand_design):
     figures = opamp_fc.model(hand_design, op, corner)
     cc = hand_design.cc(corner)
     assert figures["gbw_mhz"] == pytest.approx(100e-6 / (2 * math.pi * cc) / 1e6, rel=1e-6)
-    c_fold = 7e-15 + 7e-15 + 10e-15
-    assert figures["p_fold_mhz"] == pytest.approx(200e-6 / (2 * math.pi * c_fold) / 1e6, rel=1e-6)
+    # on paper the grids give no gmb or source capacitance, so the stated shares of gm and cgg stand in
+    c_fold = 7e-15 + 7e-15 + 0.87 * 10e-15
+    assert figures["p_fold_mhz"] == pytest.approx(1.17 * 200e-6 / (2 * math.pi * c_fold) / 1e6, rel=1e-6)
     assert figures["p2_mhz"] == pytest.approx(min(figures["p2_miller_mhz"], figures["p_fold_mhz"]), rel=1e-9)
+
+    # from a simulated operating point: gm + gmb over the source node's own capacitances and the two drains
+    op["M12"] = dict(op["M12"], gmb=40e-6, css=6e-15, cgsol=2e-15, cjs=1e-15)
+    figures = opamp_fc.model(hand_design, op, corner)
+    assert figures["p_fold_mhz"] == pytest.approx(240e-6 / (2 * math.pi * 23e-15) / 1e6, rel=1e-6)
 
 
 def headroom_verdict(limits, margin_v):

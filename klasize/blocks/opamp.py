@@ -531,7 +531,7 @@ def simulate(bench, corner, netlist_path, folder, ibias=None, block=None):
 
 # operating point
 
-OP_QUANTITIES = ["ids", "gm", "gds", "cgg", "cdd", "cjd", "sid", "sfl", "vds"]
+OP_QUANTITIES = ["ids", "gm", "gds", "cgg", "cdd", "cjd", "sid", "sfl", "vds", "gmb", "css", "cgsol", "cjs"]
 # a device's units share their terminals, so these are taken from one unit rather than summed
 PER_UNIT = ["vds"]
 

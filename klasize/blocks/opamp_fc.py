@@ -121,9 +121,10 @@ def model(design, op, corner, temperature=None):
     gm1 = op["M1"]["gm"]
     a1 = gm1 * fold_output_resistance(op)
     c1 = op["M6"]["cgg"] + drain_c(op, "M12") + drain_c(op, "M14")
-    # folding node: drains of the pair and the folding source, and the cascode's source
-    c_fold = drain_c(op, "M2") + drain_c(op, "M10") + op["M12"]["cgg"]
-    p_fold = op["M12"]["gm"] / (2 * numpy.pi * c_fold)
+    # folding node: drains of the pair and the folding source, and the cascode's source, driven by the
+    # cascode's gm and gmb
+    c_fold = drain_c(op, "M2") + drain_c(op, "M10") + source_c(op, "M12")
+    p_fold = (op["M12"]["gm"] + body_gm(op, "M12")) / (2 * numpy.pi * c_fold)
     # mirror: the diode side's cascode node d11 drives both bottom gates
     c_mirror = op["M15"]["cgg"] + op["M16"]["cgg"] + drain_c(op, "M11") + drain_c(op, "M13")
     p_mirror = op["M15"]["gm"] / (2 * numpy.pi * c_mirror)
@@ -153,6 +154,22 @@ def model(design, op, corner, temperature=None):
         "headroom_mv": headroom(op) * 1e3,
     })
     return opamp.finished(figures, a1)
+
+
+# the device grids hold neither gmb nor the source's capacitances, so on paper these shares stand in,
+# read from the hand point's cascode at tt (gmb 0.17 gm, source side 0.87 cgg)
+GMB_SHARE = 0.17
+SOURCE_SHARE = 0.87
+
+
+def body_gm(op, name):
+    return op[name]["gmb"] if "gmb" in op[name] else GMB_SHARE * op[name]["gm"]
+
+
+def source_c(op, name):
+    if "css" in op[name]:
+        return op[name]["css"] + op[name]["cgsol"] + op[name]["cjs"]
+    return SOURCE_SHARE * op[name]["cgg"]
 
 
 def vdsat(op, name):
