@@ -1,29 +1,18 @@
 import math
 import os
 import sys
-import tomllib
+from functools import partial
 
 import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from common import GATE_METAL_FAR, GATE_METAL_NEAR, PADS, ROW_GAP, WIRE, Block, box, snap, span, um  # noqa: E402
+import common  # noqa: E402
+from common import (GATE_METAL_FAR, HEAD_CLEAR, HEAD_MIDDLE, NMOS_CLEAR, PADS, PMOS_CLEAR, PTAP,  # noqa: E402
+                    ROW_GAP, WIRE, Block, box, load_devices, path, pmos_level, row_width, snap, span, um)
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-
-PTAP, NTAP = 0.78, 1.0
-NMOS_CLEAR = 0.6
-HEAD_CLEAR = GATE_METAL_FAR + 0.3
-HEAD_MIDDLE = (GATE_METAL_NEAR + GATE_METAL_FAR) / 2
-WELL_OVER_TAP = 0.24
 TRACK_SPACE = 0.3
 METAL2_SPACE = 0.22
-
-# ntap1 draws nBuLay as far out as its NWell, and NBL.f keeps that 0.5 um from unrelated P+ Activ,
-# so the pmos devices and the ptap rings stand further off than the well rules alone would ask
-PMOS_CLEAR = 0.9
-WELL_TO_PTAP = 0.6
-GUARD_CLEAR = 0.6
 
 # the resistor lanes overlap in pSD, SalBlock and EXTBlock, because a gap between them
 # would have to meet the spacing rules of all three (0.42 um for SalBlock)
@@ -42,25 +31,14 @@ RISER_PITCH = 0.8
 # rough height of the pmos row, the supply band and the resistors, used only to choose the core rows
 BAND_ESTIMATE = 25.0
 
-
-def path(name, default):
-    value = globals().get(name) or default
-    return value if os.path.isabs(value) else os.path.join(ROOT, value)
-
-
-design_path = path("design", "designs/biasgen.toml")
-out_path = path("out", "build/gds/biasgen.gds")
-with open(design_path, "rb") as handle:
-    devices = tomllib.load(handle)["device"]
+design_path = path(globals().get("design"), "designs/biasgen.toml")
+out_path = path(globals().get("out"), "build/gds/biasgen.gds")
+devices = load_devices(design_path)
 
 block = Block("biasgen")
 
-
-def mos(name):
-    device = devices[name]
-    if device["w"] < 0.3 - 1e-9 or abs(device["w"] * 100 - round(device["w"] * 100)) > 1e-6:
-        raise ValueError(f"{name}: a finger of {device['w']:g} um gets no contacts from the PCell")
-    return block.part(device["kind"], w=um(device["w"]), l=um(device["l"]), ng="1")
+# every unit is drawn as a single finger, however wide
+mos = partial(common.mos, block, devices, fingers=1)
 
 
 def count(name, key="units"):
@@ -68,18 +46,6 @@ def count(name, key="units"):
     if value < 1:
         raise ValueError(f"{name}: {key} must be at least 1")
     return value
-
-
-def join_up(strips, level):
-    for strip in strips:
-        block.extend(strip, level)
-
-
-def short_dummy(dummy, ring_side):
-    """Gate head below the channel, tied to both strips, which run on to the supply ring."""
-    head = dummy.gate_head("bottom")
-    block.rect("metal1", dummy.strips[0].left, head.bottom, dummy.strips[-1].right, dummy.activ.bottom)
-    join_up(dummy.strips, ring_side.bottom)
 
 
 def diode(device):
@@ -94,10 +60,6 @@ def diode(device):
 def stack_on_strip(strip, y):
     block.strip_via(strip, y)
     block.stack(strip.center().x, y, "metal2", "metal3")
-
-
-def row_width(parts):
-    return sum(part.activ.width() for part in parts) + ROW_GAP * (len(parts) - 1)
 
 
 def drain_offset(part):
@@ -417,13 +379,12 @@ nmos_inner = box(min(nmos_activ.left, min(lane.bbox.left for lane in rs_lanes + 
                  lane_bottom - NMOS_CLEAR,
                  max(nmos_activ.right, max(lane.bbox.right for lane in rs_lanes + r2_lanes)) + NMOS_CLEAR,
                  nmos_activ.top + HEAD_CLEAR)
-nmos_outer = block.tap_outer(nmos_inner, PTAP)
-nmos_ring = {side: block.tap_side("ptap1", nmos_outer, side, PTAP) for side in ("bottom", "top", "left", "right")}
+nmos_outer, nmos_ring = block.tap_ring("ptap1", nmos_inner, PTAP)
 ring_y = nmos_ring["top"].center().y
 
-join_up([strip for device in m7 for strip in device.sources], nmos_ring["top"].bottom)
+block.join_up([strip for device in m7 for strip in device.sources], nmos_ring["top"].bottom)
 for dummy in ctat_dummies:
-    short_dummy(dummy, nmos_ring["top"])
+    block.short_dummy(dummy, nmos_ring["top"])
 
 # the end dummies of every row share one strap per column, which reaches the ring
 for column in (left_dummies, right_dummies):
@@ -433,7 +394,7 @@ for column in (left_dummies, right_dummies):
                column[0].strips[-1].right, nmos_ring["top"].bottom)
 
 if rows == 1:
-    join_up(m1.sources, nmos_ring["top"].bottom)
+    block.join_up(m1.sources, nmos_ring["top"].bottom)
 else:
     block.strip_via(m1.sources[0], ns_ys[center_row])
     block.stack(m1.sources[0].center().x, ns_ys[center_row], "metal2", "metal3")
@@ -471,7 +432,7 @@ ms1_part = mos("MS1")
 pbias_drop = HEAD_MIDDLE
 pctat_drop = pbias_drop + WIRE + TRACK_SPACE
 ms1_drop = pctat_drop + WIRE / 2 + METAL2_SPACE + PADS["metal2"] / 2 + HEAD_MIDDLE + ms1_part.activ.height()
-row_level = nmos_outer.top + WELL_TO_PTAP + WELL_OVER_TAP + NTAP + PMOS_CLEAR + ms1_drop
+row_level = pmos_level(nmos_outer.top) + ms1_drop
 pbias_row_y = row_level - pbias_drop
 pctat_row_y = row_level - pctat_drop
 ms1_level = row_level - ms1_drop
@@ -571,13 +532,11 @@ block.strip_via(ms1.drains[0], ms1_drain_y)
 pmos_activ = span(device.activ for device in pmos_devices + [ms1])
 ntap_inner = box(pmos_activ.left - PMOS_CLEAR, pmos_activ.bottom - PMOS_CLEAR,
                  pmos_activ.right + PMOS_CLEAR, pmos_activ.top + PMOS_CLEAR)
-ntap_outer = block.tap_outer(ntap_inner, NTAP)
-ntap_ring = {side: block.tap_side("ntap1", ntap_outer, side, NTAP) for side in ("bottom", "top", "left", "right")}
-block.fill("nwell", ntap_outer.enlarged(WELL_OVER_TAP, WELL_OVER_TAP))
+ntap_ring, _ = block.well_ring(ntap_inner)
 
-join_up([pmos[name].sources[0] for name in pmos_names], ntap_ring["top"].bottom)
+block.join_up([pmos[name].sources[0] for name in pmos_names], ntap_ring["top"].bottom)
 for dummy in (pmos["left"], pmos["right"]):
-    short_dummy(dummy, ntap_ring["top"])
+    block.short_dummy(dummy, ntap_ring["top"])
 block.extend(ms1.sources[0], ntap_ring["bottom"].top)
 
 # MS1 gate down to the nmos ring
@@ -594,14 +553,7 @@ for net, x, bottom, top in risers:
 
 # substrate guard ring
 
-inside = block.top.dbbox()
-guard_outer = block.tap_outer(inside.enlarged(GUARD_CLEAR, GUARD_CLEAR), PTAP)
-for side in ("bottom", "top", "left", "right"):
-    block.tap_side("ptap1", guard_outer, side, PTAP)
-
-strap = nmos_ring["bottom"]
-for x in (strap.left + 1.0, strap.center().x, strap.right - 1.0):
-    block.rect("metal1", x - 0.5, guard_outer.bottom + PTAP / 2, x + 0.5, strap.bottom)
+block.guard_ring(block.top.dbbox(), nmos_ring["bottom"])
 
 # ports and the probed inner nets
 
@@ -612,7 +564,6 @@ block.pin("VSS", "metal1", nmos_ring["bottom"])
 block.label("pbias", "metal2", pbias_track)
 block.label("nbias", "metal1", nbias_bars[0])
 
-os.makedirs(os.path.dirname(out_path), exist_ok=True)
 block.write(out_path)
 box_size = block.top.dbbox()
 rs_place = "under the core" if abs(ns_end.x - ns_x) < 1e-6 else "fed on Metal3"

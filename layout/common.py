@@ -1,4 +1,9 @@
+import os
+import tomllib
+
 import pya
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 GRID = 0.005
 LIBRARY = "SG13_dev"
@@ -40,12 +45,36 @@ PADS = {"metal1": 0.40, "metal2": 0.40, "metal3": 0.40, "metal4": 0.40, "metal5"
 POLY_NEAR, POLY_FAR = 0.07, 0.43
 CONT_NEAR, CONT_SIZE, CONT_SPACE = 0.20, 0.16, 0.18
 GATE_METAL_NEAR, GATE_METAL_FAR = 0.18, 0.44
+HEAD_MIDDLE = (GATE_METAL_NEAR + GATE_METAL_FAR) / 2
+HEAD_CLEAR = GATE_METAL_FAR + 0.3
 MIN_CONTACT_POLY = 0.30
 
 STRIP_PAD_WIDTH, STRIP_PAD_HEIGHT = 0.32, 0.31
 MIN_GATE_METAL = 0.36
 WIRE = 0.30
 ROW_GAP = 0.5
+
+# tap rings and wells
+PTAP, NTAP = 0.78, 1.0
+NMOS_CLEAR = 0.6
+WELL_OVER_TAP = 0.24
+
+# ntap1 draws nBuLay as far out as its NWell, and NBL.f keeps that 0.5 um from unrelated P+ Activ,
+# so the pmos devices and the ptap rings stand further off than the well rules alone would ask
+PMOS_CLEAR = 0.9
+WELL_TO_PTAP = 0.6
+GUARD_CLEAR = 0.6
+
+
+def path(value, default):
+    """A -rd path given to the script, or default, relative to the repository root unless absolute."""
+    value = value or default
+    return value if os.path.isabs(value) else os.path.join(ROOT, value)
+
+
+def load_devices(design_path):
+    with open(design_path, "rb") as handle:
+        return tomllib.load(handle)["device"]
 
 
 def snap(value):
@@ -60,6 +89,21 @@ def box(left, bottom, right, top):
     return pya.DBox(snap(min(left, right)), snap(min(bottom, top)), snap(max(left, right)), snap(max(bottom, top)))
 
 
+def pmos_level(ptap_top):
+    """The lowest Activ bottom of a pmos row above a ptap ring whose outer top is ptap_top."""
+    return ptap_top + WELL_TO_PTAP + WELL_OVER_TAP + NTAP + PMOS_CLEAR
+
+
+def pad(layer, x, y):
+    half = PADS[layer] / 2
+    return box(x - half, y - half, x + half, y + half)
+
+
+def segment(x1, y1, x2, y2, width=WIRE):
+    """The box of a straight wire between two points, its ends covering both."""
+    return box(min(x1, x2) - width / 2, min(y1, y2) - width / 2, max(x1, x2) + width / 2, max(y1, y2) + width / 2)
+
+
 def contact_margin(length):
     """Distance from the end of a tap of this length to its first contact, as the tap PCells place them."""
     count = int((length - 2 * 0.07 + CONT_SPACE + 1e-6) / (CONT_SIZE + CONT_SPACE))
@@ -72,6 +116,22 @@ def span(boxes):
     for each in boxes:
         total += each
     return total
+
+
+def row_width(parts):
+    return sum(part.activ.width() for part in parts) + ROW_GAP * (len(parts) - 1)
+
+
+def mos(block, devices, name, fingers=None):
+    """The transistor PCell of a design device, its width shared among fingers, or among the device's own ng
+    where fingers is None."""
+    device = devices[name]
+    if fingers is None:
+        fingers = device["ng"]
+    finger = device["w"] / fingers
+    if finger < 0.3 - 1e-9 or abs(finger * 100 - round(finger * 100)) > 1e-6:
+        raise ValueError(f"{name}: a finger of {finger:g} um gets no contacts from the PCell")
+    return block.part(device["kind"], w=um(device["w"]), l=um(device["l"]), ng=str(fingers))
 
 
 class Part:
@@ -140,8 +200,7 @@ class Placed:
         return block.rect("metal1", left, edge + sign * GATE_METAL_NEAR, right, edge + sign * GATE_METAL_FAR)
 
     def gate_metal_y(self, side):
-        middle = (GATE_METAL_NEAR + GATE_METAL_FAR) / 2
-        return self.activ.top + middle if side == "top" else self.activ.bottom - middle
+        return self.activ.top + HEAD_MIDDLE if side == "top" else self.activ.bottom - HEAD_MIDDLE
 
 
 class Block:
@@ -189,10 +248,10 @@ class Block:
     # wires
 
     def hwire(self, layer, x1, x2, y, width=WIRE):
-        return self.rect(layer, min(x1, x2) - width / 2, y - width / 2, max(x1, x2) + width / 2, y + width / 2)
+        return self.fill(layer, segment(x1, y, x2, y, width))
 
     def vwire(self, layer, x, y1, y2, width=WIRE):
-        return self.rect(layer, x - width / 2, min(y1, y2) - width / 2, x + width / 2, max(y1, y2) + width / 2)
+        return self.fill(layer, segment(x, y1, x, y2, width))
 
     def via(self, lower, x, y, lower_pad=True, upper_pad=True):
         """One cut from metal lower to the metal above, centred on (x, y), with square pads where asked."""
@@ -201,8 +260,7 @@ class Block:
         self.rect(cut, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
         for metal, wanted in ((lower, lower_pad), (upper, upper_pad)):
             if wanted:
-                half = PADS[metal] / 2
-                self.rect(metal, x - half, y - half, x + half, y + half)
+                self.fill(metal, pad(metal, x, y))
 
     def via_row(self, lower, left, right, y):
         """As many cuts as fit between left and right on one line, without pads."""
@@ -239,6 +297,16 @@ class Block:
             return self.rect("metal1", strip.left, strip.top, strip.right, y)
         return self.rect("metal1", strip.left, y, strip.right, strip.bottom)
 
+    def join_up(self, strips, level):
+        for strip in strips:
+            self.extend(strip, level)
+
+    def short_dummy(self, dummy, rail):
+        """Gate head below the channel, tied to both strips, which run on to the supply rail."""
+        head = dummy.gate_head("bottom")
+        self.rect("metal1", dummy.strips[0].left, head.bottom, dummy.strips[-1].right, dummy.activ.bottom)
+        self.join_up(dummy.strips, rail.bottom)
+
     # taps
 
     @staticmethod
@@ -270,6 +338,27 @@ class Block:
             return self.rect("metal1", left + inset, bottom + inset, left + w - inset, bottom + l - inset)
         return self.rect("metal1", left + inset, outer.bottom + inset, left + w - inset, outer.top - inset)
 
+    def tap_ring(self, kind, inner, width):
+        """A closed tap ring around inner: its outer box and the Metal1 of each side."""
+        outer = self.tap_outer(inner, width)
+        return outer, {side: self.tap_side(kind, outer, side, width) for side in ("bottom", "top", "left", "right")}
+
+    def well_ring(self, inner):
+        """An ntap ring around inner with its NWell: the Metal1 of each side and the well."""
+        outer, ring = self.tap_ring("ntap1", inner, NTAP)
+        return ring, self.fill("nwell", outer.enlarged(WELL_OVER_TAP, WELL_OVER_TAP))
+
+    def guard_ring(self, inside, strap):
+        """The substrate ptap ring around inside, strapped to the bottom of strap."""
+        outer, _ = self.tap_ring("ptap1", inside.enlarged(GUARD_CLEAR, GUARD_CLEAR), PTAP)
+        self.guard_straps(outer, strap)
+        return outer
+
+    def guard_straps(self, guard_outer, strap):
+        """Three Metal1 straps from the bottom of strap down into the guard ring below it."""
+        for x in (strap.left + 1.0, strap.center().x, strap.right - 1.0):
+            self.rect("metal1", x - 0.5, guard_outer.bottom + PTAP / 2, x + 0.5, strap.bottom)
+
     # pins
 
     def pin(self, net, layer, shape):
@@ -283,5 +372,6 @@ class Block:
         number, _ = LAYERS[layer]
         self.top.shapes(self.layout.layer(number, LABEL)).insert(pya.DText(net, center.x, center.y))
 
-    def write(self, path):
-        self.layout.write(path)
+    def write(self, out_path):
+        os.makedirs(os.path.dirname(out_path), exist_ok=True)
+        self.layout.write(out_path)

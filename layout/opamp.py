@@ -1,58 +1,26 @@
 import os
 import sys
-import tomllib
+from functools import partial
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from common import GATE_METAL_FAR, PADS, ROW_GAP, WIRE, Block, box, snap, span, um  # noqa: E402
-
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+import common  # noqa: E402
+from common import (GATE_METAL_FAR, GUARD_CLEAR, HEAD_CLEAR, NMOS_CLEAR, PADS, PMOS_CLEAR, PTAP, WIRE,  # noqa: E402
+                    Block, box, load_devices, path, pmos_level, row_width, snap, span, um)
 
 MIRROR_TO_OUTPUT = 1.2
-PTAP, NTAP = 0.78, 1.0
-NMOS_CLEAR = 0.6
-WELL_OVER_TAP = 0.24
-
-# ntap1 draws nBuLay as far out as its NWell, and NBL.f keeps that 0.5 um from unrelated P+ Activ,
-# so the pmos devices and the ptap rings stand further off than the well rules alone would ask
-PMOS_CLEAR = 0.9
-WELL_TO_PTAP = 0.6
-GUARD_CLEAR = 0.6
 TRACK_OFFSET = 0.3
 
-
-def path(name, default):
-    value = globals().get(name) or default
-    return value if os.path.isabs(value) else os.path.join(ROOT, value)
-
-
-design_path = path("design", "designs/opamp.toml")
-out_path = path("out", "build/gds/opamp.gds")
-with open(design_path, "rb") as handle:
-    devices = tomllib.load(handle)["device"]
+design_path = path(globals().get("design"), "designs/opamp.toml")
+out_path = path(globals().get("out"), "build/gds/opamp.gds")
+devices = load_devices(design_path)
 
 block = Block("opamp")
-
-
-def mos(name):
-    device = devices[name]
-    finger = device["w"] / device["ng"]
-    if finger < 0.3 - 1e-9 or abs(finger * 100 - round(finger * 100)) > 1e-6:
-        raise ValueError(f"{name}: fingers of {finger:g} um get no contacts from the PCell")
-    return block.part(device["kind"], w=um(device["w"]), l=um(device["l"]), ng=str(device["ng"]))
-
-
-def row_width(parts):
-    return sum(part.activ.width() for part in parts) + ROW_GAP * (len(parts) - 1)
+mos = partial(common.mos, block, devices)
 
 
 def drain_track(devices_on_track, y, extra=()):
     return block.track([strip for device in devices_on_track for strip in device.drains], y, extra)
-
-
-def join_up(strips, level):
-    for strip in strips:
-        block.extend(strip, level)
 
 
 # bias row: M8, M5, M7 with their gates on one IBIAS bar
@@ -60,7 +28,7 @@ def join_up(strips, level):
 m8, m5, m7 = block.row([mos("M8"), mos("M5"), mos("M7")], 0.0, 0.0, "top")
 bias_heads = [device.gate_head("top") for device in (m8, m5, m7)]
 ibias_bar = block.fill("metal1", span(bias_heads))
-join_up(m8.drains, ibias_bar.bottom)
+block.join_up(m8.drains, ibias_bar.bottom)
 
 # input pair: ABBA with a dummy at each end
 
@@ -84,7 +52,7 @@ for head in inn_heads:
 
 tail_y = pair_level - 0.18 - WIRE / 2
 pair_sources = m1a.sources + m2a.sources + m2b.sources + m1b.sources
-join_up(pair_sources, tail_y + WIRE / 2)
+block.join_up(pair_sources, tail_y + WIRE / 2)
 m5_y = m5.activ.center().y
 drain_track([m5], m5_y)
 m5_drain_x = m5.drains[-1].center().x
@@ -98,18 +66,17 @@ block.hwire("metal1", min(tail_xs), max(tail_xs), tail_y)
 nmos_devices = [m8, m5, m7] + pair_devices
 nmos_activ = span(device.activ for device in nmos_devices)
 nmos_inner = box(nmos_activ.left - NMOS_CLEAR, nmos_activ.bottom - NMOS_CLEAR,
-                 nmos_activ.right + NMOS_CLEAR, pair_top + GATE_METAL_FAR + 0.3)
-nmos_outer = block.tap_outer(nmos_inner, PTAP)
-nmos_ring = {side: block.tap_side("ptap1", nmos_outer, side, PTAP) for side in ("bottom", "top", "left", "right")}
+                 nmos_activ.right + NMOS_CLEAR, pair_top + HEAD_CLEAR)
+nmos_outer, nmos_ring = block.tap_ring("ptap1", nmos_inner, PTAP)
 
-join_up(m8.sources + m5.sources + m7.sources, nmos_ring["bottom"].top)
+block.join_up(m8.sources + m5.sources + m7.sources, nmos_ring["bottom"].top)
 for dummy in (pair_dummy_left, pair_dummy_right):
     dummy.gate_head("top")
     block.rect("metal1", dummy.strips[0].left, dummy.activ.top, dummy.strips[-1].right, nmos_ring["top"].bottom)
 
 # pmos row: mirror with a dummy at each end, then M6
 
-mirror_level = nmos_outer.top + WELL_TO_PTAP + WELL_OVER_TAP + NTAP + PMOS_CLEAR
+mirror_level = pmos_level(nmos_outer.top)
 mirror_parts = [mos("M3"), mos("M3"), mos("M4"), mos("M4"), mos("M3"), mos("M3")]
 mirror_left = snap(pair_center - row_width(mirror_parts) / 2)
 mirror_dummy_left, m3a, m4a, m4b, m3b, mirror_dummy_right = block.row(mirror_parts, mirror_left, mirror_level, "bottom")
@@ -124,7 +91,7 @@ mirror_heads = [device.gate_head("bottom") for device in (m3a, m4a, m4b, m3b)]
 diodes = m3a.drains + m3b.drains
 n2_bar = span(mirror_heads)
 n2_bar = block.rect("metal1", min(n2_bar.left, diodes[0].left), n2_bar.bottom, max(n2_bar.right, diodes[-1].right), n2_bar.top)
-join_up(diodes, n2_bar.top)
+block.join_up(diodes, n2_bar.top)
 n1_bar = m6.gate_head("bottom")
 gate_y = m6.gate_metal_y("bottom")
 
@@ -133,15 +100,11 @@ gate_y = m6.gate_metal_y("bottom")
 pmos_activ = span(device.activ for device in pmos_devices)
 ntap_inner = box(pmos_activ.left - PMOS_CLEAR, mirror_level - PMOS_CLEAR,
                  pmos_activ.right + PMOS_CLEAR, pmos_activ.top + PMOS_CLEAR)
-ntap_outer = block.tap_outer(ntap_inner, NTAP)
-ntap_ring = {side: block.tap_side("ntap1", ntap_outer, side, NTAP) for side in ("bottom", "top", "left", "right")}
-nwell = block.fill("nwell", ntap_outer.enlarged(WELL_OVER_TAP, WELL_OVER_TAP))
+ntap_ring, nwell = block.well_ring(ntap_inner)
 
-join_up([strip for device in (m3a, m4a, m4b, m3b, m6) for strip in device.sources], ntap_ring["top"].bottom)
+block.join_up([strip for device in (m3a, m4a, m4b, m3b, m6) for strip in device.sources], ntap_ring["top"].bottom)
 for dummy in (mirror_dummy_left, mirror_dummy_right):
-    dummy.gate_head("bottom")
-    block.rect("metal1", dummy.strips[0].left, dummy.activ.bottom - GATE_METAL_FAR, dummy.strips[-1].right, dummy.activ.bottom)
-    join_up(dummy.strips, ntap_ring["top"].bottom)
+    block.short_dummy(dummy, ntap_ring["top"])
 
 # n1: pair and mirror drains, M6 gate, Rz
 
@@ -218,6 +181,9 @@ out_riser = block.vwire("metal3", out_x, min(m7_y, cc_out_y), max(m6_y, cc_out_y
 
 inside = span([nmos_outer, nwell, resistor.bbox, bottom_plate, top_plate,
                box(rz_x - half, nz_y - half, rz_x + half, nz_y + half), out_riser])
+
+# the sides are drawn one by one here, not by block.guard_ring, because
+# tests/faults/guard_ring_gap.patch plants its fault by deleting the right side's line
 guard_outer = block.tap_outer(inside.enlarged(GUARD_CLEAR, GUARD_CLEAR), PTAP)
 block.tap_side("ptap1", guard_outer, "bottom", PTAP)
 block.tap_side("ptap1", guard_outer, "top", PTAP)
@@ -226,9 +192,7 @@ block.tap_side("ptap1", guard_outer, "right", PTAP)
 
 # straps from the nmos ring down to the guard ring
 
-strap = nmos_ring["bottom"]
-for x in (strap.left + 1.0, strap.center().x, strap.right - 1.0):
-    block.rect("metal1", x - 0.5, guard_outer.bottom + PTAP / 2, x + 0.5, strap.bottom)
+block.guard_straps(guard_outer, nmos_ring["bottom"])
 
 # ports
 
@@ -239,6 +203,5 @@ block.pin("OUT", "metal3", out_riser)
 block.pin("VDD", "metal1", ntap_ring["top"])
 block.pin("VSS", "metal1", nmos_ring["bottom"])
 
-os.makedirs(os.path.dirname(out_path), exist_ok=True)
 block.write(out_path)
 print(f"wrote {out_path}: {block.top.dbbox().width():.2f} x {block.top.dbbox().height():.2f} um")

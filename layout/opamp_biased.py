@@ -6,24 +6,16 @@ import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from common import CUTS, LABEL, LAYERS, METALS, PADS, PIN, WIRE, Block, box, snap  # noqa: E402
-
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+from common import CUTS, LABEL, LAYERS, METALS, PADS, PIN, WIRE, Block, box, pad, path, segment, snap  # noqa: E402
 
 # pSD.b: the outer pSD edges of the two guard rings, which are the cells' edges, stand this far apart
 GAP = 0.31
 CLEAR = 0.3
 STEP = 0.05
 
-
-def path(name, default):
-    value = globals().get(name) or default
-    return value if os.path.isabs(value) else os.path.join(ROOT, value)
-
-
-design_path = path("design", "cells/opamp_biased.spice")
-cells_path = path("cells", "build/gds")
-out_path = path("out", "build/gds/opamp_biased.gds")
+design_path = path(globals().get("design"), "cells/opamp_biased.spice")
+cells_path = path(globals().get("cells"), "build/gds")
+out_path = path(globals().get("out"), "build/gds/opamp_biased.gds")
 
 # schematic: the block's ports and its two instances
 
@@ -132,15 +124,6 @@ def free(layer, shape, space=CLEAR, net=None):
     return drawn[layer].interacting(pya.Region(grown.to_itype(layout.dbu))).is_empty()
 
 
-def pad(layer, x, y):
-    half = PADS[layer] / 2
-    return box(x - half, y - half, x + half, y + half)
-
-
-def segment(layer, x1, y1, x2, y2):
-    return box(min(x1, x2) - WIRE / 2, min(y1, y2) - WIRE / 2, max(x1, x2) + WIRE / 2, max(y1, y2) + WIRE / 2)
-
-
 def stack_free(net, x, y, bottom, top_layer):
     """Room for the cuts and pads from metal bottom up to metal top_layer at (x, y)."""
     first, last = METALS.index(bottom), METALS.index(top_layer)
@@ -161,7 +144,7 @@ def drop(net, pin, layer, target, xs, reach=None):
             continue
         if not stack_free(net, x, y, layer, target):
             continue
-        if reach is not None and not free(target, segment(target, x, y, x, reach), net=net):
+        if reach is not None and not free(target, segment(x, y, x, reach), net=net):
             continue
         return x, y
     raise ValueError(f"no room for the {net} stack to {target} on the pin at {pin}")
@@ -180,7 +163,7 @@ def stack(net, x, y, bottom, top_layer):
 
 
 def wire(net, layer, x1, y1, x2, y2):
-    shape = segment(layer, x1, y1, x2, y2)
+    shape = segment(x1, y1, x2, y2)
     if not free(layer, shape, net=net):
         raise ValueError(f"the {net} wire on {layer} from ({x1:.2f}, {y1:.2f}) to ({x2:.2f}, {y2:.2f}) runs into another shape")
     added.append((net, layer, shape))
@@ -256,7 +239,6 @@ for net in ("pbias", "nbias"):
     layer, point = bias.point(net)
     top.shapes(layout.layer(LAYERS[layer][0], LABEL)).insert(pya.DText(f"{bias.instance}_{net}", point.x, point.y))
 
-os.makedirs(os.path.dirname(out_path), exist_ok=True)
 block.write(out_path)
 size = top.dbbox()
 print(f"wrote {out_path}: {size.width():.2f} x {size.height():.2f} um, cells {GAP:g} um apart")
