@@ -345,13 +345,19 @@ def read_pz(result, gbw_hz):
         poles.append(pole)
     if not poles and not problems:
         problems.append("no poles printed")
+    return band_poles(poles, gbw_hz, problems)
 
-    # the follower is stable, so right-half-plane poles are the search going astray
+
+def band_poles(poles, gbw_hz, problems=()):
+    """Poles between GBW and 10 GBW, a pair counted once; raises with the problems found."""
+    problems = list(problems)
+
+    # the follower is stable, so a right-half-plane pole is a search gone astray or a wrong netlist
     right = [pole for pole in poles if pole.real > 0]
     if right:
         problems.append(f"{len(right)} of {len(poles)} poles in the right half plane")
     band = [pole for pole in _distinct(poles) if gbw_hz <= abs(pole) <= PZ_BAND * gbw_hz]
-    if poles and not band:
+    if len(poles) and not band:
         problems.append(f"no pole between GBW ({gbw_hz / 1e6:.4g} MHz) and {PZ_BAND:g} GBW")
     if problems:
         raise ngspice.SimulationError("; ".join(problems))
@@ -525,6 +531,303 @@ def linear_follower(design, corner, netlist_path, folder, gbw_hz, real, block=op
     return path, crossing, deviation
 
 
+# poles from the MNA matrices
+
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+          "p": 1e-12, "f": 1e-15}
+SPICE_NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpf])?[a-z]*", re.I)
+# nodes of each element kind the eigen method reads, ahead of its value or controlling source
+ELEMENT_NODES = {"r": 2, "c": 2, "g": 4, "e": 4, "f": 2, "v": 2}
+GROUND = {"0", "gnd"}
+NESTING_DEPTH = 8
+# the pencil is inverted about a real shift s0 at GBW, so a pole p maps to s0/(s0 - p), at most 1
+# in magnitude for a stable follower. The algebraic part of the netlist (sensors, sources) maps to
+# zero, and rounding can leave such an eigenvalue just off zero, so everything below the floor is
+# taken as an infinite pole. The floor drops poles beyond a million times GBW.
+EIGEN_FLOOR = 1e-6
+SINGULAR_CONDITION = 1e12
+# ngspice's own messages for a pole search that ended without a result
+PZ_GAVE_UP = re.compile(r"Pole-zero (iteration limit reached|converging to numerical aberrations)|giving up", re.I)
+
+
+@dataclass
+class Element:
+    name: str
+    kind: str
+    nodes: list
+    value: float = 0.0
+    control: str = ""
+    where: str = ""
+
+
+def spice_number(text, where=""):
+    match = SPICE_NUMBER.fullmatch(text)
+    if not match:
+        raise CheckError(f"{where}: {text!r} is not a number")
+    scale = SCALES[match.group(2).lower()] if match.group(2) else 1.0
+    value = float(match.group(1)) * scale
+    if not math.isfinite(value):
+        raise CheckError(f"{where}: {text!r} is not a finite number")
+    return value
+
+
+def _deck_lines(text, origin, skip_title, depth=0):
+    """Card lines of a deck with continuations joined and includes read in, each with its file and line."""
+    lines = []
+    for number, raw in enumerate(text.splitlines(), 1):
+        line = raw.strip()
+        where = f"{origin}:{number}"
+        if (skip_title and number == 1) or not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise CheckError(f"{where}: continuation line with no card before it")
+            lines[-1] = (f"{lines[-1][0]} {line[1:].strip()}", lines[-1][1])
+            continue
+        words = line.split()
+        if words[0].lower() != ".include":
+            lines.append((line, where))
+            continue
+        if len(words) != 2:
+            raise CheckError(f"{where}: expected '.include FILE', got {line!r}")
+        path = Path(words[1].strip("\"'"))
+        if not path.is_absolute():
+            path = Path(origin).parent / path
+        if not path.is_file():
+            raise CheckError(f"{where}: included file {path} is missing")
+        if depth >= NESTING_DEPTH:
+            raise CheckError(f"{where}: includes nested deeper than {NESTING_DEPTH}")
+        lines += _deck_lines(path.read_text(), str(path), False, depth + 1)
+    return lines
+
+
+def _element(words, where):
+    name = words[0].lower()
+    kind = name[0]
+    if kind not in ELEMENT_NODES:
+        raise CheckError(f"{where}: element {words[0]} is of a kind the eigen method does not take "
+                         f"(only {', '.join(kind.upper() for kind in ELEMENT_NODES)} and X)")
+    count = ELEMENT_NODES[kind]
+    nodes = [node.lower() for node in words[1:count + 1]]
+    rest = words[count + 1:]
+    if len(nodes) < count:
+        raise CheckError(f"{where}: {words[0]} needs {count} nodes, got {' '.join(words)!r}")
+    if kind == "v":
+        # the source is zeroed for the small-signal pencil, so only the form of its value is checked
+        for word in rest:
+            if word.lower() not in ("dc", "ac"):
+                spice_number(word, where)
+        return Element(name, kind, nodes, where=where)
+    if kind == "f":
+        if len(rest) != 2:
+            raise CheckError(f"{where}: expected '{words[0]} n+ n- VSOURCE GAIN', got {' '.join(words)!r}")
+        return Element(name, kind, nodes, spice_number(rest[1], where), rest[0].lower(), where)
+    if len(rest) != 1:
+        raise CheckError(f"{where}: expected one value after the nodes of {words[0]}, got {' '.join(words)!r}")
+    return Element(name, kind, nodes, spice_number(rest[0], where), where=where)
+
+
+def read_linear_deck(path):
+    """Elements of a pz deck flattened to the top level, and its pz input nodes and input kind."""
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"{path}: the pz deck is missing")
+    lines = _deck_lines(path.read_text(), str(path), True)
+
+    top = []
+    subcircuits = {}
+    body = None
+    pz = None
+    in_control = False
+    for line, where in lines:
+        words = line.split()
+        card = words[0].lower()
+        if in_control:
+            if card == ".endc":
+                in_control = False
+            elif card == "pz":
+                pz = (words, where)
+            continue
+        if card == ".control":
+            in_control = True
+        elif card == ".pz":
+            pz = (words, where)
+        elif card == ".subckt":
+            if body is not None or len(words) < 2:
+                raise CheckError(f"{where}: misplaced or empty .subckt card")
+            body = []
+            subcircuits[words[1].lower()] = ([node.lower() for node in words[2:]], body, where)
+        elif card == ".ends":
+            if body is None:
+                raise CheckError(f"{where}: .ends with no .subckt open")
+            body = None
+        elif card == ".end":
+            break
+        elif card.startswith("."):
+            raise CheckError(f"{where}: the eigen method does not take the {words[0]} card")
+        else:
+            (top if body is None else body).append((words, where))
+    if body is not None:
+        raise CheckError(f"{path}: a .subckt is never closed by .ends")
+    if pz is None:
+        raise CheckError(f"{path}: the deck has no pz analysis")
+
+    words, where = pz
+    if len(words) != 7 or words[5].lower() not in ("vol", "cur"):
+        raise CheckError(f"{where}: expected 'pz in+ in- out+ out- vol|cur pol', got {' '.join(words)!r}")
+    elements = _flatten(top, subcircuits, "", {}, 0)
+    return elements, [node.lower() for node in words[1:3]], words[5].lower()
+
+
+def _flatten(cards, subcircuits, prefix, ports, depth):
+    def node_name(node):
+        node = node.lower()
+        if node in GROUND:
+            return "0"
+        return ports.get(node, prefix + node)
+
+    local = {words[0].lower() for words, _ in cards if words[0].lower().startswith("v")}
+    elements = []
+    for words, where in cards:
+        if words[0].lower().startswith("x"):
+            if len(words) < 2:
+                raise CheckError(f"{where}: expected 'X nodes... SUBCKT', got {' '.join(words)!r}")
+            name = words[-1].lower()
+            if name not in subcircuits:
+                raise CheckError(f"{where}: subcircuit {words[-1]} is not defined")
+            formal, body, _ = subcircuits[name]
+            actual = [node_name(node) for node in words[1:-1]]
+            if len(actual) != len(formal):
+                raise CheckError(f"{where}: {words[0]} has {len(actual)} nodes, {words[-1]} takes {len(formal)}")
+            if depth >= NESTING_DEPTH:
+                raise CheckError(f"{where}: subcircuits nested deeper than {NESTING_DEPTH}")
+            inner = f"{prefix}{words[0].lower()}."
+            elements += _flatten(body, subcircuits, inner, dict(zip(formal, actual)), depth + 1)
+            continue
+        element = _element(words, where)
+        element.nodes = [node_name(node) for node in element.nodes]
+        if element.control in local:
+            element.control = prefix + element.control
+        element.name = prefix + element.name
+        elements.append(element)
+    return elements
+
+
+def mna_matrices(elements, held=()):
+    """Conductance and capacitance matrices of modified nodal analysis.
+
+    The unknowns are the node voltages, then one branch current for each V and E
+    element. held names pairs of nodes tied by a further zero-volt source, as the
+    input of a pz analysis of a voltage transfer function is.
+    """
+    elements = list(elements) + [Element(f"pz input {index}", "v", list(pair)) for index, pair in enumerate(held)]
+    names = [element.name for element in elements]
+    duplicated = sorted({name for name in names if names.count(name) > 1})
+    if duplicated:
+        raise CheckError(f"elements named twice: {', '.join(duplicated)}")
+
+    nodes = {}
+    for element in elements:
+        for node in element.nodes:
+            if node != "0" and node not in nodes:
+                nodes[node] = len(nodes)
+    branches = {}
+    for element in elements:
+        if element.kind in "ve":
+            branches[element.name] = len(nodes) + len(branches)
+    size = len(nodes) + len(branches)
+    conductance = np.zeros((size, size))
+    capacitance = np.zeros((size, size))
+
+    def add(matrix, row, column, value):
+        if row is not None and column is not None:
+            matrix[row, column] += value
+
+    def pair(matrix, plus, minus, control_plus, control_minus, value):
+        add(matrix, plus, control_plus, value)
+        add(matrix, plus, control_minus, -value)
+        add(matrix, minus, control_plus, -value)
+        add(matrix, minus, control_minus, value)
+
+    for element in elements:
+        index = [nodes.get(node) for node in element.nodes]
+        if element.kind == "r":
+            if element.value == 0:
+                raise CheckError(f"{element.where}: {element.name} has zero resistance")
+            pair(conductance, *index, *index, 1 / element.value)
+        elif element.kind == "c":
+            pair(capacitance, *index, *index, element.value)
+        elif element.kind == "g":
+            pair(conductance, *index, element.value)
+        elif element.kind == "f":
+            if element.control not in branches:
+                raise CheckError(f"{element.where}: {element.name} reads the current of {element.control}, "
+                                 "which is no voltage source")
+            add(conductance, index[0], branches[element.control], element.value)
+            add(conductance, index[1], branches[element.control], -element.value)
+        else:
+            branch = branches[element.name]
+            add(conductance, index[0], branch, 1.0)
+            add(conductance, index[1], branch, -1.0)
+            add(conductance, branch, index[0], 1.0)
+            add(conductance, branch, index[1], -1.0)
+            if element.kind == "e":
+                add(conductance, branch, index[2], -element.value)
+                add(conductance, branch, index[3], element.value)
+    return conductance, capacitance
+
+
+def pencil_poles(conductance, capacitance, shift_hz):
+    """Finite s of G v + s C v = 0, in Hz, from the eigenvalues of (G + s0 C)^-1 s0 C."""
+    shift = 2 * math.pi * shift_hz
+    pencil = conductance + shift * capacitance
+    try:
+        if not np.linalg.cond(pencil) <= SINGULAR_CONDITION:
+            raise CheckError("the MNA matrix is singular (a floating node, or a loop of voltage sources)")
+        values = np.linalg.eigvals(np.linalg.solve(pencil, shift * capacitance))
+    except np.linalg.LinAlgError as error:
+        raise CheckError(f"the eigenvalues of the MNA matrices were not found: {error}") from None
+    finite = values[np.abs(values) > EIGEN_FLOOR]
+    return shift * (1 - 1 / finite) / (2 * math.pi)
+
+
+def eigen_poles(deck_path, shift_hz):
+    """Poles of the pz deck's linear network in Hz, from the generalised eigenvalues of its MNA matrices."""
+    elements, inputs, kind = read_linear_deck(deck_path)
+    inputs = ["0" if node in GROUND else node for node in inputs]
+    known = {node for element in elements for node in element.nodes} | {"0"}
+    unknown = [node for node in inputs if node not in known]
+    if unknown:
+        raise CheckError(f"{deck_path}: the pz input node {', '.join(unknown)} is in no element")
+    held = [inputs] if kind == "vol" and inputs[0] != inputs[1] else []
+    return pencil_poles(*mna_matrices(elements, held), shift_hz)
+
+
+def closed_loop_poles(netlist_path, folder, gbw_hz, block=opamp):
+    """Poles of the linear follower between GBW and 10 GBW, the method that gave them, and why .pz did not.
+
+    Where the .pz search gives up or leaves no usable pole, the poles are the
+    eigenvalues of the MNA matrices of the very deck ngspice ran. A run with any
+    other failure line is not handed on, as the deck itself may be at fault.
+    """
+    folder = Path(folder)
+    result = ngspice.run(pz_deck(netlist_path, block), folder)
+    try:
+        return "pz", read_pz(result, gbw_hz), ""
+    except ngspice.SimulationError as error:
+        if any(not PZ_GAVE_UP.search(line) for line in result.failures):
+            raise
+        reason = str(error)
+
+    try:
+        poles = eigen_poles(folder / "deck.sp", gbw_hz)
+        if not len(poles):
+            raise CheckError("the MNA matrices have no finite eigenvalue")
+        return "eigen", band_poles(poles, gbw_hz), reason
+    except (CheckError, ngspice.SimulationError) as error:
+        raise ngspice.SimulationError(f"{reason}; eigen: {error}") from None
+
+
 def fitted_target(closed_hz, gbw_hz):
     """Lowest closed-loop pole of the fitted loop between GBW and 10 GBW (a pair counts once)."""
     band = [pole for pole in _distinct(closed_hz) if gbw_hz <= abs(pole) <= PZ_BAND * gbw_hz]
@@ -546,6 +849,8 @@ class Row:
     ratios: dict = field(default_factory=dict)
     figures: dict = field(default_factory=dict)
     problems: list = field(default_factory=list)
+    poles_by: str = ""
+    notes: list = field(default_factory=list)
 
     @property
     def misses(self):
@@ -660,9 +965,11 @@ def check_corner(label, design, corner, netlists, folder, pz=True, block=opamp):
             if linear:
                 row.figures["linear_gbw_mhz"] = linear[1] / 1e6
                 row.figures["linear_deviation"] = linear[2]
-            result = step("pz", lambda: ngspice.run(pz_deck(linear[0], block), folder / "pz")) if linear else None
-            found = step("pz", lambda: read_pz(result, gbw_hz)) if result else None
-            if found:
+            poles = step("pz", lambda: closed_loop_poles(linear[0], folder / "pz", gbw_hz, block)) if linear else None
+            if poles:
+                row.poles_by, found, reason = poles
+                if reason:
+                    row.notes.append(f"pz: {reason}")
                 nearest = nearest_pole(target, found)
                 row.figures["pz_mhz"] = abs(nearest) / 1e6
                 row.ratios["pz"] = abs(nearest) / abs(target)
@@ -699,6 +1006,7 @@ def _line(row):
         return f"{name} {value:6.3f}" if value is not None else f"{name}    --- "
 
     text = "  ".join(shown(name) for name in JUDGED + ["pz"])
+    text += f" by {row.poles_by:<5}" if row.poles_by else " " * 9
     simple = row.ratios.get("p2_simple")
     notes = [f"p2_simple {simple:.3f}" if simple is not None else "p2_simple ---"]
     notes += [f"{name} {row.ratios[name]:.3f}" for name in SHOWN[1:] if name in row.ratios]
@@ -735,13 +1043,15 @@ def run_check(design_paths, limits_path, work, workers=MAX_WORKERS, out=None, bl
     unjudged = [name for name in SHOWN if any(name in row.ratios for row in rows)] or SHOWN[:1]
     print(f"model/ngspice at IBIAS {opamp.IBIAS * 1e6:g} uA: gbw, p2 and z within 1/{RATIO_BOUND:g} to "
           f"{RATIO_BOUND:g}, pz within {PZ_TOLERANCE:.0%} ({' and '.join(unjudged)} not judged)", file=out)
-    print(f"pz: ngspice .pz on the unity follower with every MOS replaced by its small-signal equivalent "
+    print(f"pz: poles of the unity follower with every MOS replaced by its small-signal equivalent "
           f"at the operating point, whose open-loop response must lie within {LINEAR_TOLERANCE:.0%} of the real "
-          f"devices' up to {PZ_BAND:g} GBW", file=out)
+          f"devices' up to {PZ_BAND:g} GBW, by ngspice .pz or, where .pz gives up, by the eigenvalues "
+          f"of the same netlist's MNA matrices (eigen)", file=out)
     for row in rows:
         print(_line(row), file=out)
     report = [{"design": row.design, "corner": row.corner, "verdict": row.verdict, "ratios": row.ratios,
-               "figures": row.figures, "problems": row.problems} for row in rows]
+               "poles_by": row.poles_by or None, "figures": row.figures, "problems": row.problems,
+               "notes": row.notes} for row in rows]
     work.mkdir(parents=True, exist_ok=True)
     (work / "report.json").write_text(json.dumps(report, indent=1) + "\n")
     return rows

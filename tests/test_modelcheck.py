@@ -1,5 +1,6 @@
 import argparse
 import io
+import json
 import math
 import shutil
 
@@ -376,6 +377,182 @@ def test_linear_pz_on_an_rc_ladder(tmp_path):
     assert [round(abs(pole) / 1e6, 3) for pole in band] == [3.489]
 
 
+# poles from the MNA matrices
+
+def stand_in(folder, lines):
+    """A subcircuit named opamp made of the given element lines, for pz_deck to wrap."""
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = folder / "stand_in.spice"
+    netlist.write_text("\n".join(["* stand-in for the op-amp", ".subckt opamp INP INN OUT IBIAS VDD VSS", *lines,
+                                  "RB IBIAS VSS 1k", ".ends opamp", ""]))
+    return netlist
+
+
+def stand_in_deck(folder, lines):
+    deck = folder / "deck.sp"
+    deck.write_text(modelcheck.pz_deck(stand_in(folder, lines)))
+    return deck
+
+
+LADDER = ["R1 INP mid 10k", "C1 mid VSS 1p", "R2 mid OUT 10k"]
+
+
+@pytest.mark.parametrize("first_ohm, second_ohm", [(10e3, 1e3), (1e3, 10e3)])
+def test_eigen_poles_of_two_buffered_sections(tmp_path, first_ohm, second_ohm):
+    # E1 keeps the sections apart, so each pole is 1/(2 pi R C). INP is held by the pz
+    # input and the deck's 2 pF on OUT is the second section's capacitor
+    deck = stand_in_deck(tmp_path, [f"R1 INP a {first_ohm:g}", "C1 a VSS 1p", "E1 b VSS a VSS 1",
+                                    f"R2 b OUT {second_ohm:g}"])
+    expected = [-1 / (2 * math.pi * first_ohm * 1e-12), -1 / (2 * math.pi * second_ohm * 2e-12)]
+    poles = modelcheck.eigen_poles(deck, 10e6)
+    assert len(poles) == 2
+    for found, root in zip(sorted(poles, key=abs), sorted(expected, key=abs)):
+        assert abs(found.imag) < 1e-9 * abs(root)
+        assert found.real == pytest.approx(root, rel=1e-9)
+
+
+def test_eigen_poles_of_the_rc_ladder(tmp_path):
+    # the ladder of test_linear_pz_on_an_rc_ladder, 3.4889 and 36.300 MHz
+    deck = stand_in_deck(tmp_path, LADDER)
+    expected = np.roots([1e8 * 2e-24, 1e-8 + 2e-8 + 2e-8, 1]) / (2 * math.pi)
+    poles = modelcheck.eigen_poles(deck, 3e6)
+    assert len(poles) == 2
+    for found, root in zip(sorted(poles, key=abs), sorted(expected, key=abs)):
+        assert abs(found.imag) < 1e-9 * abs(root)
+        assert found.real == pytest.approx(root, rel=1e-9)
+
+
+def test_eigen_poles_of_controlled_sources(tmp_path):
+    # F1 draws three times the current of R1 out of node a and G1 adds 0.2 mS at node b, so
+    # the poles are (1 + 3)/(10k 1p) and (0.1m + 0.2m)/1p rad/s. The pz input is a current
+    # and is left open. A sign slip in either source would put its pole in the right half plane.
+    deck = tmp_path / "deck.sp"
+    deck.write_text("\n".join([
+        "controlled sources", "Ca a 0 1p", "VS a a2 0", "R1 a2 0 10k", "F1 a 0 VS 3",
+        "Cb b 0 1p", "Rb b 0 10k", "G1 b 0 b 0 0.2m",
+        ".control", "pz a 0 b 0 cur pol", ".endc", ".end", ""]))
+    poles = sorted(modelcheck.eigen_poles(deck, 10e6), key=abs)
+    assert len(poles) == 2
+    assert poles[0] == pytest.approx(-3e8 / (2 * math.pi), rel=1e-9)
+    assert poles[1] == pytest.approx(-4e8 / (2 * math.pi), rel=1e-9)
+
+
+@pytest.mark.parametrize("line, message", [
+    ("L1 a VSS 1u", "element L1 is of a kind the eigen method does not take"),
+    ("M1 a INP VSS VSS sg13_lv_nmos w=1u l=1u", "element M1 is of a kind the eigen method does not take"),
+    ("C2 a VSS", "expected one value after the nodes of C2"),
+    ("R3 a VSS abc", "'abc' is not a number"),
+    ("G2 a VSS INP", "G2 needs 4 nodes"),
+    ("F2 a VSS VNONE 2", "reads the current of vnone, which is no voltage source"),
+    (".model nch nmos", "does not take the .model card"),
+    (".ends opamp", ".ends with no .subckt open"),
+])
+def test_eigen_refuses_a_netlist_it_cannot_read(tmp_path, line, message):
+    deck = stand_in_deck(tmp_path, ["R1 INP a 10k", "C1 a VSS 1p", line, "R2 a OUT 1k"])
+    with pytest.raises(modelcheck.CheckError, match=message) as caught:
+        modelcheck.eigen_poles(deck, 10e6)
+    assert "stand_in.spice:" in str(caught.value)
+
+
+@pytest.mark.parametrize("lines", [["C9 lone afloat 1p"], ["V9 mid VSS 0", "V8 mid VSS 0"]])
+def test_eigen_refuses_a_singular_netlist(tmp_path, lines):
+    deck = stand_in_deck(tmp_path, LADDER + lines)
+    with pytest.raises(modelcheck.CheckError, match="singular"):
+        modelcheck.eigen_poles(deck, 10e6)
+
+
+def test_eigen_needs_the_pz_line(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("no analysis\nR1 a 0 1k\nC1 a 0 1p\n.end\n")
+    with pytest.raises(modelcheck.CheckError, match="no pz analysis"):
+        modelcheck.eigen_poles(deck, 10e6)
+    deck.write_text("input on no element\nR1 a 0 1k\nC1 a 0 1p\n.pz b 0 a 0 vol pol\n.end\n")
+    with pytest.raises(modelcheck.CheckError, match="pz input node b is in no element"):
+        modelcheck.eigen_poles(deck, 10e6)
+    with pytest.raises(modelcheck.CheckError, match="missing"):
+        modelcheck.eigen_poles(tmp_path / "absent.sp", 10e6)
+
+
+def fake_pz(monkeypatch, printout):
+    def run(deck, folder):
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "deck.sp").write_text(deck)
+        return ngspice.parse(printout)
+
+    monkeypatch.setattr(ngspice, "run", run)
+
+
+@pytest.mark.parametrize("case", ["pz_iteration_limit.out", "pz_no_pole_in_band.out"])
+def test_pz_give_up_hands_on_to_eigen(cases, tmp_path, monkeypatch, case):
+    fake_pz(monkeypatch, (cases / case).read_text())
+    netlist = stand_in(tmp_path / "linear", LADDER)
+    method, found, reason = modelcheck.closed_loop_poles(netlist, tmp_path / "pz", GBW_HZ)
+    assert method == "eigen"
+    assert reason
+    assert [round(abs(pole) / 1e6, 2) for pole in found] == [36.3]
+
+
+def test_completed_pz_is_kept(cases, tmp_path, monkeypatch):
+    fake_pz(monkeypatch, (cases / "pz_clean.out").read_text())
+    netlist = stand_in(tmp_path / "linear", LADDER)
+    method, found, reason = modelcheck.closed_loop_poles(netlist, tmp_path / "pz", GBW_HZ)
+    assert (method, reason) == ("pz", "")
+    assert sorted(round(abs(pole) / 1e6, 1) for pole in found) == [27.5, 129.9]
+
+
+def test_pz_error_is_not_handed_on(tmp_path, monkeypatch):
+    # a deck that ngspice refuses may be at fault itself, so eigen does not stand in
+    fake_pz(monkeypatch, "Error: unknown subckt: xdut inp out out ibias vdd vss opamp\n")
+    netlist = stand_in(tmp_path / "linear", LADDER)
+    with pytest.raises(ngspice.SimulationError, match="unknown subckt") as caught:
+        modelcheck.closed_loop_poles(netlist, tmp_path / "pz", 3e6)
+    assert "eigen" not in str(caught.value)
+
+
+def test_pz_give_up_with_an_unreadable_netlist_fails(cases, tmp_path, monkeypatch):
+    fake_pz(monkeypatch, (cases / "pz_iteration_limit.out").read_text())
+    netlist = stand_in(tmp_path / "linear", LADDER + ["L1 mid VSS 1u"])
+    with pytest.raises(ngspice.SimulationError, match="giving up.*eigen: .*element L1"):
+        modelcheck.closed_loop_poles(netlist, tmp_path / "pz", 3e6)
+
+
+def test_method_is_printed_beside_the_pz_ratio():
+    row = modelcheck.Row("opamp_fc.hand.toml", "tt", ratios={"gbw": 0.8, "p2": 1.0, "z": 1.0, "pz": 0.991},
+                         poles_by="eigen")
+    assert "pz  0.991 by eigen" in modelcheck._line(row)
+    row.poles_by = "pz"
+    assert "pz  0.991 by pz " in modelcheck._line(row)
+
+
+def test_eigen_poles_match_pz_on_the_opamp_at_tt(root, tmp_path):
+    # no skip without ngspice: this comparison is what the eigen method is held to
+    design = opamp.load(root / "designs" / "opamp.toml")
+    netlists = modelcheck.write_netlists(design, tmp_path)
+    tt = corners(root)[0]
+    assert tt["name"] == "tt"
+    _, figures = modelcheck.open_loop(tt, netlists, tmp_path / "open")
+    gbw_hz = figures["unity_mhz"] * 1e6
+    response = modelcheck.read_response(tmp_path / "open" / "response.txt")
+    netlist, _, _ = modelcheck.linear_follower(design, tt, netlists.shorted, tmp_path / "linear", gbw_hz, response)
+
+    result = ngspice.run(modelcheck.pz_deck(netlist), tmp_path / "pz")
+    assert not result.failures, result.failures
+    pz = [complex(float(real), float(imaginary)) / (2 * math.pi)
+          for real, imaginary in modelcheck.POLE_LINE.findall(result.log)]
+    eigen = modelcheck.eigen_poles(tmp_path / "pz" / "deck.sp", gbw_hz)
+
+    # every pole up to 1000 GBW on both sides, the series pole of Cc near 40 THz apart
+    reach = 1000 * gbw_hz
+    near_pz = [pole for pole in pz if abs(pole) <= reach]
+    near_eigen = [pole for pole in eigen if abs(pole) <= reach]
+    assert len(near_pz) == len(near_eigen) >= 3
+    for pole in near_pz:
+        assert min(abs(other - pole) for other in near_eigen) <= 1e-3 * abs(pole), (pole, near_eigen)
+    band = modelcheck.band_poles(eigen, gbw_hz)
+    for found, expected in zip(band, modelcheck.read_pz(result, gbw_hz)):
+        assert abs(found - expected) <= 1e-3 * abs(expected)
+
+
 # bad input
 
 def test_missing_design_fails(root, tmp_path, capsys):
@@ -481,17 +658,19 @@ def test_folded_cascode_hand_point_ratios_at_every_locked_corner(root, tmp_path)
             assert 1 / 1.5 <= row.ratios[name] <= 1.5, (corner["name"], name, row.ratios[name])
 
 
-# the linear follower itself is sound: at tt the eigenvalues of its conductance and capacitance matrices
-# hold a pair at 21.9 MHz against the fitted 22.1 MHz, which ngspice 45's .pz search does not find
+# ngspice 45's .pz search gives up on the linearised hand point at tt, ff_cold and ff_hot, where the
+# poles come from the MNA eigenvalues instead
 @needs_ngspice
-@pytest.mark.xfail(raises=AssertionError, reason="ngspice .pz gives up ('Pole-zero iteration limit reached') on the "
-                   "linearised hand point at tt, ff_cold and ff_hot; pz at ss_hot is 0.992")
 def test_folded_cascode_hand_point_passes_with_pz(root, tmp_path):
     out = io.StringIO()
     rows = modelcheck.run_check([root / "designs" / "opamp_fc.hand.toml"], root / "signoff" / "opamp_fc.limits.toml",
                                 tmp_path, out=out, block=opamp_fc)
     assert len(rows) == len(corners(root, "opamp_fc"))
     assert all(row.verdict == "pass" for row in rows), out.getvalue()
+    report = json.loads((tmp_path / "report.json").read_text())
+    assert [entry["poles_by"] for entry in report] == [row.poles_by for row in rows]
+    assert all(row.poles_by in ("pz", "eigen") for row in rows)
+    assert all(f"by {row.poles_by}" in out.getvalue() for row in rows)
 
 
 def test_fold_pole_below_the_miller_split_is_held_by_p2(root, cases, tmp_path):
