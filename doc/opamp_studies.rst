@@ -85,7 +85,7 @@ The second simulation is ngspice .pz, alone and last in its own deck, on the clo
 
 On the kit's PSP devices, loaded through OSDI, .pz does not complete at any locked corner on either point. It stops at its iteration limit or returns dozens of poles in the right half plane. None of tighter reltol and abstol, other pivot thresholds, gmin raised or lowered, a current input, poles and zeros together, or the input moved to OUT made it complete at any of the eight design and corner pairs, and ngspice refuses .pz with KLU. The .pz is therefore run on a linear copy of the follower, and the command says so in its printout. Each MOS instance is replaced by its small-signal equivalent at the operating point that .ac linearises about: gm, gmb and gds as voltage-controlled current sources, the intrinsic capacitance matrix of PSP, and the overlap and junction capacitances. The intrinsic matrix is not reciprocal (cdg is far from cgd in saturation), so its symmetric part is drawn as capacitors and the remainder as current-controlled sources fed from a capacitance sensor on each node. Cc is the kit's series resistance and capacitance at the corner. With five reciprocal capacitances per device instead, the linear GBW came out 1.0 to 2.3 percent low and the loop gain was up to 81 percent off below 10 GBW, so the whole matrix is needed.
 
-Before its poles are used, the linear copy is run through the same open-loop deck as the real devices. Its GBW, and its loop gain at every point of the sweep up to 10 GBW, must lie within 2 percent of theirs, or the pz step fails.
+Before its poles are used, the linear copy is run through the same open-loop deck as the real devices. Its GBW, and its loop gain at every point of the sweep up to 10 GBW, must lie within 2 percent of theirs, or the pz step fails. Where ngspice's .pz gives up on the linear copy as well (its iteration-limit message, or no usable pole in the band), the poles are taken from the generalised eigenvalues of the copy's nodal matrices, which the project builds from the same deck, and the printout names the method of each line ("by pz" or "by eigen"). On the op-amp at tt, where .pz completes, the two agree within 4e-6 on every pole up to 1000 GBW (tests/test_modelcheck.py). On the folded-cascode option's hand point .pz gives up at tt, ff_cold and ff_hot, and the eigenvalues are used there (doc/opamp_fc.rst).
 
 The table gives the .pz figures from ``klasize check-model opamp`` on the working tree on top of commit 22e56ea, on the sized point of commit 1fac8e7 and the hand point, which ended in CHECK-MODEL PASS. The run of commit 03887d2 gave pz ratios of 0.978 to 0.986 on the sized point with the window; its poles are not tabled here. GBW is the crossing of the Rz-shorted loop, which sets the band. The fitted pole is the lowest closed-loop pole of the fitted loop between GBW and 10 GBW, and the .pz pole is the one nearest to it.
 

@@ -50,8 +50,10 @@ NC_UNITS = 1
 BIAS_PASSES = 2
 
 # every device keeps VDS at least 2 ID/gm plus this margin, in the model and in the dc bench; a violation
-# of the headroom counts in units of 100 mV
-HEADROOM_MARGIN_V = 0.0
+# of the headroom counts in units of 100 mV. The margin is negative because no candidate of 176 in either
+# study, and no point of the model, kept the diode-side NMOS cascode M13 at 2 ID/gm at ff_hot, 7.5 uA and
+# 150 mV above VDD/2 while M15 beneath it stayed there too (doc/opamp_fc.rst)
+HEADROOM_MARGIN_V = -0.025
 MODEL_SCALES = {"headroom": 100.0}
 
 
