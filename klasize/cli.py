@@ -404,7 +404,7 @@ def _defaults(args):
         args.limits = f"signoff/{block}.limits.toml"
     if getattr(args, "design", "") is None:
         args.design = getattr(BLOCKS.get(block), "DESIGN", f"designs/{block}.toml")
-    if getattr(args, "work", "") is None:
+    if getattr(args, "work", "") is None and args.command in ("size", "budget"):
         args.work = f"build/size/{block}"
     if getattr(args, "second_seed", "") is None:
         args.second_seed = args.seed + 1

@@ -4,7 +4,9 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import ngspice
-from .blocks import opamp
+from .blocks import opamp, opamp_fc
+
+BLOCKS = {block.BLOCK: block for block in (opamp, opamp_fc)}
 
 # input common-mode sweep of the datasheet, about VDD/2
 STEP_V = 0.025
@@ -98,18 +100,18 @@ def write(path, sweeps, command):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def run(corners, netlist, folder, workers=2, step=STEP_V, extent=SPAN_V):
+def run(corners, netlist, folder, workers=2, step=STEP_V, extent=SPAN_V, block=opamp):
     """The loop and dc benches at every corner and offset on one netlist; a failed run is left out."""
     folder = Path(folder)
     jobs = [(corner, offset, bench) for corner in corners for offset in offsets(step, extent) for bench in BENCHES]
 
     def one(job):
         corner, offset, bench = job
-        deck = opamp.BENCHES[bench].deck().replace(".param dvcm=0\n", f".param dvcm={offset:g}\n")
-        deck = ngspice.with_header(deck, opamp.header(corner, netlist))
+        deck = block.BENCHES[bench].deck().replace(".param dvcm=0\n", f".param dvcm={offset:g}\n")
+        deck = ngspice.with_header(deck, block.header(corner, netlist))
         where = folder / f"{corner['name']}_{offset:+.3f}_{bench}"
         try:
-            return job, ngspice.expect(ngspice.run(deck, where), opamp.BENCHES[bench].figures)
+            return job, ngspice.expect(ngspice.run(deck, where), block.BENCHES[bench].figures)
         except ngspice.SimulationError:
             return job, None
 
@@ -124,10 +126,14 @@ def run(corners, netlist, folder, workers=2, step=STEP_V, extent=SPAN_V):
 def command(args):
     from . import spec
 
-    limits = spec.read(args.limits)
-    sweeps = run(limits.corners, args.netlist, Path(args.work), args.workers)
-    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
-    write(args.out, sweeps, f"klasize window opamp --netlist {args.netlist}")
+    block = BLOCKS[args.block]
+    limits = spec.read(args.limits or f"signoff/{block.BLOCK}.limits.toml")
+    netlist = args.netlist or f"build/extracted/{block.BLOCK}.spice"
+    out = args.out or f"build/window/{block.BLOCK}.txt"
+    sweeps = run(limits.corners, netlist, Path(args.work or f"build/window/{block.BLOCK}/runs"), args.workers,
+                 block=block)
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
+    write(out, sweeps, f"klasize window {block.BLOCK} --netlist {netlist}")
     spans = {}
     for corner in limits.corners:
         if corner["name"] not in sweeps:
@@ -138,16 +144,16 @@ def command(args):
         print(f"{corner['name']:8s} {shown}")
     name, found = narrowest(spans)
     print(f"narrowest at {name}: " + ("no range" if found is None else f"{found[0]:.3f} to {found[1]:.3f} V"))
-    print(f"wrote {args.out}")
+    print(f"wrote {out}")
     return 0 if found is not None else 1
 
 
 def register(subparsers):
     sub = subparsers.add_parser("window", help="the op-amp's input range at each locked corner, from a VCM sweep")
-    sub.add_argument("block", choices=[opamp.BLOCK])
-    sub.add_argument("--limits", default="signoff/opamp.limits.toml")
-    sub.add_argument("--netlist", default="build/extracted/opamp.spice")
-    sub.add_argument("--work", default="build/window/runs")
-    sub.add_argument("--out", default="build/window/opamp.txt")
+    sub.add_argument("block", choices=list(BLOCKS))
+    sub.add_argument("--limits", default=None, help="default signoff/BLOCK.limits.toml")
+    sub.add_argument("--netlist", default=None, help="default build/extracted/BLOCK.spice")
+    sub.add_argument("--work", default=None, help="default build/window/BLOCK/runs")
+    sub.add_argument("--out", default=None, help="default build/window/BLOCK.txt")
     sub.add_argument("--workers", type=int, default=2)
     sub.set_defaults(run=command)

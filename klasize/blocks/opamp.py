@@ -75,7 +75,7 @@ class Mos:
         return [f"X{self.name}{chr(ord('A') + k)}" for k in range(self.units)]
 
 
-# floorplan of layout/opamp.py and the kit's PCells, in um
+# floorplan of layout/opamp.py, layout/common.py and the kit's PCells, in um
 # These copy the layout script's spacings, so tests/cases/opamp_boxes.toml must be remade
 # with tests/cases/make_opamp_boxes.py whenever the script or the PCells change.
 ROW_GAP_UM = 0.5

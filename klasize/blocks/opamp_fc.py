@@ -179,7 +179,7 @@ def vdsat(op, name):
 
 
 # devices whose VDS follows from the bias, not fixed by a diode connection. The tail M5 is left out: at
-# the low end of the window at ss_hot its drain sits near VSS for any pair that the kit's NMOS allows,
+# the low end of the window at ss_hot its drain sits near VSS on every design that the model reached,
 # as in the Miller op-amp, and the loop and dc benches judge what that costs.
 HEADROOM_DEVICES = ["M1", "M2", "M9", "M10", "M11", "M12", "M13", "M14", "M15", "M16", "M17", "M19", "M22",
                     "M6", "M7"]
