@@ -10,6 +10,8 @@ export KLAYOUT_PATH := $(PDK_ROOT)/$(PDK)/libs.tech/klayout
 BLOCKS := opamp biasgen
 # built from the two cells above, with no design file of its own
 COMBINED := opamp_biased
+# signed off on the schematic until their layouts are drawn
+SCHEMATIC := opamp_fc
 
 .PHONY: all install netlists benches layouts signoff test size size-hand tables budget check-model bench-sizer clean
 
@@ -22,7 +24,7 @@ $(VENV)/.installed: pyproject.toml
 	$(VENV)/bin/pip install --quiet -e '.[test]'
 	touch $@
 
-netlists: install $(foreach block,$(BLOCKS) $(COMBINED),cells/$(block).spice)
+netlists: install $(foreach block,$(BLOCKS) $(COMBINED) $(SCHEMATIC),cells/$(block).spice)
 
 cells/%.spice: designs/%.toml $(wildcard klasize/*.py klasize/blocks/*.py) | install
 	$(KLASIZE) netlist $*
@@ -31,7 +33,7 @@ cells/opamp_biased.spice: cells/opamp.spice cells/biasgen.spice $(wildcard klasi
 	$(KLASIZE) netlist opamp_biased
 
 benches: install
-	$(foreach block,$(BLOCKS) $(COMBINED),$(KLASIZE) benches $(block) &&) true
+	$(foreach block,$(BLOCKS) $(COMBINED) $(SCHEMATIC),$(KLASIZE) benches $(block) &&) true
 
 layouts: $(foreach block,$(BLOCKS) $(COMBINED),build/gds/$(block).gds)
 
@@ -54,7 +56,7 @@ lefs: install layouts
 	$(foreach block,$(BLOCKS) $(COMBINED),$(KLASIZE) lef $(block) &&) true
 
 signoff: netlists benches layouts lefs
-	$(foreach block,$(BLOCKS) $(COMBINED),signoff run signoff/$(block).toml &&) true
+	$(foreach block,$(BLOCKS) $(COMBINED) $(SCHEMATIC),signoff run signoff/$(block).toml &&) true
 
 test: install
 	$(PYTEST) -q
@@ -69,6 +71,13 @@ size-hand: install
 # and --storage with a database URL shares the study with other processes
 size: install
 	$(KLASIZE) size opamp --trials 800 --batch 16 --seed 1
+
+.PHONY: size-fc size-hand-fc
+size-hand-fc: install
+	$(KLASIZE) size opamp_fc --hand
+
+size-fc: install
+	$(KLASIZE) size opamp_fc --trials 800 --batch 16 --seed 1
 
 # a journal left in the work folder by other settings must be removed first
 .PHONY: size-biasgen

@@ -1,6 +1,6 @@
 # klasize
 
-klasize sizes small analog blocks on the IHP SG13G2 1.2 V devices (sg13_lv_nmos, sg13_lv_pmos, cap_cmim and rppd) for the least silicon area that meets a fixed specification. It then carries each block through layout, sign-off and hand-over. The first block is a two-stage Miller op-amp (`opamp`) that drives 2 pF. A constant-gm bias reference (`biasgen`) follows, and `opamp_biased` is the op-amp biased by its own reference, laid out as one block (doc/opamp_biased.rst).
+klasize sizes small analog blocks on the IHP SG13G2 1.2 V devices (sg13_lv_nmos, sg13_lv_pmos, cap_cmim and rppd) for the least silicon area that meets a fixed specification. It then carries each block through layout, sign-off and hand-over. The first block is a two-stage Miller op-amp (`opamp`) that drives 2 pF. A constant-gm bias reference (`biasgen`) follows, and `opamp_biased` is the op-amp biased by its own reference, laid out as one block (doc/opamp_biased.rst). The folded-cascode option `opamp_fc` is a drop-in for the op-amp with more gain, sized and signed off on its schematic while its layout is not drawn yet (doc/opamp_fc.rst).
 
 A block is signed off only when `signoff run signoff/BLOCK.toml` ends in the line `SIGNOFF PASS`. `SIGNOFF OPEN` means that every failing item is on the pending list (signoff/pending), so it is not a sign-off.
 
@@ -34,10 +34,11 @@ PDK_ROOT must hold ihp-sg13g2 (the Makefile defaults to /opt/pdk), and every sim
 | kit tables | `klasize tables` | build/tables/*.npz (gm/ID, gm/gds, ID/W and capacitances against L and VGS at tt) |
 | op-amp hand sizing | `klasize size opamp --hand` | designs/opamp.hand.toml, build/size/opamp/paper.md |
 | op-amp optimisation | `make size` (`klasize size opamp --trials 800 --batch 16 --seed 1`) | designs/opamp.toml, build/size/opamp/report.md with the convergence check |
+| folded-cascode optimisation | `make size-hand-fc`, `make size-fc` (`klasize size opamp_fc --trials 800 --batch 16 --seed 1`) | designs/opamp_fc.hand.toml, designs/opamp_fc.toml and build/size/opamp_fc/report.md |
 | reference optimisation | `make size-biasgen` (`klasize size biasgen --trials 400 --batch 16 --seed 1`) | designs/biasgen.toml, build/size/biasgen/report.md with the convergence check |
 | flat model proof | `make prove-flat` | klasize/flat_proof.toml (every bench of both blocks on the flat models against the kit) |
 | on-paper budget | `klasize budget opamp` | the equation model of the committed op-amp at every point |
-| model agreement | `make check-model` | the op-amp model's GBW, p2 and z against ngspice at every corner |
+| model agreement | `make check-model`, `make check-model-fc` (`klasize check-model BLOCK`) | each op-amp model's GBW, p2 and z against ngspice at every corner |
 | sizer benchmark | `make bench-sizer` | build/perf/sizer.txt (`speedup = X` against the plain decks on the kit's subcircuits) |
 | search benchmark | `make bench-search` | build/perf/search.txt (least area after 100 to 800 candidates, both searches, two seeds) |
 | netlists | `make netlists` (`klasize netlist BLOCK`) | cells/BLOCK.spice |
