@@ -62,7 +62,8 @@ cells/, benches/, designs/ and lef/ are generated and committed, and each file n
 
 | Path | Contents |
 |---|---|
-| klasize/ | the tool |
+| klasize/ | the tool: the optimiser, model check, Monte Carlo, Verilog-A fit, datasheet and command line, written once for every block |
+| klasize/blocks/ | each block's own code: topology, equation model, netlist, testbenches, area, constraints and study |
 | layout/ | KLayout layout scripts |
 | designs/ | committed sizes, one TOML file a block |
 | cells/ | schematic netlists |
