@@ -5,12 +5,12 @@ import sys
 from pathlib import Path
 
 from . import datasheet, flat, flatproof, kit, modelcheck, montecarlo, ngspice, spec, tables, va, window
-from .blocks import biasgen, biasgen_study, opamp, opamp_biased, opamp_fc
+from .blocks import OP_AMPS, biasgen, biasgen_study, opamp, opamp_biased, opamp_fc
 from .optimize import OptimiserError
 
 BLOCKS = {"opamp": opamp, "biasgen": biasgen, "opamp_biased": opamp_biased, "opamp_fc": opamp_fc}
 # blocks that the optimiser sizes through the op-amp's search, with the window and IBIAS range
-OPAMPS = (opamp, opamp_fc)
+OPAMPS = tuple(OP_AMPS.values())
 
 
 def _block(name):

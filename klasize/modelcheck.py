@@ -10,10 +10,9 @@ from pathlib import Path
 import numpy as np
 
 from . import kit, ngspice, spec
-from .blocks import opamp, opamp_fc
+from .blocks import OP_AMPS, opamp
 
 # op-amps that check-model, mc and va take by name
-BLOCKS = {block.BLOCK: block for block in (opamp, opamp_fc)}
 
 DESIGNS = ["designs/{block}.toml", "designs/{block}.hand.toml"]
 LIMITS = "signoff/{block}.limits.toml"
@@ -74,9 +73,9 @@ class CheckError(Exception):
 # blocks
 
 def block_named(name):
-    if name not in BLOCKS:
-        raise CheckError(f"unknown op-amp {name!r}; known: {', '.join(BLOCKS)}")
-    return BLOCKS[name]
+    if name not in OP_AMPS:
+        raise CheckError(f"unknown op-amp {name!r}; known: {', '.join(OP_AMPS)}")
+    return OP_AMPS[name]
 
 
 # netlists
@@ -980,7 +979,7 @@ def check_corner(label, design, corner, netlists, folder, pz=True, block=opamp):
 
 def register(subparsers):
     sub = subparsers.add_parser("check-model", help="hold the equation model to ngspice (GBW, p2, zero, .pz)")
-    sub.add_argument("block", choices=list(BLOCKS))
+    sub.add_argument("block", choices=list(OP_AMPS))
     sub.add_argument("--design", dest="designs", action="append", default=None,
                      help=f"design file, repeatable (default: {' and '.join(DESIGNS)}, both required)")
     sub.add_argument("--limits", default=None, help=f"default {LIMITS}")

@@ -8,8 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import kit, ngspice, spec
-from .blocks import opamp
-from .modelcheck import BLOCKS
+from .blocks import OP_AMPS, opamp
 
 NETLIST = "build/extracted/{block}.spice"
 DESIGN = "designs/{block}.toml"
@@ -157,7 +156,7 @@ def judge(measured_mv, model_mv, samples):
 
 def command(args):
     started = time.monotonic()
-    block = BLOCKS[args.block]
+    block = OP_AMPS[args.block]
     netlist = args.netlist or NETLIST.format(block=args.block)
     limits_path = args.limits or LIMITS.format(block=args.block)
     work = Path(getattr(args, "work", None) or WORK.format(block=args.block))
@@ -200,7 +199,7 @@ def command(args):
 
 def register(subparsers):
     sub = subparsers.add_parser("mc", help="offset sigma by Monte Carlo mismatch, held against the offset model")
-    sub.add_argument("block", choices=list(BLOCKS))
+    sub.add_argument("block", choices=list(OP_AMPS))
     sub.add_argument("--netlist", default=None, help=f"default {NETLIST}")
     sub.add_argument("--samples", type=int, default=500)
     sub.add_argument("--seed", type=int, default=1)

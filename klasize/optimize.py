@@ -63,7 +63,7 @@ def evaluate(designs, points, currents, work_dir, workers=2, library=None, offse
 
     def one(job):
         index, point, current, offset, bench = job
-        deck = block.BENCHES[bench].deck(extra=opamp.offset_probes(designs[index], block) if bench == "dc" else None)
+        deck = block.BENCHES[bench].deck(extra=opamp.dc_probes(designs[index], block) if bench == "dc" else None)
         deck = deck.replace(".param ibias=10u\n", f".param ibias={current:g}u\n")
         deck = deck.replace(".param dvcm=0\n", f".param dvcm={offset:g}\n")
         header = library.header(point, opamp.netlist(designs[index], f"klasize size {block.BLOCK}", block))

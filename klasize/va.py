@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from . import kit, modelcheck, montecarlo, ngspice, spec
-from .blocks import opamp
+from .blocks import OP_AMPS, opamp
 
 # one macromodel serves every op-amp, as all share the ports and the two-pole response
 SOURCE = "va/opamp.va"
@@ -473,7 +473,7 @@ def run(limits_path, values_path, work, out=None, block=opamp):
 
 def register(subparsers):
     sub = subparsers.add_parser("va", help="fit the Verilog-A macromodel and hold it to the extracted gain and GBW")
-    sub.add_argument("block", choices=list(modelcheck.BLOCKS))
+    sub.add_argument("block", choices=list(OP_AMPS))
     sub.add_argument("--limits", default=None, help=f"default {LIMITS}")
     sub.add_argument("--values", default=None, help=f"sign-off's spec/values.csv (default {VALUES})")
     # the top-level parser fills a work folder of None with the sizer's, so this one is left unset
@@ -482,7 +482,7 @@ def register(subparsers):
 
 
 def command(args):
-    block = modelcheck.BLOCKS[args.block]
+    block = OP_AMPS[args.block]
     limits = args.limits or LIMITS.format(block=args.block)
     values = args.values or VALUES.format(block=args.block)
     work = getattr(args, "work", None) or WORK.format(block=args.block)

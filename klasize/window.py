@@ -4,9 +4,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import ngspice
-from .blocks import opamp, opamp_fc
-
-BLOCKS = {block.BLOCK: block for block in (opamp, opamp_fc)}
+from .blocks import OP_AMPS, opamp
 
 # input common-mode sweep of the datasheet, about VDD/2
 STEP_V = 0.025
@@ -126,7 +124,7 @@ def run(corners, netlist, folder, workers=2, step=STEP_V, extent=SPAN_V, block=o
 def command(args):
     from . import spec
 
-    block = BLOCKS[args.block]
+    block = OP_AMPS[args.block]
     limits = spec.read(args.limits or f"signoff/{block.BLOCK}.limits.toml")
     netlist = args.netlist or f"build/extracted/{block.BLOCK}.spice"
     out = args.out or f"build/window/{block.BLOCK}.txt"
@@ -150,7 +148,7 @@ def command(args):
 
 def register(subparsers):
     sub = subparsers.add_parser("window", help="the op-amp's input range at each locked corner, from a VCM sweep")
-    sub.add_argument("block", choices=list(BLOCKS))
+    sub.add_argument("block", choices=list(OP_AMPS))
     sub.add_argument("--limits", default=None, help="default signoff/BLOCK.limits.toml")
     sub.add_argument("--netlist", default=None, help="default build/extracted/BLOCK.spice")
     sub.add_argument("--work", default=None, help="default build/window/BLOCK/runs")

@@ -613,15 +613,17 @@ def test_failed_pz_is_never_a_pass():
 # against ngspice
 
 @needs_ngspice
-@pytest.mark.parametrize("name", ["opamp.hand.toml", "opamp.toml"])
-def test_design_ratios_at_every_locked_corner(root, tmp_path, name):
-    design = opamp.load(root / "designs" / name)
-    netlists = modelcheck.write_netlists(design, tmp_path)
-    for corner in corners(root):
-        row = modelcheck.check_corner(name, design, corner, netlists, tmp_path / corner["name"], pz=False)
+@pytest.mark.parametrize("block, name", [(opamp, "opamp.hand.toml"), (opamp, "opamp.toml"),
+                                         (opamp_fc, "opamp_fc.hand.toml")])
+def test_design_ratios_at_every_locked_corner(root, tmp_path, block, name):
+    design = block.load(root / "designs" / name)
+    netlists = modelcheck.write_netlists(design, tmp_path, block)
+    for corner in corners(root, block.BLOCK):
+        row = modelcheck.check_corner(name, design, corner, netlists, tmp_path / corner["name"], pz=False,
+                                      block=block)
         assert not row.problems, row.problems
-        for name in modelcheck.JUDGED:
-            assert 1 / 1.5 <= row.ratios[name] <= 1.5, (corner["name"], name, row.ratios[name])
+        for figure in modelcheck.JUDGED:
+            assert 1 / 1.5 <= row.ratios[figure] <= 1.5, (corner["name"], figure, row.ratios[figure])
 
 
 @needs_ngspice
@@ -645,18 +647,6 @@ def test_m6_at_one_micron_needs_c1_in_p2(root, cases, tmp_path):
 
 
 # folded cascode
-
-@needs_ngspice
-def test_folded_cascode_hand_point_ratios_at_every_locked_corner(root, tmp_path):
-    design = opamp_fc.load(root / "designs" / "opamp_fc.hand.toml")
-    netlists = modelcheck.write_netlists(design, tmp_path, opamp_fc)
-    for corner in corners(root, "opamp_fc"):
-        row = modelcheck.check_corner("opamp_fc.hand.toml", design, corner, netlists, tmp_path / corner["name"],
-                                      pz=False, block=opamp_fc)
-        assert not row.problems, row.problems
-        for name in modelcheck.JUDGED:
-            assert 1 / 1.5 <= row.ratios[name] <= 1.5, (corner["name"], name, row.ratios[name])
-
 
 # ngspice 45's .pz search gives up on the linearised hand point at tt, ff_cold and ff_hot, where the
 # poles come from the MNA eigenvalues instead

@@ -1,6 +1,7 @@
 import math
 import sys
 from dataclasses import dataclass, field, replace
+from functools import partial
 from pathlib import Path
 
 import numpy
@@ -692,6 +693,36 @@ PAPER_PASSES = 4
 NOISE_GAMMA = 2.0 / 3.0
 
 
+def per_finger(design, name):
+    """Length, finger width and finger count of a device, for the grids."""
+    device = design.devices[name]
+    return device.l, device.w / device.ng, device.ng * device.units
+
+
+def bias_diode(design, ibias, nmos):
+    """VGS of the diode M8 that IBIAS runs into."""
+    l8, f8, n8 = per_finger(design, "M8")
+    vgs8 = numpy.full(numpy.broadcast(ibias, f8).shape, 0.5)
+    for _ in range(PAPER_PASSES):
+        vgs8 = nmos.vgs(ibias / n8, l8, f8, 0.0, vgs8)
+    return vgs8
+
+
+def small_signal(design, point, bias):
+    """Grid values of each device at its (grid, VSB, VDS, VGS), over all its fingers, with its VDS and the
+    thermal noise of its drain current."""
+    temperature = point["temp"] + 273.15
+    op = {}
+    for name, (grid, vsb, vds, vgs) in bias.items():
+        length, finger, count = per_finger(design, name)
+        values = grid.at(length, finger, vsb, numpy.maximum(vds, 0.05), vgs)
+        op[name] = {quantity: value * count for quantity, value in values.items()}
+        op[name]["vds"] = vds
+        op[name]["sid"] = 4 * BOLTZMANN * temperature * NOISE_GAMMA * op[name]["gm"]
+        op[name]["sfl"] = numpy.zeros_like(op[name]["gm"])
+    return op
+
+
 def paper_point(design, point, ibias, grids, dvcm=0.0):
     """Every device's small-signal values from the grids at one point, for one design or arrays of them.
 
@@ -699,24 +730,16 @@ def paper_point(design, point, ibias, grids, dvcm=0.0):
     fixed-point iteration through the bias chain, so no simulation is run.
     """
     nmos, pmos = grids["nmos"], grids["pmos"]
-    devices = design.devices
     vdd = point["vdd"]
     vcm = vdd / 2 + dvcm
+    vgs8 = bias_diode(design, ibias, nmos)
 
-    def per_finger(name):
-        device = devices[name]
-        return device.l, device.w / device.ng, device.ng * device.units
-
-    l8, f8, n8 = per_finger("M8")
-    vgs8 = numpy.full(numpy.broadcast(ibias, f8).shape, 0.5)
-    for _ in range(PAPER_PASSES):
-        vgs8 = nmos.vgs(ibias / n8, l8, f8, 0.0, vgs8)
-
-    l1, f1, n1_count = per_finger("M1")
-    l3, f3, n3 = per_finger("M3")
-    l5, f5, n5 = per_finger("M5")
-    l6, f6, n6 = per_finger("M6")
-    l7, f7, n7 = per_finger("M7")
+    per_finger_of = partial(per_finger, design)
+    l1, f1, n1_count = per_finger_of("M1")
+    l3, f3, n3 = per_finger_of("M3")
+    l5, f5, n5 = per_finger_of("M5")
+    l6, f6, n6 = per_finger_of("M6")
+    l7, f7, n7 = per_finger_of("M7")
     out = vcm
     tail = vcm - 0.5
     node2 = vdd - 0.5
@@ -731,24 +754,16 @@ def paper_point(design, point, ibias, grids, dvcm=0.0):
         vsg6 = pmos.vgs(i7 / n6, l6, f6, 0.0, vdd - out)
         node1 = vdd - vsg6
 
-    bias = {
-        "M1": (nmos, l1, f1, n1_count, tail, node2 - tail, vgs1),
-        "M2": (nmos, l1, f1, n1_count, tail, node1 - tail, vgs1),
-        "M3": (pmos, l3, f3, n3, 0.0, vsg3, vsg3),
-        "M4": (pmos, l3, f3, n3, 0.0, vdd - node1, vsg3),
-        "M5": (nmos, l5, f5, n5, 0.0, tail, vgs8),
-        "M6": (pmos, l6, f6, n6, 0.0, vdd - out, vsg6),
-        "M7": (nmos, l7, f7, n7, 0.0, out, vgs8),
-        "M8": (nmos, l8, f8, n8, 0.0, vgs8, vgs8),
-    }
-    temperature = point["temp"] + 273.15
-    op = {}
-    for name, (grid, length, finger, count, vsb, vds, vgs) in bias.items():
-        values = grid.at(length, finger, vsb, numpy.maximum(vds, 0.05), vgs)
-        op[name] = {quantity: value * count for quantity, value in values.items()}
-        op[name]["sid"] = 4 * BOLTZMANN * temperature * NOISE_GAMMA * op[name]["gm"]
-        op[name]["sfl"] = numpy.zeros_like(op[name]["gm"])
-    return op
+    return small_signal(design, point, {
+        "M1": (nmos, tail, node2 - tail, vgs1),
+        "M2": (nmos, tail, node1 - tail, vgs1),
+        "M3": (pmos, 0.0, vsg3, vsg3),
+        "M4": (pmos, 0.0, vdd - node1, vsg3),
+        "M5": (nmos, 0.0, tail, vgs8),
+        "M6": (pmos, 0.0, vdd - out, vsg6),
+        "M7": (nmos, 0.0, out, vgs8),
+        "M8": (nmos, 0.0, vgs8, vgs8),
+    })
 
 
 def evaluate_on_paper(design, points, currents, grids, dvcm=0.0, block=None):
@@ -1025,7 +1040,8 @@ def first_stage_params(design):
     return {"w1": devices["M1"].w, "l1": devices["M1"].l, "w3": devices["M3"].w, "l3": devices["M3"].l}
 
 
-def _snapped(block):
+def snapped_for(block):
+    """A device maker on the PCell grid for the block's topology."""
     def mos(name, w, l, ng, units):
         return snapped_mos(name, w, l, int(ng), units, block.TOPOLOGY[name][0])
     return mos
@@ -1035,7 +1051,7 @@ def design_from(params, ibias_range_ua=(9.0, 12.0), block=None):
     """A design on the PCell grid from one set of search parameters."""
     block = block or _this()
     value = {name: round(float(params[name]), 6) for name in block.SPACE}
-    mos = _snapped(block)
+    mos = snapped_for(block)
     devices = block.first_stage(value, mos)
     second, rz, cc = second_stage(value, mos)
     devices.update(second)
@@ -1088,7 +1104,7 @@ def _instance(design, name, tag):
     return f"@n.{_node('xdut', tag)}.{device.instances()[0].lower()}.n{MODELS[device.kind]}"
 
 
-def offset_probes(design, block=None):
+def dc_probes(design, block=None):
     """Operating-point lines that the offset model and the headroom check need, printed under each copy's tag."""
     block = block or _this()
     # the dc bench's follower ties INN and OUT, and a net inside the cell is reached through xdut

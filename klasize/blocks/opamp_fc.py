@@ -7,7 +7,7 @@ import numpy
 
 from .. import kit
 from . import opamp
-from .opamp import DesignError, Fixture, Mos, drain_c, snapped_mos
+from .opamp import DesignError, Fixture, drain_c
 
 BLOCK = "opamp_fc"
 TITLE = "folded-cascode op-amp with a Miller output stage"
@@ -212,20 +212,11 @@ def paper_point(design, point, ibias, grids, dvcm=0.0):
     """Every device's small-signal values and VDS from the grids, by fixed-point passes through the bias
     network, the folded branches and the output stage."""
     nmos, pmos = grids["nmos"], grids["pmos"]
-    devices = design.devices
     vdd = point["vdd"]
     vcm = vdd / 2 + dvcm
+    vgs8 = opamp.bias_diode(design, ibias, nmos)
 
-    def per_finger(name):
-        device = devices[name]
-        return device.l, device.w / device.ng, device.ng * device.units
-
-    l8, f8, n8 = per_finger("M8")
-    vgs8 = numpy.full(numpy.broadcast(ibias, f8).shape, 0.5)
-    for _ in range(opamp.PAPER_PASSES):
-        vgs8 = nmos.vgs(ibias / n8, l8, f8, 0.0, vgs8)
-
-    geometry = {name: per_finger(name) for name in TOPOLOGY}
+    geometry = {name: opamp.per_finger(design, name) for name in TOPOLOGY}
 
     def current(name, grid, vds, vgs, vsb=0.0):
         length, finger, count = geometry[name]
@@ -261,7 +252,7 @@ def paper_point(design, point, ibias, grids, dvcm=0.0):
     node1 = vdd - vsg6
 
     pb, pc, nc = vdd - vsg18, vdd - vsg20, vgs21
-    bias = {
+    return opamp.small_signal(design, point, {
         "M1": (nmos, tail, fold - tail, vgs1),
         "M2": (nmos, tail, fold - tail, vgs1),
         "M5": (nmos, 0.0, tail, vgs8),
@@ -282,22 +273,10 @@ def paper_point(design, point, ibias, grids, dvcm=0.0):
         "M6": (pmos, 0.0, vdd - out, vsg6),
         "M7": (nmos, 0.0, out, vgs8),
         "M8": (nmos, 0.0, vgs8, vgs8),
-    }
-    temperature = point["temp"] + 273.15
-    op = {}
-    for name, (grid, vsb, vds, vgs) in bias.items():
-        length, finger, count = geometry[name]
-        values = grid.at(length, finger, vsb, numpy.maximum(vds, 0.05), vgs)
-        op[name] = {quantity: value * count for quantity, value in values.items()}
-        op[name]["vds"] = vds
-        op[name]["sid"] = 4 * opamp.BOLTZMANN * temperature * opamp.NOISE_GAMMA * op[name]["gm"]
-        op[name]["sfl"] = numpy.zeros_like(op[name]["gm"])
-    return op
+    })
 
 
 # sizing margins: the op-amp's, and gain_high held as a constraint with the same margin kept for extraction
-PAPER = {**opamp.PAPER, "gain_high": ("gain_db", opamp.EXTRACTION_GAIN_DB)}
-
 
 def paper_limits(limits):
     """Bounds that the model must hold: the op-amp's bounds, gain_high, and the headroom of every device."""
@@ -400,7 +379,7 @@ def hand_mos(tables_dir):
     value["n7"] = HAND_SECOND_STAGE_UNITS
     value["n6"] = max(1, math.ceil(value["w6"] / opamp.HAND_M6_FINGER_UM))
     value["w6"] = value["w6"] / value["n6"]
-    mos = lambda name, w, l, ng, units: snapped_mos(name, w, l, int(ng), units, TOPOLOGY[name][0])
+    mos = opamp.snapped_for(_this())
     devices = first_stage(value, mos)
     second, _rz, _cc = opamp.second_stage({**value, "rz": 10.0, "cc": 22.0}, mos)
     devices.update(second)
