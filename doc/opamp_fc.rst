@@ -521,5 +521,5 @@ Both op-amps are sized by the same search for the same specification, the same s
      - 0.220 to 0.920
      - ff_hot (opamp also at ss_hot)
 
-The folded cascode buys 10 dB of gain at its worst point and meets gain_high, which opamp misses at every corner. It pays with 2.4 times the drawn area and 1.8 times the supply current, which comes within 4 percent of the 150 uA row at ff_cold and 13 uA. Its input range is 300 mV wider, as the pair's drains sit near VDD; which device ends the range at each end was not examined. The floorplan estimate of opamp_fc is not yet held to a layout. A first layout script for opamp_fc, which is not part of this commit, drew a candidate near the sized point at 76.51 x 40.06 um (3065 um2) against an estimate of 1781 um2, so the estimate is about 40 percent low, and the area row of 6000 um2 still keeps half its room.
+The folded cascode buys 10 dB of gain at its worst point and meets gain_high, which opamp misses at every corner. It pays with 2.4 times the drawn area and 1.8 times the supply current, which comes within 4 percent of the 150 uA row at ff_cold and 13 uA. Its input range is 300 mV wider, as the pair's drains sit near VDD; which device ends the range at each end was not examined. The floorplan estimate of opamp_fc is not yet held to a layout. A first layout script for opamp_fc (branch fc-layout, commit 9cf05fc, not merged) draws the sized point at 76.20 x 39.68 um (3024 um2) against an estimate of 1751 um2, so the estimate is about 42 percent low, and the area row of 6000 um2 still keeps half its room. DRC and LVS of that layout were run on the hand point only.
 

@@ -167,7 +167,9 @@ def command_budget(args):
 def command_netlist(args):
     block = _block(args.block)
     design = block.load(args.design)
-    _write(args.out, block.netlist(design))
+    # the combined block is read from the cells' own netlists, which its header names
+    text = block.netlist(design) if block is opamp_biased else block.netlist(design, source=args.design)
+    _write(args.out, text)
     return 0
 
 

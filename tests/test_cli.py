@@ -30,3 +30,13 @@ def test_garbled_design_keeps_the_netlist(root, tmp_path):
     done = klasize("netlist", "opamp", "--design", str(design), "--out", str(out), cwd=root)
     assert done.returncode == 2
     assert out.read_text() == "kept\n"
+
+
+def test_netlist_names_the_design_file_it_was_given(root, tmp_path):
+    for block in ("opamp_fc", "biasgen"):
+        design = tmp_path / f"{block}.toml"
+        design.write_text((root / "designs" / f"{block}.toml").read_text())
+        out = tmp_path / f"{block}.spice"
+        done = klasize("netlist", block, "--design", str(design), "--out", str(out), cwd=root)
+        assert done.returncode == 0, done.stderr
+        assert out.read_text().splitlines()[0].endswith(f"from {design}")
