@@ -10,7 +10,7 @@ from klasize import kit
 
 from conftest import ROOT
 
-BLOCKS = ("opamp", "biasgen", "opamp_biased")
+BLOCKS = ("opamp", "biasgen", "opamp_biased", "opamp_fc")
 
 # helpers that live in layout/common.py alone
 SHARED = {
@@ -45,6 +45,8 @@ def build(folder):
     folder.mkdir(parents=True, exist_ok=True)
     built = {block: run_script(block, folder, design=ROOT / "designs" / f"{block}.toml") for block in ("opamp", "biasgen")}
     built["opamp_biased"] = run_script("opamp_biased", folder, design=ROOT / "cells" / "opamp_biased.spice", cells=folder)
+    # the hand point, which stays in the repository while the sized design changes
+    built["opamp_fc"] = run_script("opamp_fc", folder, design=ROOT / "designs" / "opamp_fc.hand.toml")
     return built
 
 
