@@ -7,11 +7,10 @@ export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 export KLAYOUT_PATH := $(PDK_ROOT)/$(PDK)/libs.tech/klayout
 
-BLOCKS := opamp biasgen
-# built from the two cells above, with no design file of its own
+BLOCKS := opamp biasgen opamp_fc
+OP_AMPS := opamp opamp_fc
+# built from opamp and biasgen, with no design file of its own
 COMBINED := opamp_biased
-# signed off on the schematic until their layouts are drawn
-SCHEMATIC := opamp_fc
 
 .PHONY: all install netlists benches layouts signoff test size size-hand tables budget check-model bench-sizer clean
 
@@ -24,7 +23,7 @@ $(VENV)/.installed: pyproject.toml
 	$(VENV)/bin/pip install --quiet -e '.[test]'
 	touch $@
 
-netlists: install $(foreach block,$(BLOCKS) $(COMBINED) $(SCHEMATIC),cells/$(block).spice)
+netlists: install $(foreach block,$(BLOCKS) $(COMBINED),cells/$(block).spice)
 
 cells/%.spice: designs/%.toml $(wildcard klasize/*.py klasize/blocks/*.py) | install
 	$(KLASIZE) netlist $*
@@ -33,7 +32,7 @@ cells/opamp_biased.spice: cells/opamp.spice cells/biasgen.spice $(wildcard klasi
 	$(KLASIZE) netlist opamp_biased
 
 benches: install
-	$(foreach block,$(BLOCKS) $(COMBINED) $(SCHEMATIC),$(KLASIZE) benches $(block) &&) true
+	$(foreach block,$(BLOCKS) $(COMBINED),$(KLASIZE) benches $(block) &&) true
 
 layouts: $(foreach block,$(BLOCKS) $(COMBINED),build/gds/$(block).gds)
 
@@ -56,7 +55,7 @@ lefs: install layouts
 	$(foreach block,$(BLOCKS) $(COMBINED),$(KLASIZE) lef $(block) &&) true
 
 signoff: netlists benches layouts lefs
-	$(foreach block,$(BLOCKS) $(COMBINED) $(SCHEMATIC),signoff run signoff/$(block).toml &&) true
+	$(foreach block,$(BLOCKS) $(COMBINED),signoff run signoff/$(block).toml &&) true
 
 test: install
 	$(PYTEST) -q
@@ -113,14 +112,14 @@ prove-flat: install
 budget: install
 	$(KLASIZE) budget opamp
 
-# offset model against 500 mismatch samples on the extracted netlist, five seeded decks of 100
+# offset model against 500 mismatch samples on the extracted netlist, five seeded decks of 100 for each op-amp
 .PHONY: mc500
-mc500: install cells/opamp.spice build/gds/opamp.gds
-	signoff extract signoff/opamp.toml
-	$(KLASIZE) mc opamp --samples 500 --seed 1 --netlist build/extracted/opamp.spice --work build/mc500
+mc500: install $(foreach block,$(OP_AMPS),cells/$(block).spice build/gds/$(block).gds)
+	$(foreach block,$(OP_AMPS),signoff extract signoff/$(block).toml && \
+	  $(KLASIZE) mc $(block) --samples 500 --seed 1 --netlist build/extracted/$(block).spice --work build/mc500/$(block) &&) true
 
 .PHONY: picture
-picture: doc/opamp_layout.png doc/biasgen_layout.png doc/opamp_biased_layout.png
+picture: doc/opamp_layout.png doc/biasgen_layout.png doc/opamp_biased_layout.png doc/opamp_fc_layout.png
 
 doc/opamp_layout.png: build/gds/opamp.gds layout/snapshot.py
 	$(KLAYOUT) -zz -r layout/snapshot.py -rd gds=build/gds/opamp.gds -rd out=$@
@@ -131,6 +130,9 @@ doc/biasgen_layout.png: build/gds/biasgen.gds layout/snapshot.py
 doc/opamp_biased_layout.png: build/gds/opamp_biased.gds layout/snapshot.py
 	$(KLAYOUT) -zz -r layout/snapshot.py -rd gds=build/gds/opamp_biased.gds -rd out=$@
 
+doc/opamp_fc_layout.png: build/gds/opamp_fc.gds layout/snapshot.py
+	$(KLAYOUT) -zz -r layout/snapshot.py -rd gds=build/gds/opamp_fc.gds -rd out=$@
+
 # weak and strong inversion beta multipliers at the 27 points of the reference's iout row
 .PHONY: study-biasgen
 study-biasgen: install
@@ -138,8 +140,8 @@ study-biasgen: install
 
 # reads the figures of the last sign-off run, so run signoff on the same layout first
 .PHONY: va
-va: install build/gds/opamp.gds
-	$(KLASIZE) va opamp
+va: install $(foreach block,$(OP_AMPS),build/gds/$(block).gds)
+	$(foreach block,$(OP_AMPS),$(KLASIZE) va $(block) &&) true
 
 # reads each block's last sign-off run, so run signoff first; the op-amp's plots simulate the extracted netlist,
 # and the combined block's sheet has no plots

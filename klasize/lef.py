@@ -13,6 +13,7 @@ LABEL_PURPOSES = (0, 2, 25)
 
 DIRECTIONS = {
     "opamp": {"INP": "INPUT", "INN": "INPUT", "OUT": "OUTPUT", "IBIAS": "INPUT", "VDD": "INOUT", "VSS": "INOUT"},
+    "opamp_fc": {"INP": "INPUT", "INN": "INPUT", "OUT": "OUTPUT", "IBIAS": "INPUT", "VDD": "INOUT", "VSS": "INOUT"},
     "biasgen": {"IOUT1": "OUTPUT", "IOUT2": "OUTPUT", "VDD": "INOUT", "VSS": "INOUT"},
     "opamp_biased": {"INP": "INPUT", "INN": "INPUT", "OUT": "OUTPUT", "IOUT2": "OUTPUT", "VDD": "INOUT", "VSS": "INOUT"},
 }
