@@ -2,11 +2,12 @@ import math
 import tomllib
 from pathlib import Path
 
+import numpy
 import pytest
 
-from klasize.blocks import opamp
+from klasize.blocks import OP_AMPS
 
-CASES_FILE = Path(__file__).resolve().parent / "cases" / "opamp_boxes.toml"
+CASES_DIR = Path(__file__).resolve().parent / "cases"
 GENERATOR_LINE = "# written by tests/cases/make_opamp_boxes.py"
 TOLERANCE = 0.10
 
@@ -15,11 +16,15 @@ class CasesError(Exception):
     pass
 
 
-def load_cases(path):
-    """The drawn-box cases of a file written by make_opamp_boxes.py; anything else raises CasesError."""
+def cases_file(block):
+    return CASES_DIR / f"{block.BLOCK}_boxes.toml"
+
+
+def load_cases(path, block):
+    """The drawn-box cases of a file written by make_opamp_boxes.py for block; anything else raises CasesError."""
     path = Path(path)
     if not path.is_file():
-        raise CasesError(f"{path} is missing: remake it with tests/cases/make_opamp_boxes.py")
+        raise CasesError(f"{path} is missing: remake it with tests/cases/make_opamp_boxes.py --block {block.BLOCK}")
     text = path.read_text()
     if not text.startswith(GENERATOR_LINE):
         raise CasesError(f"{path}: the first line does not name make_opamp_boxes.py")
@@ -37,8 +42,8 @@ def load_cases(path):
             raise CasesError(f"{path}: case {index} has no name of its own")
         names.add(name)
         params = case.get("params")
-        if not isinstance(params, dict) or set(params) != set(opamp.SPACE):
-            raise CasesError(f"{path}: {name} does not hold exactly the search parameters")
+        if not isinstance(params, dict) or set(params) != set(block.SPACE):
+            raise CasesError(f"{path}: {name} does not hold exactly the search parameters of {block.BLOCK}")
         if "error" in case:
             if not isinstance(case["error"], str) or "width_um" in case or "height_um" in case:
                 raise CasesError(f"{path}: {name} has both a layout error and a box")
@@ -54,63 +59,89 @@ def within(estimate, box, tolerance=TOLERANCE):
     return abs(estimate - box) <= tolerance * box
 
 
-def estimate_and_box(case):
-    design = opamp.design_from(case["params"])
+def estimate_and_box(block, case):
+    design = block.design_from(case["params"])
     return design.bbox_estimate_um2(), case["width_um"] * case["height_um"]
 
 
-CASES = load_cases(CASES_FILE)
+CASES = {name: load_cases(cases_file(block), block) for name, block in OP_AMPS.items()}
 
 
-def case_param(case):
+def case_param(name, case):
     marks = []
     if "error" in case:
         marks.append(pytest.mark.xfail(reason=f"layout run failed: {case['error']}", strict=True))
-    return pytest.param(case, id=case["name"], marks=marks)
+    return pytest.param(OP_AMPS[name], case, id=f"{name}-{case['name']}", marks=marks)
 
 
 # drawn boxes
 
-@pytest.mark.parametrize("case", [case_param(case) for case in CASES])
-def test_estimate_within_tolerance_of_drawn_box(case):
+@pytest.mark.parametrize("block, case", [case_param(name, case) for name, cases in CASES.items() for case in cases])
+def test_estimate_within_tolerance_of_drawn_box(block, case):
     assert "error" not in case, case.get("error")
-    estimate, box = estimate_and_box(case)
+    estimate, box = estimate_and_box(block, case)
     assert within(estimate, box), (
         f"{case['name']}: estimate {estimate:.0f} um2 against a drawn box of {box:.0f} um2 ({estimate / box:.3f})")
 
 
 # the comparison itself
 
+@pytest.mark.parametrize("name", OP_AMPS)
 @pytest.mark.parametrize("ratio, expected", [(1.0, True), (1.099, True), (0.901, True), (1.101, False), (0.899, False)])
-def test_comparison_at_the_tolerance_edge(ratio, expected):
-    case = dict(CASES[0])
-    estimate, _box = estimate_and_box(case)
+def test_comparison_at_the_tolerance_edge(name, ratio, expected):
+    block = OP_AMPS[name]
+    case = dict(CASES[name][0])
+    estimate, _box = estimate_and_box(block, case)
     case["width_um"], case["height_um"] = estimate / ratio, 1.0
-    assert within(*estimate_and_box(case)) is expected
+    assert within(*estimate_and_box(block, case)) is expected
+
+
+# the sizer scores a population at once
+
+@pytest.mark.parametrize("name", OP_AMPS)
+def test_estimate_of_a_population_matches_each_design(name):
+    block = OP_AMPS[name]
+    params = [case["params"] for case in CASES[name]]
+    values = numpy.array([[each[key] for key in block.SPACE] for each in params])
+    population = block.stacked(values).bbox_estimate_um2()
+    one_by_one = [block.design_from(each).bbox_estimate_um2() for each in params]
+    assert population.shape == (len(params),)
+    assert population == pytest.approx(one_by_one, rel=1e-9)
 
 
 # broken case files
 
-def test_missing_cases_file_fails(tmp_path):
+@pytest.mark.parametrize("name", OP_AMPS)
+def test_missing_cases_file_fails(tmp_path, name):
     with pytest.raises(CasesError, match="missing"):
-        load_cases(tmp_path / "opamp_boxes.toml")
+        load_cases(tmp_path / f"{name}_boxes.toml", OP_AMPS[name])
 
 
-GOOD = CASES_FILE.read_text()
+def test_cases_of_another_block_fail():
+    with pytest.raises(CasesError, match="search parameters of opamp_fc"):
+        load_cases(cases_file(OP_AMPS["opamp"]), OP_AMPS["opamp_fc"])
 
 
-@pytest.mark.parametrize("text, message", [
-    (GOOD.split("\n", 1)[1], "first line"),
-    (GOOD.replace("[case.params]", "[case.params", 1), "valid TOML"),
-    (GOOD.split("[[case]]")[0], "no cases"),
-    (GOOD.replace("width_um = ", "width_um = -", 1), "width_um"),
-    (GOOD.replace("height_um = ", "height_um = \"", 1), "valid TOML"),
-    (GOOD.replace("\nl3 = ", "\nlength3 = ", 1), "search parameters"),
-    (GOOD.replace("name = ", "label = ", 1), "no name"),
-], ids=["no generator line", "broken table", "no cases", "negative width", "unclosed string",
-        "renamed parameter", "unnamed case"])
-def test_garbled_cases_file_fails(tmp_path, text, message):
-    path = tmp_path / "opamp_boxes.toml"
+GARBLED = [
+    (lambda good: good.split("\n", 1)[1], "first line"),
+    (lambda good: good.replace("[case.params]", "[case.params", 1), "valid TOML"),
+    (lambda good: good.split("[[case]]")[0], "no cases"),
+    (lambda good: good.replace("width_um = ", "width_um = -", 1), "width_um"),
+    (lambda good: good.replace("height_um = ", "height_um = \"", 1), "valid TOML"),
+    (lambda good: good.replace("\nl1 = ", "\nlength1 = ", 1), "search parameters"),
+    (lambda good: good.replace("name = ", "label = ", 1), "no name"),
+]
+GARBLED_IDS = ["no generator line", "broken table", "no cases", "negative width", "unclosed string",
+               "renamed parameter", "unnamed case"]
+
+
+@pytest.mark.parametrize("name", OP_AMPS)
+@pytest.mark.parametrize("garble, message", GARBLED, ids=GARBLED_IDS)
+def test_garbled_cases_file_fails(tmp_path, name, garble, message):
+    block = OP_AMPS[name]
+    text = garble(cases_file(block).read_text())
+    assert text != cases_file(block).read_text()
+    path = tmp_path / f"{name}_boxes.toml"
     path.write_text(text)
     with pytest.raises(CasesError, match=message):
-        load_cases(path)
+        load_cases(path, block)

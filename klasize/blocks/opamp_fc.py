@@ -57,27 +57,79 @@ HEADROOM_MARGIN_V = -0.025
 MODEL_SCALES = {"headroom": 100.0}
 
 
+# floorplan of layout/opamp_fc.py on top of the op-amp's, in um
+# These copy the layout script's spacings, so tests/cases/opamp_fc_boxes.toml must be remade with
+# tests/cases/make_opamp_boxes.py --block opamp_fc whenever the script or the PCells change.
+GATE_BAR_TOP_UM = 0.44
+CHANNEL_UM = 0.4
+ROW_FOOT_UM = 0.55
+HEAD_CLEAR_UM = 0.74
+PMOS_ROW_GAP_UM = 1.3
+N1_OVER_M6_UM = 0.31
+RZ_UNDER_TOP_UM = 1.44
+RZ_CLEAR_UM = 1.2
+
+
 class FcDesign(opamp.Design):
     topology = TOPOLOGY
     dummies = DUMMIES
 
     def bbox_estimate_um2(self):
-        """Placement estimate for a layout that is not drawn yet: the Activ of the rows with their clearances,
-        Rz and Cc beside them, and the same rings as the op-amp's."""
-        ring = 2 * (opamp.GUARD_CLEAR_UM + opamp.PTAP_UM + opamp.PTAP_PSD_OVER_UM)
-        mos = 0.0
-        for name, device in self.devices.items():
-            pitch_w = device.finger + 2 * opamp.NMOS_CLEAR_UM
-            pitch_l = device.ng * device.l + 2 * kit.DIFF_END_UM + (device.ng - 1) * kit.DIFF_INNER_UM + opamp.ROW_GAP_UM
-            mos = mos + pitch_w * pitch_l * device.units
-        for name in self.dummies:
+        """Bounding box of layout/opamp_fc.py: two nmos rows in one ptap ring, the pmos rows in their well above,
+        Rz and Cc to the right, the guard ring round all."""
+        gap = opamp.ROW_GAP_UM
+
+        def length(name):
             device = self.devices[name]
-            mos = mos + 2 * (device.finger + 2 * opamp.NMOS_CLEAR_UM) * (device.ng * device.l + 2 * kit.DIFF_END_UM)
-        plate = (self.cc_w + 2 * kit.CMIM_ENCLOSURE_UM) * (self.cc_l + 2 * kit.CMIM_ENCLOSURE_UM)
-        rz = (self.rz_w + 2 * opamp.RPPD_SIDE_UM + 2 * opamp.RISER_TO_RPPD_UM) * (self.rz_l + 2 * opamp.RPPD_END_UM)
-        # the wells and tap rings of three rows, as the op-amp's layout spends them
-        rows = 3 * (opamp.NTAP_UM + opamp.PTAP_UM + 2 * opamp.WELL_TO_PTAP_UM) * numpy.sqrt(mos)
-        area = (numpy.sqrt(mos + plate + rz + rows) + ring) ** 2
+            return device.ng * device.l + 2 * kit.DIFF_END_UM + (device.ng - 1) * kit.DIFF_INNER_UM
+
+        def tallest(*names):
+            return numpy.maximum.reduce([self.devices[name].finger for name in names])
+
+        def row(*parts):
+            count = sum(number for _name, number in parts)
+            return sum(length(name) * number for name, number in parts) + (count - 1) * gap
+
+        def units(name):
+            return self.devices[name].units
+
+        # rows from x = 0, matched devices with a dummy at each end
+        bias = row(("M5", 1), ("M8", 1), ("M17", 1), ("M19", 1), ("M7", 1))
+        upper = row(("M1", units("M1") + 2), ("M2", units("M2")), ("M15", units("M15") + 2), ("M16", units("M16")),
+                    ("M13", 1), ("M14", 1), ("M21", 1))
+        top = row(("M9", units("M9") + 2), ("M10", units("M10")), ("M18", units("M18")),
+                  ("M22", 1), ("M20", 1), ("M11", 1), ("M12", 1))
+        nmos_edge = opamp.NMOS_CLEAR_UM + opamp.PTAP_UM
+        well_edge = opamp.PMOS_CLEAR_UM + opamp.NTAP_UM + opamp.WELL_OVER_TAP_UM
+
+        # Rz and Cc to the right of both wells
+        plate_margin = 2 * kit.CMIM_ENCLOSURE_UM
+        rz_left = numpy.maximum(numpy.maximum(bias, upper) + nmos_edge, top + well_edge) + RZ_CLEAR_UM
+        rz_x = rz_left + opamp.RPPD_SIDE_UM + self.rz_w / 2
+        width = rz_x + opamp.RZ_TO_PLATE_UM + self.cc_w + plate_margin + max(nmos_edge, well_edge)
+
+        # heights from the bias row's Activ bottom
+        upper_level = (tallest("M5", "M8", "M17", "M19", "M7") + GATE_BAR_TOP_UM + CHANNEL_UM
+                       + numpy.maximum(tallest("M1", "M2", "M15", "M16") + ROW_FOOT_UM, tallest("M13", "M14", "M21")))
+        nmos_bottom = -nmos_edge
+        nmos_top = upper_level + HEAD_CLEAR_UM + opamp.PTAP_UM
+        pmos_bottom = nmos_top + opamp.WELL_TO_PTAP_UM + well_edge
+        m6 = self.devices["M6"].finger
+        pmos_top = pmos_bottom + numpy.maximum(
+            tallest("M11", "M12"), m6 + PMOS_ROW_GAP_UM + tallest("M9", "M10", "M18", "M22", "M20"))
+        well_top = pmos_top + well_edge
+
+        # Rz's top end at the n1 level, raised to keep its body above the ring, a lane under the f2 track at most
+        rz_reach = self.rz_l + opamp.RPPD_CONTACT_UM + opamp.RPPD_END_UM
+        rz_y = numpy.maximum(pmos_bottom + m6 + N1_OVER_M6_UM,
+                             numpy.minimum(nmos_bottom + rz_reach, pmos_top - RZ_UNDER_TOP_UM))
+        nz_bottom = rz_y - self.rz_l - 2 * opamp.RPPD_CONTACT_UM - opamp.NZ_PAD_HALF_UM
+        plate_bottom = numpy.minimum(nmos_bottom, rz_y - rz_reach)
+        height = (numpy.maximum(well_top, plate_bottom + self.cc_l + plate_margin)
+                  - numpy.minimum(nmos_bottom, nz_bottom))
+
+        ring = 2 * (opamp.GUARD_CLEAR_UM + opamp.PTAP_UM + opamp.PTAP_PSD_OVER_UM)
+        area = (width + ring) * (height + ring)
         return float(area) if numpy.ndim(area) == 0 else area
 
 
