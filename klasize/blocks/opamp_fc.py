@@ -341,16 +341,18 @@ def paper_limits(limits):
 
 # sizing
 
+# layout/opamp_fc.py needs a finger of 1.54 um on M9 for the three drain tracks under the well top, and of
+# 1.08 um on M15 for the x2 track over the d11 stub, so the search starts there
 SPACE = {
     "w1": (1.0, 16.0, 0.01),
     "l1": (0.5, 4.0, 0.05),
-    "w9": (0.5, 12.0, 0.01),
+    "w9": (1.54, 12.0, 0.01),
     "l9": (0.3, 3.0, 0.05),
     "w11": (0.5, 24.0, 0.01),
     "l11": (0.13, 1.5, 0.01),
     "w13": (0.5, 16.0, 0.01),
     "l13": (0.13, 1.5, 0.01),
-    "w15": (0.5, 12.0, 0.01),
+    "w15": (1.08, 12.0, 0.01),
     "l15": (0.3, 3.0, 0.05),
     "w20": (0.3, 4.0, 0.01),
     "l20": (0.3, 4.0, 0.05),
