@@ -57,6 +57,14 @@ def interleave(first, second):
     return order
 
 
+def flanked(first, second):
+    """A matched pair of single devices between two dummies of the first one's geometry."""
+    single(first, second)
+    if any(devices[first][key] != devices[second][key] for key in ("kind", "w", "l", "ng")):
+        raise ValueError(f"{first} and {second} differ in size, so one dummy cannot end both sides of the pair")
+    return [first, first, second, first]
+
+
 def of(placed, order, name):
     return [device for device, each in zip(placed, order) if each == name]
 
@@ -170,13 +178,15 @@ pair_order = interleave("M1", "M2")
 mirror_order = interleave("M15", "M16")
 pair_parts = [mos("M1")] + [mos(name) for name in pair_order] + [mos("M1")]
 mirror_parts = [mos("M15")] + [mos(name) for name in mirror_order] + [mos("M15")]
-cascode_parts = [mos("M13"), mos("M14"), mos("M21")]
+cascode_parts = [mos(name) for name in flanked("M13", "M14") + ["M21"]]
 footed = max(part.activ.height() for part in pair_parts + mirror_parts) + ROW_FOOT
 upper_level = snap(ibias_bar.top + CHANNEL + max(footed, *(part.activ.height() for part in cascode_parts)))
 
 pair = block.row(pair_parts, 0.0, upper_level, "top")
 mirror = block.row(mirror_parts, pair[-1].activ.right + ROW_GAP, upper_level, "top")
-m13, m14, m21 = block.row(cascode_parts, mirror[-1].activ.right + ROW_GAP, upper_level, "top")
+cascode_row = block.row(cascode_parts, mirror[-1].activ.right + ROW_GAP, upper_level, "top")
+nmos_cascode_dummies = (cascode_row[0], cascode_row[3])
+m13, m14, m21 = cascode_row[1], cascode_row[2], cascode_row[4]
 pair_core, mirror_core = pair[1:-1], mirror[1:-1]
 m1s, m2s = of(pair_core, pair_order, "M1"), of(pair_core, pair_order, "M2")
 m15s, m16s = of(mirror_core, mirror_order, "M15"), of(mirror_core, mirror_order, "M16")
@@ -231,17 +241,22 @@ block.hwire("metal2", stub_start, d11_x, stub_y)
 land_strip(reach(m13.drains[0], stub_y), stub_y)
 land_strip(reach(m14.drains[0], stub_y), stub_y)
 
-# nc bar
+# nc bar, and a metal2 hop over the right dummy to the M21 diode
 
-nc_bar = block.fill("metal1", span(device.gate_head("top") for device in (m13, m14, m21)))
+nc_bar = block.fill("metal1", span(device.gate_head("top") for device in (m13, m14)))
+m21_head = m21.gate_head("top")
 m21_drain, m21_source = m21.strips[0], m21.strips[-1]
-block.join_up([m21_drain], nc_bar.bottom)
-nc_x = m21_drain.center().x
+block.rect("metal1", m21_drain.left, m21_head.bottom, m21_head.right, m21_head.top)
+block.join_up([m21_drain], m21_head.bottom)
+nc_x = m21_head.center().x
+nc_hop_x = m14.fingers[0].center().x
+block.via("metal1", nc_hop_x, nc_bar.center().y, lower_pad=False, upper_pad=False)
+block.hwire("metal2", nc_hop_x, nc_x, nc_bar.center().y)
 land_bar(nc_x, nc_bar.center().y)
 
 # nmos ptap ring
 
-nmos_devices = bias + pair + mirror + [m13, m14, m21]
+nmos_devices = bias + pair + mirror + cascode_row
 nmos_activ = span(device.activ for device in nmos_devices)
 nmos_inner = box(nmos_activ.left - NMOS_CLEAR, nmos_activ.bottom - NMOS_CLEAR,
                  nmos_activ.right + NMOS_CLEAR, upper_level + HEAD_CLEAR)
@@ -249,7 +264,7 @@ nmos_outer, nmos_ring = block.tap_ring("ptap1", nmos_inner, PTAP)
 
 block.join_up(strips([m5, m8, m7], "sources"), nmos_ring["bottom"].top)
 block.join_up(strips(mirror_core, "sources"), nmos_ring["top"].bottom)
-for dummy in (pair[0], pair[-1], mirror[0], mirror[-1]):
+for dummy in (pair[0], pair[-1], mirror[0], mirror[-1]) + nmos_cascode_dummies:
     tie_dummy(dummy, nmos_ring["top"])
 # M21's right strip is its source, tied across to the ring
 m21_y = m21.activ.center().y
@@ -259,11 +274,12 @@ block.rect("metal1", m21_source.left, m21_y - WIRE / 2, nmos_ring["right"].left,
 
 pmos_bottom = pmos_level(nmos_outer.top)
 source_order = interleave("M9", "M10")
-top_names = ["M9"] + source_order + ["M9"] + ["M18"] * units("M18") + ["M22", "M20", "M11", "M12"]
+cascode_order = flanked("M11", "M12")
+top_names = ["M9"] + source_order + ["M9"] + ["M18"] * units("M18") + ["M22", "M20"] + cascode_order
 top_parts = [mos(name) for name in top_names]
 m6_part = mos("M6")
 cascode_height = max(mos("M11").activ.height(), mos("M12").activ.height())
-row_height = max(part.activ.height() for part in top_parts[:-2])
+row_height = max(part.activ.height() for part in top_parts[:-len(cascode_order)])
 pmos_top = snap(pmos_bottom + max(cascode_height, m6_part.activ.height() + PMOS_ROW_GAP + row_height))
 
 top_row = block.row(top_parts, 0.0, pmos_top, "top")
@@ -272,7 +288,8 @@ source_dummies = (top_row[0], top_row[count + 1])
 source_core = top_row[1:count + 1]
 m9s, m10s = of(source_core, source_order, "M9"), of(source_core, source_order, "M10")
 m18s = top_row[count + 2:count + 2 + units("M18")]
-m22, m20, m11, m12 = top_row[-4:]
+m22, m20, cascode_left, m11, m12, cascode_right = top_row[-6:]
+pmos_cascode_dummies = (cascode_left, cascode_right)
 
 # pb bar
 
@@ -285,11 +302,16 @@ m20_head = m20.gate_head("bottom")
 m20_drain = m20.drains[0]
 block.rect("metal1", m20_head.left, m20_head.bottom, max(m20_head.right, m20_drain.right), m20_head.top)
 block.extend(m20_drain, m20_head.top)
-pc_bar = span(device.gate_head("top") for device in (m11, m12))
-pc_bar = block.rect("metal1", m20_drain.left, pc_bar.bottom, pc_bar.right, pc_bar.top)
-block.extend(m20_drain, pc_bar.bottom)
-pc_gap_x = snap((m20.activ.right + m11.activ.left) / 2)
-land_bar(pc_gap_x, pc_bar.center().y)
+pc_bar = block.fill("metal1", span(device.gate_head("top") for device in (m11, m12)))
+
+# the diode's drain reaches the cascode gates by a metal2 hop over the left dummy, where the pc lane lands
+pc_hop_x = m11.fingers[0].center().x
+pc_top_x = cascode_left.activ.center().x
+block.via("metal1", m20_drain.center().x, pc_bar.center().y, upper_pad=False)
+block.extend(m20_drain, pc_bar.center().y)
+block.via("metal1", pc_hop_x, pc_bar.center().y, lower_pad=False, upper_pad=False)
+block.hwire("metal2", m20_drain.center().x, pc_hop_x, pc_bar.center().y)
+land_track(pc_top_x, pc_bar.center().y)
 
 # drains under the well top
 
@@ -320,7 +342,7 @@ rz_y = snap(max(n1_y, min(nmos_outer.bottom + rz_reach, f2_top_y - LANE_PITCH)))
 pb_bar_y, pc_bar_y, nc_bar_y = pb_bar.center().y, pc_bar.center().y, nc_bar.center().y
 band = [snap(nmos_outer.top - PTAP + 0.35 + index * LANE_PITCH) for index in range(5)]
 pair_span = (pair_core[0].activ.left + 0.2, pair_core[-1].activ.right - 0.2)
-cascode_floor = min(m11.activ.bottom, m12.activ.bottom)
+cascode_floor = min(device.activ.bottom for device in (cascode_left, m11, m12, cascode_right))
 
 
 def free_x(low, high, taken):
@@ -349,14 +371,14 @@ def plan(pb_strip, pc_strip, out_strip, m6_drain, m6_left=None):
     jogged = m6_left is not None
     if not jogged:
         m6_left = out_x - drain_offset
-    if m6_left + m6_part.activ.width() > m11.activ.left - ROW_GAP and cascode_floor < n1_y + 0.5:
+    if m6_left + m6_part.activ.width() > cascode_left.activ.left - ROW_GAP and cascode_floor < n1_y + 0.5:
         return None
     out_top_x = m6_left + drain_offset
     crossings = [
         ("n1", n1_x, stub_y, n1_top_x, rz_y),
         ("nc", nc_x, nc_bar_y, m22.drains[0].center().x, nc_top_y),
         ("d11", d11_x, stub_y, d11_top_x, d11_y),
-        ("pc", pc_x, bias_y, pc_gap_x, pc_bar_y),
+        ("pc", pc_x, bias_y, pc_top_x, pc_bar_y),
     ]
     fixed = [("tail", tail_x, bias_y, tail_y), ("pb", pb_x, bias_y, pb_bar_y)]
     if jogged:
@@ -381,7 +403,7 @@ def flipped(device):
 
 # M6 over the M7 lane where it fits, else at the left, the middle or the right of the room beside the cascodes
 m6_drains = m6_part.strips[1::2]
-room = m11.activ.left - ROW_GAP - m6_part.activ.width()
+room = cascode_left.activ.left - ROW_GAP - m6_part.activ.width()
 strip_choices = [(out_strip, pb_strip, pc_strip) for out_strip in m7.drains
                  for pb_strip in flipped(m17) for pc_strip in flipped(m19)]
 choices = [(*each, m6_drain, None) for m6_drain in m6_drains for each in strip_choices]
@@ -441,7 +463,7 @@ ntap_ring, nwell = block.well_ring(ntap_inner)
 
 block.join_up(strips(source_core + m18s + [m22], "sources") + m20.sources, ntap_ring["top"].bottom)
 block.join_up(m6.sources, ntap_ring["bottom"].top)
-for dummy in source_dummies:
+for dummy in source_dummies + pmos_cascode_dummies:
     tie_dummy(dummy, ntap_ring["top"])
 
 # Rz

@@ -39,7 +39,7 @@ TOPOLOGY = {
 }
 MODELS = opamp.MODELS
 # matched rows end in a shorted dummy of one unit of these devices at each side
-DUMMIES = ["M1", "M9", "M15"]
+DUMMIES = ["M1", "M9", "M11", "M13", "M15"]
 PAIRS = [("M1", "M2"), ("M9", "M10"), ("M15", "M16")]
 
 # units of one (w9, l9) device: the pb diode, each folding source and the nc branch's source
