@@ -96,9 +96,9 @@ class FcDesign(opamp.Design):
         # rows from x = 0, matched devices with a dummy at each end
         bias = row(("M5", 1), ("M8", 1), ("M17", 1), ("M19", 1), ("M7", 1))
         upper = row(("M1", units("M1") + 2), ("M2", units("M2")), ("M15", units("M15") + 2), ("M16", units("M16")),
-                    ("M13", 1), ("M14", 1), ("M21", 1))
+                    ("M13", 3), ("M14", 1), ("M21", 1))
         top = row(("M9", units("M9") + 2), ("M10", units("M10")), ("M18", units("M18")),
-                  ("M22", 1), ("M20", 1), ("M11", 1), ("M12", 1))
+                  ("M22", 1), ("M20", 1), ("M11", 3), ("M12", 1))
         nmos_edge = opamp.NMOS_CLEAR_UM + opamp.PTAP_UM
         well_edge = opamp.PMOS_CLEAR_UM + opamp.NTAP_UM + opamp.WELL_OVER_TAP_UM
 
