@@ -85,7 +85,7 @@ size-biasgen: install
 
 .PHONY: mismatch-biasgen
 mismatch-biasgen: install layouts
-	signoff extract signoff/biasgen.toml
+	signoff extract signoff/biasgen.toml --out build/extract/biasgen
 	$(KLASIZE) mismatch biasgen --samples 200 --seed 1 --netlist build/extracted/biasgen.spice
 
 check-model: install
@@ -115,7 +115,7 @@ budget: install
 # offset model against 500 mismatch samples on the extracted netlist, five seeded decks of 100 for each op-amp
 .PHONY: mc500
 mc500: install $(foreach block,$(OP_AMPS),cells/$(block).spice build/gds/$(block).gds)
-	$(foreach block,$(OP_AMPS),signoff extract signoff/$(block).toml && \
+	$(foreach block,$(OP_AMPS),signoff extract signoff/$(block).toml --out build/extract/$(block) && \
 	  $(KLASIZE) mc $(block) --samples 500 --seed 1 --netlist build/extracted/$(block).spice --work build/mc500/$(block) &&) true
 
 .PHONY: picture
@@ -147,7 +147,7 @@ va: install $(foreach block,$(OP_AMPS),build/gds/$(block).gds)
 # and the combined block's sheet has no plots
 .PHONY: datasheets
 datasheets: install
-	$(foreach block,$(BLOCKS),signoff extract signoff/$(block).toml && $(KLASIZE) datasheet $(block) &&) true
+	$(foreach block,$(BLOCKS),signoff extract signoff/$(block).toml --out build/extract/$(block) && $(KLASIZE) datasheet $(block) &&) true
 	$(foreach block,$(COMBINED),$(KLASIZE) datasheet $(block) &&) true
 
 clean:

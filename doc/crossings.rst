@@ -189,59 +189,59 @@ opamp_fc was run at the same four points on the netlist that signoff extracts fr
      - <= 150
      - <= 2
    * - ss_cold
-     - 74.02 (13 uA, -150 mV)
+     - 74.04 (13 uA, -150 mV)
      - 27.17 (7.5 uA, -150 mV)
-     - 64.44 (13 uA, +150 mV)
-     - 136.17 (13 uA, +150 mV)
-     - 1.452
+     - 64.17 (13 uA, +150 mV)
+     - 136.16 (13 uA, +150 mV)
+     - 1.532
    * - ss_bcs
      - 69.72 (13 uA, +150 mV)
-     - 15.60 (7.5 uA, -150 mV)
-     - 62.11 (7.5 uA, +150 mV)
+     - 15.59 (7.5 uA, -150 mV)
+     - 62.02 (7.5 uA, +150 mV)
      - 136.70 (13 uA, +150 mV)
-     - 1.550
+     - 1.601
    * - ff_wcs
-     - 76.06 (13 uA, +150 mV)
-     - 31.62 (7.5 uA, -150 mV)
-     - 61.35 (13 uA, +150 mV)
-     - 143.75 (13 uA, +150 mV)
-     - 1.482
+     - 76.07 (13 uA, +150 mV)
+     - 31.63 (7.5 uA, -150 mV)
+     - 61.05 (13 uA, +150 mV)
+     - 143.74 (13 uA, +150 mV)
+     - 1.543
    * - tt
-     - 73.76 (13 uA, +150 mV)
+     - 73.77 (13 uA, +150 mV)
      - 21.26 (7.5 uA, -150 mV)
-     - 70.93 (13 uA, +150 mV)
+     - 70.75 (13 uA, +150 mV)
      - 139.75 (13 uA, +150 mV)
      - not run
    * - ss_hot
      - 69.72 (13 uA, +150 mV)
-     - 14.55 (7.5 uA, -150 mV)
-     - 74.97 (7.5 uA, +150 mV)
+     - 14.54 (7.5 uA, -150 mV)
+     - 74.88 (7.5 uA, +150 mV)
      - 136.70 (13 uA, +150 mV)
      - not run
    * - ff_cold
-     - 76.06 (13 uA, +150 mV)
+     - 76.07 (13 uA, +150 mV)
      - 29.32 (7.5 uA, -150 mV)
-     - 63.66 (13 uA, +150 mV)
-     - 143.75 (13 uA, +150 mV)
+     - 63.45 (13 uA, +150 mV)
+     - 143.74 (13 uA, +150 mV)
      - not run
    * - ff_hot
      - 66.98 (13 uA, +150 mV)
-     - 16.43 (7.5 uA, -150 mV)
-     - 62.60 (7.5 uA, +150 mV)
-     - 140.62 (13 uA, +150 mV)
+     - 16.42 (7.5 uA, -150 mV)
+     - 62.50 (7.5 uA, +150 mV)
+     - 140.61 (13 uA, +150 mV)
      - not run
    * - ff_wcs_hot
      - 66.98 (13 uA, +150 mV)
      - 15.47 (7.5 uA, -150 mV)
-     - 75.49 (7.5 uA, +150 mV)
-     - 140.62 (13 uA, +150 mV)
+     - 75.40 (7.5 uA, +150 mV)
+     - 140.61 (13 uA, +150 mV)
      - not run
 
-Every row holds at every crossing. The least margins at the crossings are 1.35 degrees of phase margin (61.35 degrees at ff_wcs, 13 uA, 150 mV above VDD/2), 6.25 uA of supply current (143.75 uA at the same setting) and 0.450 mV of offset sigma (1.550 mV at ss_bcs). The least gain is 69.72 dB and the least GBW 15.60 MHz, both at ss_bcs. The phase margin at ff_wcs is the lowest of all eight points and lies below the 62.60 degrees of ff_hot, the lowest of the locked corners, so the sign-off run does not see the block's worst phase margin. ff_hot and ff_wcs_hot keep the least gain (66.98 dB, which also holds the stretch row gain_high at 66 dB) and ss_hot the least GBW (14.55 MHz). As for the op-amp, the gain and idd_ua of ss_bcs, ff_wcs and ff_wcs_hot repeat those of ss_hot, ff_cold and ff_hot.
+Every row holds at every crossing. The least margins at the crossings are 1.05 degrees of phase margin (61.05 degrees at ff_wcs, 13 uA, 150 mV above VDD/2), 6.26 uA of supply current (143.74 uA at the same setting) and 0.399 mV of offset sigma (1.601 mV at ss_bcs). The least gain is 69.72 dB and the least GBW 15.60 MHz, both at ss_bcs. The phase margin at ff_wcs is the lowest of all eight points and lies below the 62.50 degrees of ff_hot, the lowest of the locked corners, so the sign-off run does not see the block's worst phase margin. ff_hot and ff_wcs_hot keep the least gain (66.98 dB, which also holds the stretch row gain_high at 66 dB) and ss_hot the least GBW (14.54 MHz). As for the op-amp, the gain and idd_ua of ss_bcs, ff_wcs and ff_wcs_hot repeat those of ss_hot, ff_cold and ff_hot.
 
-At tt, 10 uA and VDD/2, 500 mismatch samples of the extracted netlist give an offset sigma of 1.508 mV (standard error 0.048 mV) against 1.468 mV from the offset model, a model-to-sigma ratio of 0.974, and ``klasize mc`` passed its bounds of 1.8 mV and 5 percent. The mean of the samples is 0.663 mV. The model gives 1.431, 1.486 and 1.434 mV at ss_cold, ss_bcs and ff_wcs at 10 uA and VDD/2, and 1.552 mV at most over the crossings at VDD/2 (ss_bcs, 7.5 uA). The nominal offset of the extracted netlist, which no row bounds, reaches 1.90 mV at ff_hot and ff_wcs_hot (7.5 uA, 150 mV below VDD/2).
+At tt, 10 uA and VDD/2, 500 mismatch samples of the extracted netlist give an offset sigma of 1.517 mV (standard error 0.048 mV) against 1.468 mV from the offset model, a model-to-sigma ratio of 0.968, and ``klasize mc`` passed its bounds of 1.8 mV and 5 percent. The mean of the samples is 0.718 mV. The model gives 1.431, 1.486 and 1.434 mV at ss_cold, ss_bcs and ff_wcs at 10 uA and VDD/2, and 1.552 mV at most over the crossings at VDD/2 (ss_bcs, 7.5 uA). The nominal offset of the extracted netlist, which no row bounds, reaches 1.90 mV at ff_hot and ff_wcs_hot (7.5 uA, 150 mV below VDD/2).
 
-The phase margin on paper reads higher than in simulation. At VDD/2 and IBIAS of 7.5, 10 and 13 uA, over the seven points that the sizer holds, ``klasize budget opamp_fc`` gives 4.2 to 15.4 degrees more than the schematic, and extraction takes a further 0.9 to 2.1 degrees. The gap is widest at 13 uA at the cold points with wcs passives, 15.4 degrees at ff_wcs and 13.1 at ss_cold. At ff_wcs and 13 uA the model gives 79.72 degrees, the schematic 64.29 and the extracted netlist 62.32, and the simulated GBW there is 73.9 MHz against 46.5 MHz on paper. The sizer keeps 3 degrees for extraction. The point that binds on paper (ss_bcs, 7.5 uA) has the smallest gap, 4.2 degrees, and elsewhere the paper margin covered the larger gaps, with 1.35 degrees left at ff_wcs.
+The phase margin on paper reads higher than in simulation. At VDD/2 and IBIAS of 7.5, 10 and 13 uA, over the seven points that the sizer holds, ``klasize budget opamp_fc`` gives 4.2 to 15.4 degrees more than the schematic, and extraction takes a further 1.0 to 2.3 degrees at the eight points and the five currents. The gap is widest at 13 uA at the cold points with wcs passives, 15.4 degrees at ff_wcs and 13.1 at ss_cold. At ff_wcs and 13 uA the model gives 79.72 degrees, the schematic 64.29 and the extracted netlist 62.03, and the simulated GBW there is 73.9 MHz against 46.5 MHz on paper. The sizer keeps 3 degrees for extraction. The point that binds on paper (ss_bcs, 7.5 uA) has the smallest gap, 4.2 degrees, and elsewhere the paper margin covered the larger gaps, with 1.05 degrees left at ff_wcs.
 
 The configuration is the op-amp's above with ``include = "signoff/opamp_fc.toml"`` and ``name = "opamp_fc"``. With it saved outside the repository as CONFIG, and a scratch folder DIR for the budget (its default folder is the sizer's), the runs were:
 
@@ -252,16 +252,14 @@ The configuration is the op-amp's above with ``include = "signoff/opamp_fc.toml"
    signoff sim CONFIG loop --corner tt,ss_hot,ff_cold,ff_hot,ss_cold,ss_bcs,ff_wcs,ff_wcs_hot --samples 0 --schematic -j 2 --out build/crossings-fc/schematic
    klasize budget opamp_fc --work DIR --workers 2
 
-They took 57, 43, 21 and 3 s on two cores. They were made on the working tree on top of commit e694b93, in which klasize/blocks/opamp_fc.py, klasize/datasheet.py, klasize/va.py, va/opamp.va, tests/cases/make_opamp_boxes.py and four files under tests/ differed from the commit, and symbols/opamp_fc.sym, va/opamp_fc.va, tests/cases/opamp_fc_boxes.toml and doc/opamp_fc_layout.png were new. The datasheet of opamp_fc under doc/datasheet appeared while the last two runs were made. The configuration reads none of these files, and the change to klasize/blocks/opamp_fc.py is confined to the floorplan estimate, which no figure here uses.
+They took 57, 43, 21 and 3 s on two cores. The first two were made on the working tree on top of commit 04b11df, whose layout has the dummies at the ends of the cascode pairs, and in which only the hand-over files (klasize/datasheet.py, klasize/va.py, va/ and their tests) differed from the commit. The configuration reads none of those. The schematic run and the budget were made earlier, on the working tree on top of commit e694b93, before the dummies were drawn. Neither reads the layout, and designs/opamp_fc.toml and cells/opamp_fc.spice are the same in both trees.
 
-The 500-sample figures come from the opamp_fc half of ``make mc500``, which took 420 s on two cores:
+The 500-sample figures come from the opamp_fc half of ``make mc500``, which took 538 s on two cores, on the same tree as the first two runs:
 
 .. code-block:: sh
 
    signoff extract signoff/opamp_fc.toml
    klasize mc opamp_fc --samples 500 --seed 1 --netlist build/extracted/opamp_fc.spice --work build/mc500/opamp_fc
-
-It was run on the working tree on top of commit 0da5192, and every file that it reads is as committed in d73e508, the next commit.
 
 Reference crossing points
 -------------------------

@@ -11,16 +11,19 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import kit, ngspice, spec
-from .blocks import biasgen, opamp, opamp_biased
+from .blocks import OP_AMPS, biasgen, opamp, opamp_biased, opamp_fc
 
-BLOCKS = {"opamp": opamp, "biasgen": biasgen, "opamp_biased": opamp_biased}
+BLOCKS = {"opamp": opamp, "opamp_fc": opamp_fc, "biasgen": biasgen, "opamp_biased": opamp_biased}
+# the block whose sheet sets its rows beside another block's, each from its own sign-off run
+COMPARED_WITH = {"opamp_fc": "opamp"}
+MC500_REPORT = "build/mc500/{block}/report.txt"
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 # PARTIAL and ERROR runs leave checks out, so they cannot stand behind a datasheet
 VERDICTS = {"PASS", "OPEN", "FAIL"}
 PLOT_SIZE_IN = (8, 5)
 PLOT_DPI = 100
 PLOT_METADATA = {"Software": None}
-# edges of the pulse in benches/opamp/slew.sp
+# edges of the pulse in the op-amps' slew benches
 STEP_RISE_S = 1e-6
 STEP_FALL_S = 5.001e-6
 STEP_BEFORE_S = 10e-9
@@ -352,15 +355,16 @@ def _bench_run(bench, corner, netlist, folder, writes, names, figures):
     return measured, _read_columns(Path(folder) / writes.split()[0], names)
 
 
-def opamp_plots(limits, netlist, scratch, out_dir):
+def opamp_plots(limits, netlist, scratch, out_dir, block=opamp):
     """Bode plot of the loop gain and the slew bench's step, at tt on the extracted netlist."""
     corner = next(corner for corner in limits.corners if corner["process"] == "tt")
     scratch, out_dir = Path(scratch), Path(out_dir)
+    name = block.BLOCK
     loop, (frequency, magnitude, phase) = _bench_run(
-        "benches/opamp/loop.sp", corner, netlist, scratch / "loop", "loop.txt loopdb loopph",
+        f"benches/{name}/loop.sp", corner, netlist, scratch / "loop", "loop.txt loopdb loopph",
         ["frequency", "loopdb", "loopph"], ["gain_db", "gbw_mhz", "pm_deg"])
     slew, (time, source, output) = _bench_run(
-        "benches/opamp/slew.sp", corner, netlist, scratch / "slew", "slew.txt v(inp) v(out)",
+        f"benches/{name}/slew.sp", corner, netlist, scratch / "slew", "slew.txt v(inp) v(out)",
         ["time", "v(inp)", "v(out)"], ["slew_vus"])
     pyplot = _pyplot()
     conditions = f"tt, {corner['temp']:g} C, VDD {corner['vdd']:g} V, extracted netlist"
@@ -370,7 +374,7 @@ def opamp_plots(limits, netlist, scratch, out_dir):
     upper.axhline(0, color="grey", linewidth=0.8)
     upper.axvline(loop["gbw_mhz"] * 1e6, color="grey", linewidth=0.8, linestyle="--")
     upper.set_ylabel("loop gain (dB)")
-    upper.set_title(f"opamp loop gain, unity follower, 2 pF ({conditions})")
+    upper.set_title(f"{name} loop gain, unity follower, 2 pF ({conditions})")
     upper.grid(True, which="both", linewidth=0.3)
     lower.semilogx(frequency, phase, color="tab:red")
     lower.axhline(-180, color="grey", linewidth=0.8)
@@ -382,7 +386,7 @@ def opamp_plots(limits, netlist, scratch, out_dir):
                    (loop["gbw_mhz"] * 1e6, -180 + loop["pm_deg"]), xytext=(-150, -25),
                    textcoords="offset points", arrowprops={"arrowstyle": "->"})
     figure.tight_layout()
-    bode = _save(pyplot, figure, out_dir / "opamp_loop.png")
+    bode = _save(pyplot, figure, out_dir / f"{name}_loop.png")
 
     # the edges last tens of ns in a 10 us run, so each edge gets its own panel
     figure, panels = pyplot.subplots(1, 2, sharey=True, figsize=PLOT_SIZE_IN)
@@ -398,16 +402,16 @@ def opamp_plots(limits, netlist, scratch, out_dir):
         axes.grid(True, linewidth=0.3)
     panels[0].set_ylabel("voltage (V)")
     panels[1].legend(loc="upper right")
-    figure.suptitle(f"opamp step response, unity follower, 2 pF ({conditions})")
+    figure.suptitle(f"{name} step response, unity follower, 2 pF ({conditions})")
     figure.tight_layout()
-    step = _save(pyplot, figure, out_dir / "opamp_step.png")
+    step = _save(pyplot, figure, out_dir / f"{name}_step.png")
     return [
         (bode, "Loop gain",
-         f"Loop gain of the unity follower at tt from benches/opamp/loop.sp. This run gives "
+         f"Loop gain of the unity follower at tt from benches/{name}/loop.sp. This run gives "
          f"{loop['gain_db']:.2f} dB at 10 Hz, unity gain at {loop['gbw_mhz']:.2f} MHz and a phase margin "
          f"of {loop['pm_deg']:.1f} deg."),
         (step, "Step response",
-         f"Output of benches/opamp/slew.sp at tt. The slower edge of this run slews at "
+         f"Output of benches/{name}/slew.sp at tt. The slower edge of this run slews at "
          f"{slew['slew_vus']:.1f} V/us between 20 and 80 percent of the step."),
     ]
 
@@ -495,7 +499,7 @@ def mismatch_table(path, row):
     return lines[0][2:], table, biasgen.judge_mismatch(rows, row.min, row.max)
 
 
-def monte_carlo(block, limits, lines, mismatch_path, source, mc500_path="build/mc500/report.txt"):
+def monte_carlo(block, limits, lines, mismatch_path, source, mc500_path):
     text = ["## Monte Carlo", ""]
     sampled = [line for line in lines if line.row.samples]
     for line in sampled:
@@ -521,7 +525,7 @@ def monte_carlo(block, limits, lines, mismatch_path, source, mc500_path="build/m
         else:
             text.append(f"Monte Carlo mismatch was not run for this block: {mismatch_path} is missing. "
                         f"`make mismatch-biasgen` makes it.")
-    elif block == "opamp":
+    elif block in OP_AMPS:
         text.append(mc500_text(mc500_path))
     elif not sampled:
         text.append("No row of this block is taken over mismatch samples.")
@@ -570,10 +574,90 @@ def mc500_where(path):
     return f"{sigma:.3f} mV over {samples} samples at {corner} in `make mc500`"
 
 
+# one sign-off run
+
+@dataclass
+class Run:
+    block: str
+    config: Path
+    values_path: Path
+    report_path: Path
+    values: dict
+    report: dict
+    limits: spec.Limits
+    lines: list
+    revision: str
+
+
+def load_run(block, root, run_dir, limits_path, config_path):
+    """A block's last sign-off run, held to the files that it hashed, with a table line for every row."""
+    run_dir = Path(run_dir)
+    values_path, report_path = run_dir / "spec" / "values.csv", run_dir / "report.json"
+    values = read_values(values_path)
+    report = read_report(report_path)
+    if report.get("name") != block:
+        raise DatasheetError(f"{report_path} is the report of {report.get('name')!r}, not of {block}")
+    check_inputs(report, report_path, config_path, root)
+    limits, lines = lines_of(limits_path, config_path, values, report)
+    return Run(block, Path(config_path), values_path, report_path, values, report, limits, lines,
+               revision(root, feeding_paths(block, report)))
+
+
 # the sheet
 
 def _cell(text):
     return str(text).replace("|", r"\|")
+
+
+def _where(value):
+    return value.where if value.netlist == "layout" else f"{value.where} ({value.netlist} netlist)"
+
+
+def _side(line):
+    """Worst value with its status, and where it was found; a row that the block lacks has neither."""
+    if line is None:
+        return "not a row", ""
+    if line.worst is None:
+        return f"none, {line.status}", "not built"
+    value = number(line.worst.value, nearest_limit(line.row, line.worst.value))
+    return f"{value} {line.worst.unit}, {line.status}", _where(line.worst)
+
+
+def comparison_section(main, other):
+    """Each row's worst value for both blocks side by side, each from its own sign-off run."""
+    text = [f"## Comparison with {other.block}", "",
+            f"{main.block} has the ports of {other.block} and can replace it. The table below sets the worst value of "
+            f"each row of either block side by side, over the corners and conditions of that block's own sign-off run "
+            f"and with the row's status in that run. The runs are these.", "",
+            "| Block | Sign-off run | Revision | Verdict | Values |", "|---|---|---|---|---|"]
+    for run in (other, main):
+        text.append(f"| {run.block} | `signoff run {run.config.as_posix()}` | {run.revision} "
+                    f"| {run.report['verdict']} | {run.values_path.as_posix()} |")
+    corners = {run.block: [(corner["name"], corner["process"], corner["vdd"], corner["temp"], corner["res"],
+                            corner["cap"]) for corner in run.limits.corners] for run in (other, main)}
+    text.append("")
+    if corners[main.block] == corners[other.block]:
+        text.append("Both runs judge the rows at the corners of the specification above.")
+    else:
+        listed = {block: ", ".join(corner[0] for corner in found) for block, found in corners.items()}
+        text.append(f"Note that the runs judge different corners, {other.block} at {listed[other.block]} and "
+                    f"{main.block} at {listed[main.block]}.")
+
+    ours = {line.row.name: line for line in main.lines}
+    theirs = {line.row.name: line for line in other.lines}
+    text += ["", f"| Row | Limit | {other.block} | Where ({other.block}) | {main.block} | Where ({main.block}) |",
+             "|---|---|---|---|---|---|"]
+    for name in list(ours) + [name for name in theirs if name not in ours]:
+        limits = {run.block: f"{limit_text(line.row)} {line.row.unit}"
+                  for run, line in ((other, theirs.get(name)), (main, ours.get(name))) if line is not None}
+        if len(set(limits.values())) == 1:
+            limit = next(iter(limits.values()))
+        else:
+            limit = ", ".join(f"{block} {text}" for block, text in limits.items())
+        (their_value, their_where), (our_value, our_where) = _side(theirs.get(name)), _side(ours.get(name))
+        text.append(f"| {name} | {_cell(limit)} | {_cell(their_value)} | {_cell(their_where)} | {_cell(our_value)} "
+                    f"| {_cell(our_where)} |")
+    return text + [""]
 
 
 def layout_section(block, report, out_path, picture):
@@ -624,8 +708,9 @@ def verdict_section(report, config_path, run):
 
 
 def render(block, title, paragraph, ports, limits, lines, report, sources, run, config_path,
-           plots, mismatch, layout, out_path, netlist=None, notes=None):
-    """The sheet's text; notes adds a remark to the Where cell of the rows that it names."""
+           plots, sections, layout, out_path, netlist=None, notes=None):
+    """The sheet's text; sections follow the specification, and notes adds a remark to the Where cell of
+    the rows that it names."""
     notes = notes or {}
     text = [f"<!-- generated by klasize datasheet {block} from {sources['values']} and {sources['report']}; "
             f"do not edit -->", f"# {title} datasheet", "", paragraph, "",
@@ -646,14 +731,14 @@ def render(block, title, paragraph, ports, limits, lines, report, sources, run, 
             text.append(f"| {line.row.name} | {_cell(line.about or line.row.figure)} | {limit_text(line.row)} "
                         f"{line.row.unit} | none | not built | 0 | {_cell(line.status)} |")
             continue
-        where = line.worst.where if line.worst.netlist == "layout" else f"{line.worst.where} ({line.worst.netlist} netlist)"
+        where = _where(line.worst)
         if line.row.name in notes:
             where += f"; {notes[line.row.name]}"
         value = number(line.worst.value, nearest_limit(line.row, line.worst.value))
         text.append(f"| {line.row.name} | {_cell(line.about or line.row.figure)} | {limit_text(line.row)} {line.row.unit} "
                     f"| {value} {line.worst.unit} | {_cell(where)} | {line.count} | {line.status} |")
     text += [""]
-    text += mismatch
+    text += sections
     if plots:
         plot_source = f" from {netlist} (written by `signoff extract {config_path}`)" if netlist else ""
         text += ["## Plots", ""]
@@ -666,13 +751,13 @@ def render(block, title, paragraph, ports, limits, lines, report, sources, run, 
     return "\n".join(text).rstrip("\n") + "\n"
 
 
-def input_range(limits, netlist, scratch, out_dir, workers=2):
+def input_range(limits, netlist, scratch, out_dir, workers=2, block=opamp):
     """The span of VCM over which every binding row holds at each locked corner, and loop gain against VCM."""
     from . import window
 
     scratch, out_dir = Path(scratch), Path(out_dir)
-    sweeps = window.run(limits.corners, netlist, scratch / "window", workers)
-    window.write(scratch / "window.txt", sweeps, f"klasize datasheet opamp on {netlist}")
+    sweeps = window.run(limits.corners, netlist, scratch / "window", workers, block=block)
+    window.write(scratch / "window.txt", sweeps, f"klasize datasheet {block.BLOCK} on {netlist}")
     spans = {}
     for corner in limits.corners:
         if corner["name"] not in sweeps:
@@ -709,20 +794,20 @@ def input_range(limits, netlist, scratch, out_dir, workers=2):
     axes.axhline(limits.row("gain").min, color="grey", linewidth=0.8, linestyle="--")
     axes.set_xlabel("VCM (V)")
     axes.set_ylabel("loop gain at 10 Hz (dB)")
-    axes.set_title("opamp loop gain against the input common-mode voltage, extracted netlist")
+    axes.set_title(f"{block.BLOCK} loop gain against the input common-mode voltage, extracted netlist")
     axes.grid(True, linewidth=0.3)
     axes.legend()
     figure.tight_layout()
-    path = _save(pyplot, figure, out_dir / "opamp_window.png")
-    caption = ("Loop gain of the unity follower at 10 Hz against VCM at each locked corner, from benches/opamp/loop.sp "
-               "with the input moved by dvcm. The dashed line is the gain row.")
+    path = _save(pyplot, figure, out_dir / f"{block.BLOCK}_window.png")
+    caption = (f"Loop gain of the unity follower at 10 Hz against VCM at each locked corner, from "
+               f"benches/{block.BLOCK}/loop.sp with the input moved by dvcm. The dashed line is the gain row.")
     return text, (path, "Loop gain against VCM", caption), spans
 
 
 def build(block, root=".", run_dir=None, out=None, limits_path=None, config_path=None, scratch=None,
           netlist=None, mismatch_path=None, picture=None, document=None, plots=True,
-          mc500_path="build/mc500/report.txt"):
-    """Write doc/datasheet/BLOCK.md from the last sign-off run of the block."""
+          mc500_path=None, compared_run_dir=None):
+    """Write doc/datasheet/BLOCK.md from the last sign-off run of the block, and of the block it is compared with."""
     if block not in BLOCKS:
         raise DatasheetError(f"unknown block {block!r}; known: {', '.join(BLOCKS)}")
     root = Path(root)
@@ -735,38 +820,40 @@ def build(block, root=".", run_dir=None, out=None, limits_path=None, config_path
     mismatch_path = Path(mismatch_path or f"build/mismatch/{block}/report.md")
     picture = Path(picture or f"doc/{block}_layout.png")
     document = Path(document or f"doc/{block}.rst")
+    mc500_path = Path(mc500_path or MC500_REPORT.format(block=block))
 
-    values_path, report_path = run_dir / "spec" / "values.csv", run_dir / "report.json"
-    values = read_values(values_path)
-    report = read_report(report_path)
-    if report.get("name") != block:
-        raise DatasheetError(f"{report_path} is the report of {report.get('name')!r}, not of {block}")
-    check_inputs(report, report_path, config_path, root)
-    limits, lines = lines_of(limits_path, config_path, values, report)
+    found = load_run(block, root, run_dir, limits_path, config_path)
+    values, report, limits, lines, run = found.values, found.report, found.limits, found.lines, found.revision
     title, paragraph, ports = block_text(block, document)
-    run = revision(root, feeding_paths(block, report))
-    sources = {"values": values_path.as_posix(), "report": report_path.as_posix()}
+    sources = {"values": found.values_path.as_posix(), "report": found.report_path.as_posix()}
+
+    sections = []
+    if block in COMPARED_WITH:
+        other = COMPARED_WITH[block]
+        compared = load_run(other, root, compared_run_dir or f"build/signoff/{other}",
+                            f"signoff/{other}.limits.toml", f"signoff/{other}.toml")
+        sections += comparison_section(found, compared)
 
     figures = []
-    if plots and block == "opamp":
-        gds = root / "build/gds/opamp.gds"
+    if plots and block in OP_AMPS:
+        gds = root / f"build/gds/{block}.gds"
         if not netlist.is_file():
             raise DatasheetError(f"{netlist} is missing; run signoff extract {config_path}")
         if gds.is_file() and netlist.stat().st_mtime < gds.stat().st_mtime:
             raise DatasheetError(f"{netlist} is older than {gds}; run signoff extract {config_path}")
-        figures = opamp_plots(limits, netlist, scratch, out.parent)
-        ranges, plot, _spans = input_range(limits, netlist, scratch, out.parent)
+        figures = opamp_plots(limits, netlist, scratch, out.parent, OP_AMPS[block])
+        ranges, plot, _spans = input_range(limits, netlist, scratch, out.parent, block=OP_AMPS[block])
         figures.append(plot)
+        sections += ranges
     elif plots and block == "biasgen":
-        figures = biasgen_plots(limits, values, out.parent, f"{values_path.as_posix()} (`signoff run {config_path}`)")
+        figures = biasgen_plots(limits, values, out.parent,
+                                f"{found.values_path.as_posix()} (`signoff run {config_path}`)")
 
-    mismatch = monte_carlo(block, limits, lines, mismatch_path, f"`signoff run {config_path}`", mc500_path)
-    if plots and block == "opamp":
-        mismatch = ranges + mismatch
+    sections += monte_carlo(block, limits, lines, mismatch_path, f"`signoff run {config_path}`", mc500_path)
     layout = layout_section(block, report, out, picture)
     text = render(block, title, paragraph, ports, limits, lines, report, sources, run, config_path,
-                  figures, mismatch, layout, out, netlist if block == "opamp" else None,
-                  notes={"offset_sigma": mc500_where(mc500_path)} if block == "opamp" else None)
+                  figures, sections, layout, out, netlist if block in OP_AMPS else None,
+                  notes={"offset_sigma": mc500_where(mc500_path)} if block in OP_AMPS else None)
     out.parent.mkdir(parents=True, exist_ok=True)
     temporary = out.with_name(out.name + ".part")
     temporary.write_text(text)

@@ -8,7 +8,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 SYMBOLS = ROOT / "symbols"
-BLOCKS = ("opamp", "biasgen", "opamp_biased")
+BLOCKS = ("opamp", "opamp_fc", "biasgen", "opamp_biased")
 INSTANCE = "x1"
 
 DIRECTIONS = {
@@ -16,12 +16,15 @@ DIRECTIONS = {
     "biasgen": {"IOUT1": "out", "IOUT2": "out", "VDD": "inout", "VSS": "inout"},
     "opamp_biased": {"INP": "in", "INN": "in", "OUT": "out", "IOUT2": "out", "VDD": "inout", "VSS": "inout"},
 }
+# the folded cascode is a drop-in for opamp, pin for pin
+DIRECTIONS["opamp_fc"] = DIRECTIONS["opamp"]
 
 SWAPS = {
     "opamp": {"names": ("INP", "INN"), "order": ("OUT", "IBIAS")},
     "biasgen": {"names": ("IOUT1", "IOUT2"), "order": ("VDD", "VSS")},
     "opamp_biased": {"names": ("INP", "INN"), "order": ("OUT", "IOUT2")},
 }
+SWAPS["opamp_fc"] = SWAPS["opamp"]
 
 
 class SymbolError(Exception):
@@ -201,6 +204,10 @@ def test_symbol_properties(block):
     assert properties["type"] == "subcircuit"
     assert properties["template"] == '"name=x1"'
     assert properties["format"] == f'"@name @pinlist {block}"'
+
+
+def test_folded_cascode_symbol_places_like_opamp():
+    assert symbol_pins(SYMBOLS / "opamp_fc.sym") == symbol_pins(SYMBOLS / "opamp.sym")
 
 
 # faults the check must reject

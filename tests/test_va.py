@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from klasize import cli, ngspice, spec, va
-from klasize.blocks import opamp_fc
+from klasize.blocks import opamp, opamp_fc
 
 ROOT = Path(__file__).resolve().parent.parent
 LOOP_BENCH = va.LOOP_BENCH.format(block="opamp")
@@ -39,7 +39,12 @@ def osdi(tmp_path_factory):
         pytest.fail("openvaf is not on PATH: the macromodel cannot be compiled, so it cannot be checked")
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH: the macromodel cannot be run")
-    return va.compile_model(ROOT / va.SOURCE, tmp_path_factory.mktemp("va") / "opamp.osdi")
+    return va.compile_model(ROOT / va.SOURCE.format(block="opamp"), tmp_path_factory.mktemp("va") / "opamp.osdi")
+
+
+@pytest.fixture(scope="module")
+def osdi_fc(osdi, tmp_path_factory):
+    return va.compile_model(ROOT / va.SOURCE.format(block="opamp_fc"), tmp_path_factory.mktemp("va") / "opamp_fc.osdi")
 
 
 @pytest.fixture
@@ -64,9 +69,14 @@ def test_one_pole_gbw_is_a0_times_p1(root, tt, tmp_path, osdi):
 def _off(row, factor):
     if row == "gbw":
         return one_pole(p1=P1_HZ * factor)
-    # the gain in dB scaled, with p1 moved to keep the GBW
-    a0 = A0 ** factor
+    # the gain scaled, with p1 moved to keep the GBW
+    a0 = A0 * factor
     return one_pole(a0=a0, p1=A0 * P1_HZ / a0)
+
+
+def scaled(row, value, factor):
+    """A figure as printed, with the quantity behind it scaled by factor (the gain is printed in dB)."""
+    return value + 20 * math.log10(factor) if row == "gain" else value * factor
 
 
 @pytest.mark.parametrize("row", ["gain", "gbw"])
@@ -125,7 +135,7 @@ def test_missing_compiled_model_fails(root, tt, tmp_path):
 def test_missing_openvaf_fails(root, tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(va.ModelError, match="openvaf is not on PATH"):
-        va.compile_model(root / va.SOURCE, tmp_path / "opamp.osdi")
+        va.compile_model(root / va.SOURCE.format(block="opamp"), tmp_path / "opamp.osdi")
 
 
 # fit
@@ -183,7 +193,7 @@ def test_bench_with_two_control_sections_fails(tt, tmp_path):
 def test_limit_is_twenty_percent(row, factor, inside):
     extracted = {"tt": {"gain": 60.0, "gbw": 20.0}}
     model = {"tt": dict(extracted["tt"])}
-    model["tt"][row] *= factor
+    model["tt"][row] = scaled(row, model["tt"][row], factor)
     comparisons = va.compare(model, extracted)
     assert va.passes(comparisons) is inside
 
@@ -194,8 +204,8 @@ def test_limit_is_twenty_percent(row, factor, inside):
 def test_worst_corner(row, first, second, expected):
     extracted = {"tt": {"gain": 60.0, "gbw": 20.0}, "ss_hot": {"gain": 58.0, "gbw": 17.0}}
     model = {corner: dict(rows) for corner, rows in extracted.items()}
-    model["tt"][row] *= first
-    model["ss_hot"][row] *= second
+    model["tt"][row] = scaled(row, model["tt"][row], first)
+    model["ss_hot"][row] = scaled(row, model["ss_hot"][row], second)
     comparisons = va.compare(model, extracted)
     assert va.worst(comparisons, row).corner == expected
     assert not va.passes(comparisons)
@@ -284,7 +294,28 @@ def test_parameters_of_the_folded_cascode_name_its_cell(tmp_path):
     text = path.read_text()
     assert ".subckt opamp_fc INP INN OUT IBIAS VDD VSS" in text
     assert "Nmodel INP INN OUT IBIAS VDD VSS opamp_fc_tt" in text
-    assert va.read_params(path).p2 == pytest.approx(30e6)
+    assert ".model opamp_fc_tt opamp_fc " in text
+    assert va.read_params(path, opamp_fc).p2 == pytest.approx(30e6)
+
+
+@pytest.mark.parametrize("written, read", [(opamp, opamp_fc), (opamp_fc, opamp)])
+def test_parameters_of_the_other_op_amp_fail(tmp_path, written, read):
+    path = va.write_params(one_pole(), "tt", tmp_path / "tt.params", block=written)
+    with pytest.raises(va.ModelError, match=f"of type '{written.BLOCK}', not {read.BLOCK}"):
+        va.read_params(path, read)
+
+
+def test_folded_cascode_model_runs_in_its_own_loop_bench(root, tt, tmp_path, osdi_fc):
+    params = va.write_params(one_pole(), "tt", tmp_path / "opamp_fc_tt.params", block=opamp_fc)
+    figures = va.run_model(root / va.LOOP_BENCH.format(block="opamp_fc"), tt, params, osdi_fc, tmp_path / "run")
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(A0), abs=0.01)
+    assert figures["gbw_mhz"] == pytest.approx(A0 * P1_HZ / 1e6, rel=0.005)
+
+
+def test_folded_cascode_parameters_on_the_opamp_model_fail(root, tt, tmp_path, osdi):
+    params = va.write_params(one_pole(), "tt", tmp_path / "opamp_fc_tt.params", block=opamp_fc)
+    with pytest.raises(va.ModelError, match="Unknown model type opamp_fc"):
+        va.run_model(root / va.LOOP_BENCH.format(block="opamp_fc"), tt, params, osdi, tmp_path / "run")
 
 
 def test_folded_cascode_paths_default_from_its_name(root, tmp_path, monkeypatch, capsys):

@@ -2,7 +2,13 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module opamp(INP, INN, OUT, IBIAS, VDD, VSS);
+// va/opamp_fc.va names the module for itself and includes this file
+`ifndef OPAMP_MODULE
+`define OPAMP_MODULE opamp
+`endif
+
+// the space before the port list keeps the name from reading as a macro call
+module `OPAMP_MODULE (INP, INN, OUT, IBIAS, VDD, VSS);
     inout INP, INN, OUT, IBIAS, VDD, VSS;
     electrical INP, INN, OUT, IBIAS, VDD, VSS;
     electrical first, second, shaped;
