@@ -235,14 +235,14 @@ The hand point's headroom budget on paper, the least margin of each device over 
      - -317
      - ss_hot, 13 uA, -150 mV
 
-On paper the hand point misses the offset model (2.75 mV against 1.6 mV) and the headroom of M13, M15, M16 and M19, and holds the rest, with 73.1 dB of gain at its worst (``klasize budget opamp_fc --design designs/opamp_fc.hand.toml``, at IBIAS of 9, 10 and 12 uA). Its drawn area is 1188 um2 and its floorplan estimate 2054 um2.
+On paper the hand point misses the offset model (2.75 mV against 1.6 mV) and the headroom of M13, M15, M16 and M19, and holds the rest, with 73.1 dB of gain at its worst (``klasize budget opamp_fc --design designs/opamp_fc.hand.toml``, at IBIAS of 9, 10 and 12 uA). With the dummies of the layout its drawn area is 1241 um2, and it draws at 79.75 x 39.29 um (3133 um2).
 
 Sized point
 -----------
 
 The sized point in designs/opamp_fc.toml is the result of ``make size-fc`` (``klasize size opamp_fc --trials 800 --batch 16 --seed 1``, which is ``--search model --window 150``), the model-led search and budget of opamp, from an empty journal on the tree of commit c43ec2f. It holds the op-amp's binding rows at the seven points, at IBIAS of 7.5, 10 and 13 uA and with the input at VDD/2 and 150 mV below and above it, on the schematic, with 1 dB of gain and 3 degrees of phase margin kept for extraction. It also holds gain_high at 66 dB plus the 1 dB, the offset model at 1.6 mV, the headroom of every device and the floorplan estimate. The objective is the drawn area. The two seeds ran side by side with four workers each and took about 107 minutes, and the command then read both journals and wrote the report.
 
-Of the 800 candidates of seed 1, 509 met every constraint and none had a failed simulation. The least feasible drawn area is 946.5 um2 (candidate 642), which is also the candidate taken. Seed 2 reached 939.8 um2 (candidate 690), so the two are 0.72 percent apart and the report ends in CONVERGENCE PASS.
+Of the 800 candidates of seed 1, 509 met every constraint and none had a failed simulation. The least feasible drawn area is 946.5 um2 (candidate 642), which is also the candidate taken. Seed 2 reached 939.8 um2 (candidate 690), so the two are 0.72 percent apart and the report ends in CONVERGENCE PASS. The search counted the dummies of the pair, the folding sources and the mirror. The dummies at the ends of the two cascode pairs were drawn after it, and they bring the drawn area of the sized point to 993.2 um2. The search space now starts the fingers of M9 and M15 at 1.54 and 1.08 um, the least that the layout can route, and the sized point lies inside it.
 
 Five constraints bind on the sized point, each within 0.5 percent of its bound after the kept margins: gain_high at ff_hot, 13 uA and 150 mV above VDD/2, the phase margin at ss_bcs, 7.5 uA and 150 mV above, the offset model at ff_hot, 7.5 uA and 150 mV below, and the headroom, with 1.5 mV to spare at ff_cold, 7.5 uA and 150 mV below. The supply current keeps 4 percent of room at ff_cold and 13 uA, and GBW 46 percent. The devices are in the table above.
 
@@ -337,15 +337,25 @@ On paper the sized point keeps the following headroom, the least margin of each 
      - -130
      - ss_hot, 13 uA, -150 mV
 
-Results on the schematic
-------------------------
+Layout
+------
 
-The table gives every row at every corner on the schematic, from ``signoff run signoff/opamp_fc.toml`` on the tree of commit e68d970, which ended in SIGNOFF OPEN: every row is met on the schematic, and each row's layout item is open on signoff/pending because no layout is drawn yet. The offset sigma is taken over 40 Monte Carlo samples at tt. Rows gain_high, slew, psrr and noise are stretch rows. gain_high is met at every corner with 69.32 dB at ff_hot, and psrr is missed at every corner (signoff/pending lists it).
+layout/opamp_fc.py places the kit's SG13_dev PCells from designs/opamp_fc.toml on the helpers of layout/common.py and is run by ``make layouts``. Two NMOS rows share one ptap ring. The bias row holds M5, M8, M17, M19 and M7 with their gates on the IBIAS bar. Above it stand the input pair, drawn M1 M2 M2 M1, the mirror's bottom devices, drawn M15 M16 M16 M15, and the NMOS cascodes M13 M14, each between two shorted dummies, with M21 beside the cascodes. The PMOS devices sit in one NWell with an ntap ring above. Its top row holds the folding sources, drawn M9 M10 M10 M9 M9 M10 between two shorted dummies, then M18, M22, M20 and the cascodes M11 M12 between two shorted dummies. M6 stands below the top row in the same well. Rz and Cc are placed to the right of both wells, and Cc is reached as in opamp, by a via stack from Metal3 to its Metal5 plate (OUT) and a TopMetal1 tab from the Rz stack to its top plate (nz). The nets between the rows run in Metal3 lanes with Metal4 jogs, whose order the script chooses and checks before it writes the GDS. A ptap guard ring on VSS surrounds the block, and every port is a labelled pin in the top cell.
+
+.. image:: opamp_fc_layout.png
+   :alt: layout of the folded-cascode op-amp on the sized point
+
+The picture is written by ``make picture`` from build/gds/opamp_fc.gds. On the sized point the bounding box is 79.10 x 39.68 um (3139 um2), about half of the 6000 um2 row, and extraction adds 131.4 fF of wiring capacitance. The tall pair and NMOS cascodes set the height of the NMOS rows, so the space above the short mirror devices is left empty. The floorplan estimate that the sizer holds follows the script and gives the box of the sized and hand points to within 0.1 percent and of 25 other drawn designs to within 3.5 percent (tests/test_floorplan.py). The script stops with an error that names the device when a design cannot be drawn, for example a finger of M9 under 1.54 um, where the three drain tracks under the top of the well need the strip. One of the 25 sampled designs of tests/cases/opamp_fc_boxes.toml finds no order of its lanes and is listed in signoff/pending.
+
+``klasize rules`` passes on the layout (lu_b, wide_metal_space and guard_ring). The dummies are shorted devices that the schematic does not contain, as in opamp.
+
+Results
+-------
+
+The table gives every row of the sized point at every corner after extraction ("rc"), from ``signoff run signoff/opamp_fc.toml`` on the tree of commit c0af6a5, which ended in SIGNOFF PASS. The offset sigma is taken over 40 Monte Carlo samples at tt. Rows gain_high, slew, psrr and noise are stretch rows.
 
 .. list-table::
    :header-rows: 1
-
-The project's rows over the IBIAS range and the window, each cell the worst value at that corner and where it lies:
 
    * - Row
      - Limit
@@ -355,22 +365,22 @@ The project's rows over the IBIAS range and the window, each cell the worst valu
      - ff_hot
    * - gain (dB)
      - at least 56
-     - 75.21
-     - 72.05
-     - 76.95
-     - 69.32
+     - 75.15
+     - 72.00
+     - 76.89
+     - 69.27
    * - gbw (MHz)
      - at least 10
-     - 31.55
-     - 21.06
-     - 43.63
-     - 22.30
+     - 31.39
+     - 20.96
+     - 43.36
+     - 22.15
    * - pm (deg)
      - at least 60
-     - 74.8
-     - 79.1
-     - 68.7
-     - 66.8
+     - 73.3
+     - 77.8
+     - 67.2
+     - 65.6
    * - idd (uA)
      - at most 150
      - 107.7
@@ -379,40 +389,105 @@ The project's rows over the IBIAS range and the window, each cell the worst valu
      - 108.7
    * - offset_sigma (mV)
      - at most 2
-     - 1.444
+     - 1.576
      -
      -
      -
    * - area (um2)
      - at most 6000
-     - no layout
+     - 3139
      -
      -
      -
    * - gain_high (dB), stretch
      - at least 66
-     - 75.21
-     - 72.05
-     - 76.95
-     - 69.32
+     - 75.15
+     - 72.00
+     - 76.89
+     - 69.27
    * - slew (V/us), stretch
      - at least 5
-     - 12.09
-     - 10.91
-     - 13.24
-     - 12.29
+     - 11.91
+     - 10.76
+     - 13.04
+     - 12.11
    * - psrr (dB), stretch
      - at least 60
-     - 51.43
-     - 48.21
-     - 53.87
-     - 50.40
+     - 51.39
+     - 48.17
+     - 53.83
+     - 50.37
    * - noise (nV/rtHz), stretch
      - at most 40
-     - 27.01
-     - 37.11
-     - 20.37
-     - 36.48
+     - 27.02
+     - 37.13
+     - 20.38
+     - 36.50
+
+gain_high is met after extraction at every corner, at 69.27 dB at ff_hot, and 66.98 dB at its worst over the IBIAS range and the window (ff_hot, 13 uA, 150 mV above VDD/2). slew and noise are met as well. psrr is missed at every corner, 48.17 dB at ss_hot, and is listed in signoff/pending. The study holds none of the four.
+
+The project's rows over the IBIAS range and the window were met in the same run. Each cell gives the worst value at that corner over IBIAS of 7.5 to 13 uA and the input at VDD/2 and 150 mV below and above it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - gain (dB)
+     - 73.77
+     - 69.72
+     - 76.07
+     - 66.98
+   * - gbw (MHz)
+     - 21.26
+     - 14.54
+     - 29.32
+     - 16.42
+   * - pm (deg)
+     - 70.7
+     - 74.9
+     - 63.4
+     - 62.5
+   * - idd (uA)
+     - 139.8
+     - 136.7
+     - 143.7
+     - 140.6
+
+The worst values lie at the ends of the IBIAS range, gain and supply current at 13 uA and 150 mV above VDD/2 and GBW at 7.5 uA and 150 mV below. The least margins are 10.98 dB of gain, 4.54 MHz of GBW (ss_hot), 2.50 degrees of phase margin (ff_hot, 7.5 uA, 150 mV above) and 6.3 uA of supply current (ff_cold). At the crossings the phase margin falls to 61.05 degrees at ff_wcs (doc/crossings.rst).
+
+Faults
+~~~~~~
+
+The faults check of the same run plants each fault in a copy of the project, builds it and judges the row named in the configuration.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Patch
+     - Caught by
+     - Figure
+   * - rz_short
+     - tests/faults/opamp_fc_rz_short.patch, a Metal2 strap across Rz and both ends of XRZ on n1
+     - spec:pm
+     - 19.86 deg at ff_cold
+   * - cc_half
+     - tests/faults/opamp_fc_cc_half.patch, Cc of 21.2 x 10.6 um in the design file
+     - spec:pm
+     - 37.77 deg at ff_hot
+   * - guard_ring_gap
+     - tests/faults/opamp_fc_guard_ring_gap.patch, the guard ring without its right side
+     - ``klasize rules``
+     - guard_ring: a 38.06 um gap in the right side
+
+Offset over 500 samples
+~~~~~~~~~~~~~~~~~~~~~~~
+
+``make mc500`` runs the dc testbench on the extracted netlist at tt and 10 uA over 500 mismatch samples, as for opamp. On the tree of commit 04b11df, with the layout of this section, it gave a sigma of 1.517 mV against 1.468 mV from the offset model, a ratio of 0.968, and passed its bounds of 1.8 mV and 5 percent (doc/crossings.rst). The 40 samples of the sign-off run give 1.576 mV. Before the dummies of the cascodes were drawn, they gave 1.519 mV. The circuit is the same, and the change is within the 11 percent standard error of a 40-sample sigma, because the extracted netlist lists more devices and the seeded draw falls on them in another order.
 
 Model agreement
 ---------------
@@ -479,11 +554,34 @@ Model agreement
 
 ngspice's .pz gives up on the linear copy at most corners of the folded cascode, and the poles then come from the eigenvalues of the copy's nodal matrices (doc/opamp_studies.rst). The model's p2 is the lower of the Miller split and the folding-node pole. tests/cases/opamp_fc_fold_low.toml, with long PMOS cascodes, puts the folding-node pole below the Miller split, and there the model's Miller split alone misses the factor of 1.5 while p2 holds it (tests/test_modelcheck.py).
 
+Hand-over
+---------
+
+.. list-table::
+   :header-rows: 1
+
+   * - View
+     - File
+     - Made by
+   * - symbol
+     - symbols/opamp_fc.sym
+     - the pins of symbols/opamp.sym, so the two op-amps are exchanged in a schematic by the cell name
+   * - LEF
+     - lef/opamp_fc.lef
+     - ``make lefs`` (``klasize lef opamp_fc``), held equal to the built one by the sign-off run
+   * - macromodel
+     - va/opamp_fc.va
+     - the model body of va/opamp.va under its own module name, with parameters fitted by ``klasize va opamp_fc``
+   * - datasheet
+     - doc/datasheet/opamp_fc.md
+     - ``klasize datasheet opamp_fc`` from the sign-off run
+
+``make va`` on the tree of commit c0af6a5 ended in VA PASS for both op-amps. The fitted gain of opamp_fc equals the extracted gain at every corner, and the GBW of the model is 0.903 (tt), 0.917 (ss_hot), 0.922 (ff_cold) and 1.019 (ff_hot) times the extracted GBW, inside the 20 percent bound.
 
 Comparison with opamp
 ---------------------
 
-Both op-amps are sized by the same search for the same specification, the same seven points, IBIAS range and window. The figures below are the worst over the four locked corners, IBIAS of 7.5 to 13 uA and the input at VDD/2 and 150 mV below and above it, all on the schematic: for opamp from ``signoff sim signoff/opamp.toml loop dc --schematic`` on the tree of commit f2e9523, for opamp_fc from the sign-off run above. The input range is the narrowest over the corners of ``klasize window BLOCK --netlist cells/BLOCK.spice`` (25 mV steps at 10 uA) on the same tree. opamp's signed-off figures after extraction are in doc/opamp.rst.
+Both op-amps are sized by the same search for the same specification, the same seven points, IBIAS range and window. The figures below come from the two sign-off runs on the tree of commit c0af6a5, both after extraction and both ending in SIGNOFF PASS: ``signoff run signoff/opamp.toml`` and ``signoff run signoff/opamp_fc.toml``. Each is the worst over the four locked corners, IBIAS of 7.5 to 13 uA and the input at VDD/2 and 150 mV below and above it. The input range is the narrowest over the corners of the datasheets' sweep (25 mV steps at 10 uA on the extracted netlist), and the 500-sample sigma is from ``make mc500``. doc/datasheet/opamp_fc.md sets every row of the two runs side by side.
 
 .. list-table::
    :header-rows: 1
@@ -494,32 +592,47 @@ Both op-amps are sized by the same search for the same specification, the same s
      - At
    * - drawn area (um2)
      - 391.1
-     - 946.5
+     - 993.2
      -
-   * - floorplan estimate (um2)
-     - 1958
-     - 1751
+   * - bounding box (um2)
+     - 1959
+     - 3139
      -
    * - gain (dB)
-     - 57.03
-     - 67.04
+     - 57.02
+     - 66.98
      - ff_hot, 13 uA, 150 mV above VDD/2
    * - GBW (MHz)
-     - 12.03
-     - 14.61
+     - 11.95
+     - 14.54
      - ss_hot, 7.5 uA, 150 mV below VDD/2
    * - phase margin (deg)
-     - 63.02
-     - 63.54
+     - 62.95
+     - 62.50
      - ff_hot, 7.5 uA (opamp at VDD/2, opamp_fc 150 mV above)
    * - supply current (uA)
      - 79.8
      - 143.7
      - ff_cold, 13 uA, 150 mV above VDD/2
+   * - offset sigma, 500 samples (mV)
+     - 1.477
+     - 1.517
+     - tt, 10 uA
+   * - slew (V/us)
+     - 14.52
+     - 10.76
+     - ss_hot
+   * - psrr (dB)
+     - 49.46
+     - 48.17
+     - ff_hot (opamp), ss_hot (opamp_fc)
+   * - noise (nV/rtHz)
+     - 42.92
+     - 37.13
+     - ss_hot
    * - input range (V)
      - 0.370 to 0.770
      - 0.220 to 0.920
-     - ff_hot (opamp also at ss_hot)
+     - ss_hot and ff_hot (opamp), ff_hot (opamp_fc)
 
-The folded cascode buys 10 dB of gain at its worst point and meets gain_high, which opamp misses at every corner. It pays with 2.4 times the drawn area and 1.8 times the supply current, which comes within 4 percent of the 150 uA row at ff_cold and 13 uA. Its input range is 300 mV wider, as the pair's drains sit near VDD; which device ends the range at each end was not examined. The floorplan estimate of opamp_fc is not yet held to a layout. A first layout script for opamp_fc (branch fc-layout, commit 9cf05fc, not merged) draws the sized point at 76.20 x 39.68 um (3024 um2) against an estimate of 1751 um2, so the estimate is about 42 percent low, and the area row of 6000 um2 still keeps half its room. DRC and LVS of that layout were run on the hand point only.
-
+The folded cascode buys 10 dB of gain at its worst point and meets gain_high after extraction, which opamp misses at every corner. It also meets the noise row, which opamp misses. It pays with 2.5 times the drawn area, 1.6 times the bounding box and 1.8 times the supply current, which comes within 4.2 percent of the 150 uA row at ff_cold and 13 uA. Its input range is 300 mV wider, as the pair's drains sit near VDD; which device ends the range at each end was not examined. Neither op-amp meets the stretch row psrr.

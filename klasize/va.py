@@ -389,7 +389,7 @@ def report(comparisons, parameters, model_figures, source, seconds, verdict, blo
         f"The Verilog-A macromodel ({model_source}) was fitted at each locked corner to the open-loop response and the "
         f"dc bench of the extracted netlist, and then run in the committed loop bench ({bench}) through "
         f"ngspice. Its gain and GBW are held within {TOLERANCE:.0%} of the sign-off figures in {source}. "
-        "The gain is compared in dB, as the loop bench prints it.",
+        "The loop bench prints the gain in dB, and its ratio is taken on the gain in V/V.",
         "",
         table(comparisons),
         parameter_table(parameters),

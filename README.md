@@ -1,6 +1,6 @@
 # klasize
 
-klasize sizes small analog blocks on the IHP SG13G2 1.2 V devices (sg13_lv_nmos, sg13_lv_pmos, cap_cmim and rppd) for the least silicon area that meets a fixed specification. It then carries each block through layout, sign-off and hand-over. The first block is a two-stage Miller op-amp (`opamp`) that drives 2 pF. A constant-gm bias reference (`biasgen`) follows, and `opamp_biased` is the op-amp biased by its own reference, laid out as one block (doc/opamp_biased.rst). The folded-cascode option `opamp_fc` is a drop-in for the op-amp with more gain, sized and signed off on its schematic while its layout is not drawn yet (doc/opamp_fc.rst).
+klasize sizes small analog blocks on the IHP SG13G2 1.2 V devices (sg13_lv_nmos, sg13_lv_pmos, cap_cmim and rppd) for the least silicon area that meets a fixed specification. It then carries each block through layout, sign-off and hand-over. The first block is a two-stage Miller op-amp (`opamp`) that drives 2 pF. A constant-gm bias reference (`biasgen`) follows, and `opamp_biased` is the op-amp biased by its own reference, laid out as one block (doc/opamp_biased.rst). The folded-cascode option `opamp_fc` is a drop-in for the op-amp with more gain (doc/opamp_fc.rst).
 
 A block is signed off only when `signoff run signoff/BLOCK.toml` ends in the line `SIGNOFF PASS`. `SIGNOFF OPEN` means that every failing item is on the pending list (signoff/pending), so it is not a sign-off.
 
@@ -47,16 +47,16 @@ PDK_ROOT must hold ihp-sg13g2 (the Makefile defaults to /opt/pdk), and every sim
 | own layout rules | `make rules` (`klasize rules GDS`) | LU.b, wide-line spacing and guard-ring findings |
 | LEF | `make lefs` (`klasize lef BLOCK`) | build/lef/BLOCK.lef, held equal to lef/BLOCK.lef |
 | sign-off | `signoff run signoff/BLOCK.toml` | build/signoff/BLOCK/report.json |
-| op-amp offset over 500 samples | `make mc500` | the sigma on the extracted netlist against the offset model |
+| op-amp offset over 500 samples | `make mc500` (`klasize mc BLOCK` for opamp and opamp_fc) | build/mc500/BLOCK/report.txt: the sigma on the extracted netlist against the offset model |
 | op-amp input range | `klasize window opamp` | build/window/opamp.txt: the VCM sweep in 25 mV steps on the extracted netlist and the span at each corner over which every binding row holds |
 | reference mismatch | `make mismatch-biasgen` | Monte Carlo of the outputs against the mismatch model, build/mismatch/biasgen/report.md |
 | reference study | `make study-biasgen` | the plain beta-multiplier attempts of doc/biasgen_study.rst |
-| macromodel | `make va` (`klasize va opamp`) | va/opamp.va compiled by OpenVAF, fitted and compared with the sign-off figures |
+| macromodels | `make va` (`klasize va BLOCK` for opamp and opamp_fc) | va/BLOCK.va compiled by OpenVAF, fitted and compared with the sign-off figures |
 | layout pictures | `make picture` | doc/*_layout.png |
 
 The optimiser is led by the equation model on device grids and corrected by the simulations it runs, and it reads the kit's corner sections once a run into flat model files proven equal to the kit's subcircuits (doc/sizer.rst). Each sizing runs a second study with the next seed and the same budget and ends in CONVERGENCE PASS or FAIL. The budgets are 800 candidates for the op-amp and 400 for the reference. On this machine with 4 workers (the default on 8 cores), one 800-candidate op-amp study took 1536 to 1585 s and one 400-candidate reference study about 980 s with the search of commit cb0690f, so `make size-biasgen` takes about 33 minutes with another sizing of 4 workers running beside it. The op-amp study holds its rows over the operating window and IBIAS of 7.5 to 13 uA, nine settings at each point, and one 800-candidate study took about 59 minutes with 4 workers at commit baae595, beside three other studies; `make size` runs two of them, one after the other. The committed op-amp is the result of `make size` (doc/opamp.rst). The committed reference came from Optuna's TPE search (`klasize size biasgen --search tpe --trials 400`) and is not the least area that the search now finds (doc/biasgen.rst). A study can be spread over several processes or machines with `--storage` and a database URL.
 
-cells/, benches/, designs/ and lef/ are generated and committed, and each file names its generator in its first line. The one exception is the reference's start point designs/biasgen.hand.toml, which no command writes: its sizes were taken from ngspice sweeps of the summed current. A test holds the committed netlists and benches equal to a fresh generation. symbols/ holds the xschem symbols of the three blocks, and va/ the op-amp's Verilog-A macromodel.
+cells/, benches/, designs/ and lef/ are generated and committed, and each file names its generator in its first line. The one exception is the reference's start point designs/biasgen.hand.toml, which no command writes: its sizes were taken from ngspice sweeps of the summed current. A test holds the committed netlists and benches equal to a fresh generation. symbols/ holds the xschem symbols of the four blocks, and va/ the Verilog-A macromodels of the two op-amps, which share one model body (va/opamp.va).
 
 ## Repository
 

@@ -16,7 +16,7 @@ The op-amp is a two-stage Miller-compensated amplifier on the 1.2 V devices. An 
 
 ## Specification
 
-Sign-off judges the rows at the corners below on the extracted layout netlist. The Where column gives the corner and any condition that the row adds, and Values counts the values judged. The worst value is the one nearest to or furthest past a limit, over build/signoff/opamp/spec/values.csv from `signoff run signoff/opamp.toml` on the working tree on top of commit 9ed3847, with uncommitted changes. A stretch row is recorded and gates nothing.
+Sign-off judges the rows at the corners below on the extracted layout netlist. The Where column gives the corner and any condition that the row adds, and Values counts the values judged. The worst value is the one nearest to or furthest past a limit, over build/signoff/opamp/spec/values.csv from `signoff run signoff/opamp.toml` on the commit c0af6a5. A stretch row is recorded and gates nothing.
 
 | Corner | Process | VDD (V) | Temperature (C) | Resistors | Capacitors |
 |---|---|---|---|---|---|
@@ -70,19 +70,19 @@ In `signoff run signoff/opamp.toml` the offset_sigma row (input offset, Monte Ca
 
 ![Loop gain](opamp_loop.png)
 
-Loop gain of the unity follower at tt from benches/opamp/loop.sp. This run gives 62.29 dB at 10 Hz, unity gain at 28.73 MHz and a phase margin of 72.8 deg. Made by `klasize datasheet opamp` from build/extracted/opamp.spice (written by `signoff extract signoff/opamp.toml`) on the working tree on top of commit 9ed3847, with uncommitted changes.
+Loop gain of the unity follower at tt from benches/opamp/loop.sp. This run gives 62.29 dB at 10 Hz, unity gain at 28.73 MHz and a phase margin of 72.8 deg. Made by `klasize datasheet opamp` from build/extracted/opamp.spice (written by `signoff extract signoff/opamp.toml`) on the commit c0af6a5.
 
 ### Step response
 
 ![Step response](opamp_step.png)
 
-Output of benches/opamp/slew.sp at tt. The slower edge of this run slews at 15.3 V/us between 20 and 80 percent of the step. Made by `klasize datasheet opamp` from build/extracted/opamp.spice (written by `signoff extract signoff/opamp.toml`) on the working tree on top of commit 9ed3847, with uncommitted changes.
+Output of benches/opamp/slew.sp at tt. The slower edge of this run slews at 15.3 V/us between 20 and 80 percent of the step. Made by `klasize datasheet opamp` from build/extracted/opamp.spice (written by `signoff extract signoff/opamp.toml`) on the commit c0af6a5.
 
 ### Loop gain against VCM
 
 ![Loop gain against VCM](opamp_window.png)
 
-Loop gain of the unity follower at 10 Hz against VCM at each locked corner, from benches/opamp/loop.sp with the input moved by dvcm. The dashed line is the gain row. Made by `klasize datasheet opamp` from build/extracted/opamp.spice (written by `signoff extract signoff/opamp.toml`) on the working tree on top of commit 9ed3847, with uncommitted changes.
+Loop gain of the unity follower at 10 Hz against VCM at each locked corner, from benches/opamp/loop.sp with the input moved by dvcm. The dashed line is the gain row. Made by `klasize datasheet opamp` from build/extracted/opamp.spice (written by `signoff extract signoff/opamp.toml`) on the commit c0af6a5.
 
 ## Layout
 
@@ -101,7 +101,7 @@ The layout's bounding box is 1959 um2 (opamp.area_um2 of the LVS check).
 
 ## Sign-off
 
-Verdict: **PASS**, from `signoff run signoff/opamp.toml` on the working tree on top of commit 9ed3847, with uncommitted changes.
+Verdict: **PASS**, from `signoff run signoff/opamp.toml` on the commit c0af6a5.
 
 Checks and items that did not pass or had nothing to judge:
 

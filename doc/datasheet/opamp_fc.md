@@ -16,7 +16,7 @@ opamp_fc is the folded-cascode option of the op-amp, a drop-in for opamp with th
 
 ## Specification
 
-Sign-off judges the rows at the corners below on the extracted layout netlist. The Where column gives the corner and any condition that the row adds, and Values counts the values judged. The worst value is the one nearest to or furthest past a limit, over build/signoff/opamp_fc/spec/values.csv from `signoff run signoff/opamp_fc.toml` on the working tree on top of commit 9ed3847, with uncommitted changes. A stretch row is recorded and gates nothing.
+Sign-off judges the rows at the corners below on the extracted layout netlist. The Where column gives the corner and any condition that the row adds, and Values counts the values judged. The worst value is the one nearest to or furthest past a limit, over build/signoff/opamp_fc/spec/values.csv from `signoff run signoff/opamp_fc.toml` on the commit c0af6a5. A stretch row is recorded and gates nothing.
 
 | Corner | Process | VDD (V) | Temperature (C) | Resistors | Capacitors |
 |---|---|---|---|---|---|
@@ -29,21 +29,21 @@ Sign-off judges the rows at the corners below on the extracted layout netlist. T
 |---|---|---|---|---|---|---|
 | gain | DC loop gain, unity follower, 2 pF load | at least 56 dB | 69.27 dB | ff_hot | 4 | met |
 | gbw | unity-gain frequency of the loop gain | at least 10 MHz | 20.96 MHz | ss_hot | 4 | met |
-| pm | phase margin from the loop-gain probe in the unity follower | at least 60 deg | 65.74 deg | ff_hot | 4 | met |
+| pm | phase margin from the loop-gain probe in the unity follower | at least 60 deg | 65.63 deg | ff_hot | 4 | met |
 | idd | supply current, bias input current included | at most 150 uA | 110.8 uA | ff_cold | 4 | met |
-| offset_sigma | input offset, Monte Carlo mismatch | at most 2 mV | 1.519 mV | tt, sigma of 40 samples; 1.508 mV over 500 samples at tt in `make mc500` | 1 | met |
-| area | layout bounding box | at most 6000 um2 | 3024 um2 | the bounding box of opamp_fc | 1 | met |
+| offset_sigma | input offset, Monte Carlo mismatch | at most 2 mV | 1.576 mV | tt, sigma of 40 samples; 1.517 mV over 500 samples at tt in `make mc500` | 1 | met |
+| area | layout bounding box | at most 6000 um2 | 3139 um2 | the bounding box of opamp_fc | 1 | met |
 | gain_high | loop.gain_db | at least 66 dB | 69.27 dB | ff_hot | 4 | met (stretch) |
 | slew | slower of the rising and falling edges, unity follower | at least 5 V/us | 10.76 V/us | ss_hot | 4 | met (stretch) |
 | psrr | supply rejection at 1 kHz | at least 60 dB | 48.17 dB | ss_hot | 4 | missed (stretch) |
 | noise | input-referred noise density at 1 MHz | at most 40 nV/rtHz | 37.13 nV/rtHz | ss_hot | 4 | met (stretch) |
 | gain_ibias | DC loop gain over the IBIAS that the reference gives at the crossings | at least 56 dB | 68.16 dB | ff_hot ibias=13u | 16 | met |
 | gbw_ibias | unity-gain frequency over the IBIAS that the reference gives at the crossings | at least 10 MHz | 15.08 MHz | ss_hot ibias=7.5u | 16 | met |
-| pm_ibias | phase margin over the IBIAS that the reference gives at the crossings | at least 60 deg | 62.67 deg | ff_hot ibias=7.5u | 16 | met |
+| pm_ibias | phase margin over the IBIAS that the reference gives at the crossings | at least 60 deg | 62.57 deg | ff_hot ibias=7.5u | 16 | met |
 | idd_ibias | supply current over the IBIAS that the reference gives at the crossings | at most 150 uA | 142 uA | ff_cold ibias=13u | 16 | met |
 | gain_window | DC loop gain with the input 150 mV either side of VDD/2 | at least 56 dB | 66.98 dB | ff_hot dvcm=0.15 ibias=13u | 40 | met |
-| gbw_window | unity-gain frequency with the input 150 mV either side of VDD/2 | at least 10 MHz | 14.55 MHz | ss_hot dvcm=-0.15 ibias=7.5u | 40 | met |
-| pm_window | phase margin with the input 150 mV either side of VDD/2 | at least 60 deg | 62.6 deg | ff_hot dvcm=0.15 ibias=7.5u | 40 | met |
+| gbw_window | unity-gain frequency with the input 150 mV either side of VDD/2 | at least 10 MHz | 14.54 MHz | ss_hot dvcm=-0.15 ibias=7.5u | 40 | met |
+| pm_window | phase margin with the input 150 mV either side of VDD/2 | at least 60 deg | 62.5 deg | ff_hot dvcm=0.15 ibias=7.5u | 40 | met |
 | idd_window | supply current with the input 150 mV either side of VDD/2 | at most 150 uA | 143.7 uA | ff_cold dvcm=0.15 ibias=13u | 40 | met |
 
 ## Comparison with opamp
@@ -52,8 +52,8 @@ opamp_fc has the ports of opamp and can replace it. The table below sets the wor
 
 | Block | Sign-off run | Revision | Verdict | Values |
 |---|---|---|---|---|
-| opamp | `signoff run signoff/opamp.toml` | working tree on top of commit 9ed3847, with uncommitted changes | PASS | build/signoff/opamp/spec/values.csv |
-| opamp_fc | `signoff run signoff/opamp_fc.toml` | working tree on top of commit 9ed3847, with uncommitted changes | PASS | build/signoff/opamp_fc/spec/values.csv |
+| opamp | `signoff run signoff/opamp.toml` | commit c0af6a5 | PASS | build/signoff/opamp/spec/values.csv |
+| opamp_fc | `signoff run signoff/opamp_fc.toml` | commit c0af6a5 | PASS | build/signoff/opamp_fc/spec/values.csv |
 
 Both runs judge the rows at the corners of the specification above.
 
@@ -61,21 +61,21 @@ Both runs judge the rows at the corners of the specification above.
 |---|---|---|---|---|---|
 | gain | at least 56 dB | 59.53 dB, met | ff_hot | 69.27 dB, met | ff_hot |
 | gbw | at least 10 MHz | 17.65 MHz, met | ss_hot | 20.96 MHz, met | ss_hot |
-| pm | at least 60 deg | 65.51 deg, met | ff_hot | 65.74 deg, met | ff_hot |
+| pm | at least 60 deg | 65.51 deg, met | ff_hot | 65.63 deg, met | ff_hot |
 | idd | at most 150 uA | 60.56 uA, met | ff_cold | 110.8 uA, met | ff_cold |
-| offset_sigma | at most 2 mV | 1.852 mV, met | tt, sigma of 40 samples | 1.519 mV, met | tt, sigma of 40 samples |
-| area | at most 6000 um2 | 1959 um2, met | the bounding box of opamp | 3024 um2, met | the bounding box of opamp_fc |
+| offset_sigma | at most 2 mV | 1.852 mV, met | tt, sigma of 40 samples | 1.576 mV, met | tt, sigma of 40 samples |
+| area | at most 6000 um2 | 1959 um2, met | the bounding box of opamp | 3139 um2, met | the bounding box of opamp_fc |
 | gain_high | at least 66 dB | 59.53 dB, missed (stretch) | ff_hot | 69.27 dB, met (stretch) | ff_hot |
 | slew | at least 5 V/us | 14.52 V/us, met (stretch) | ss_hot | 10.76 V/us, met (stretch) | ss_hot |
 | psrr | at least 60 dB | 49.46 dB, missed (stretch) | ff_hot | 48.17 dB, missed (stretch) | ss_hot |
 | noise | at most 40 nV/rtHz | 42.92 nV/rtHz, missed (stretch) | ss_hot | 37.13 nV/rtHz, met (stretch) | ss_hot |
 | gain_ibias | at least 56 dB | 58.87 dB, met | ff_hot ibias=13u | 68.16 dB, met | ff_hot ibias=13u |
 | gbw_ibias | at least 10 MHz | 14.52 MHz, met | ss_hot ibias=7.5u | 15.08 MHz, met | ss_hot ibias=7.5u |
-| pm_ibias | at least 60 deg | 62.95 deg, met | ff_hot ibias=7.5u | 62.67 deg, met | ff_hot ibias=7.5u |
+| pm_ibias | at least 60 deg | 62.95 deg, met | ff_hot ibias=7.5u | 62.57 deg, met | ff_hot ibias=7.5u |
 | idd_ibias | at most 150 uA | 78.13 uA, met | ff_cold ibias=13u | 142 uA, met | ff_cold ibias=13u |
 | gain_window | at least 56 dB | 57.02 dB, met | ff_hot dvcm=0.15 ibias=13u | 66.98 dB, met | ff_hot dvcm=0.15 ibias=13u |
-| gbw_window | at least 10 MHz | 11.95 MHz, met | ss_hot dvcm=-0.15 ibias=7.5u | 14.55 MHz, met | ss_hot dvcm=-0.15 ibias=7.5u |
-| pm_window | at least 60 deg | 62.98 deg, met | ff_hot dvcm=-0.15 ibias=7.5u | 62.6 deg, met | ff_hot dvcm=0.15 ibias=7.5u |
+| gbw_window | at least 10 MHz | 11.95 MHz, met | ss_hot dvcm=-0.15 ibias=7.5u | 14.54 MHz, met | ss_hot dvcm=-0.15 ibias=7.5u |
+| pm_window | at least 60 deg | 62.98 deg, met | ff_hot dvcm=-0.15 ibias=7.5u | 62.5 deg, met | ff_hot dvcm=0.15 ibias=7.5u |
 | idd_window | at most 150 uA | 79.82 uA, met | ff_cold dvcm=0.15 ibias=13u | 143.7 uA, met | ff_cold dvcm=0.15 ibias=13u |
 
 ## Input range
@@ -93,8 +93,8 @@ The narrowest range is 0.220 to 0.920 V, at ff_hot.
 
 ## Monte Carlo
 
-In `signoff run signoff/opamp_fc.toml` the offset_sigma row (input offset, Monte Carlo mismatch) is 1.519 mV (tt, sigma of 40 samples). Its limit is at most 2 mV, and it is met.
-`make mc500` gives an offset sigma of 1.508 mV (standard error 0.048 mV) over 500 samples of build/extracted/opamp_fc.spice at tt, read from build/mc500/opamp_fc/report.txt. A 40-sample sigma has a relative standard error near 11 percent, so the sign-off figure above can read well away from it.
+In `signoff run signoff/opamp_fc.toml` the offset_sigma row (input offset, Monte Carlo mismatch) is 1.576 mV (tt, sigma of 40 samples). Its limit is at most 2 mV, and it is met.
+`make mc500` gives an offset sigma of 1.517 mV (standard error 0.048 mV) over 500 samples of build/extracted/opamp_fc.spice at tt, read from build/mc500/opamp_fc/report.txt. A 40-sample sigma has a relative standard error near 11 percent, so the sign-off figure above can read well away from it.
 
 ## Plots
 
@@ -102,38 +102,38 @@ In `signoff run signoff/opamp_fc.toml` the offset_sigma row (input offset, Monte
 
 ![Loop gain](opamp_fc_loop.png)
 
-Loop gain of the unity follower at tt from benches/opamp_fc/loop.sp. This run gives 75.14 dB at 10 Hz, unity gain at 31.39 MHz and a phase margin of 73.4 deg. Made by `klasize datasheet opamp_fc` from build/extracted/opamp_fc.spice (written by `signoff extract signoff/opamp_fc.toml`) on the working tree on top of commit 9ed3847, with uncommitted changes.
+Loop gain of the unity follower at tt from benches/opamp_fc/loop.sp. This run gives 75.15 dB at 10 Hz, unity gain at 31.39 MHz and a phase margin of 73.3 deg. Made by `klasize datasheet opamp_fc` from build/extracted/opamp_fc.spice (written by `signoff extract signoff/opamp_fc.toml`) on the commit c0af6a5.
 
 ### Step response
 
 ![Step response](opamp_fc_step.png)
 
-Output of benches/opamp_fc/slew.sp at tt. The slower edge of this run slews at 11.9 V/us between 20 and 80 percent of the step. Made by `klasize datasheet opamp_fc` from build/extracted/opamp_fc.spice (written by `signoff extract signoff/opamp_fc.toml`) on the working tree on top of commit 9ed3847, with uncommitted changes.
+Output of benches/opamp_fc/slew.sp at tt. The slower edge of this run slews at 11.9 V/us between 20 and 80 percent of the step. Made by `klasize datasheet opamp_fc` from build/extracted/opamp_fc.spice (written by `signoff extract signoff/opamp_fc.toml`) on the commit c0af6a5.
 
 ### Loop gain against VCM
 
 ![Loop gain against VCM](opamp_fc_window.png)
 
-Loop gain of the unity follower at 10 Hz against VCM at each locked corner, from benches/opamp_fc/loop.sp with the input moved by dvcm. The dashed line is the gain row. Made by `klasize datasheet opamp_fc` from build/extracted/opamp_fc.spice (written by `signoff extract signoff/opamp_fc.toml`) on the working tree on top of commit 9ed3847, with uncommitted changes.
+Loop gain of the unity follower at 10 Hz against VCM at each locked corner, from benches/opamp_fc/loop.sp with the input moved by dvcm. The dashed line is the gain row. Made by `klasize datasheet opamp_fc` from build/extracted/opamp_fc.spice (written by `signoff extract signoff/opamp_fc.toml`) on the commit c0af6a5.
 
 ## Layout
 
 ![opamp_fc layout](../opamp_fc_layout.png)
 
-The layout's bounding box is 3024 um2 (opamp_fc.area_um2 of the LVS check).
+The layout's bounding box is 3139 um2 (opamp_fc.area_um2 of the LVS check).
 
 | Check | Item | Status | Result |
 |---|---|---|---|
 | drc | opamp_fc | pass | no violation |
 | lvs | opamp_fc | pass | 31 devices and 6 ports match |
 | lvs | opamp_fc/port_order | pass | as the configuration's ports |
-| pex | opamp_fc | pass | 128 fF and 444 resistors of wiring in build/signoff/opamp_fc/netlists/opamp_fc.spice |
-| lef | opamp_fc/size | pass | 76.2 by 39.68 um |
+| pex | opamp_fc | pass | 131.4 fF and 474 resistors of wiring in build/signoff/opamp_fc/netlists/opamp_fc.spice |
+| lef | opamp_fc/size | pass | 79.1 by 39.68 um |
 | lef | opamp_fc/pins | pass | 6 pins |
 
 ## Sign-off
 
-Verdict: **PASS**, from `signoff run signoff/opamp_fc.toml` on the working tree on top of commit 9ed3847, with uncommitted changes.
+Verdict: **PASS**, from `signoff run signoff/opamp_fc.toml` on the commit c0af6a5.
 
 Checks and items that did not pass or had nothing to judge:
 
@@ -143,7 +143,7 @@ Notes of the run:
 
 - drc: density rules run only on cells with density = true
 - drc: antenna rules are not run
-- spec: stretch row gain_high, met: 69.27039 dB (at least 66) at ff_hot; 4 values from 69.27 to 76.877
-- spec: stretch row slew, met: 10.76185 V/us (at least 5) at ss_hot; 4 values from 10.762 to 13.038
-- spec: stretch row psrr, missed: 48.17024 dB (at least 60) at ss_hot; 4 values from 48.17 to 53.818, 4 outside
-- spec: stretch row noise, met: 37.13186 nV/rtHz (at most 40) at ss_hot; 4 values from 20.383 to 37.132
+- spec: stretch row gain_high, met: 69.27199 dB (at least 66) at ff_hot; 4 values from 69.272 to 76.891
+- spec: stretch row slew, met: 10.76137 V/us (at least 5) at ss_hot; 4 values from 10.761 to 13.037
+- spec: stretch row psrr, missed: 48.17324 dB (at least 60) at ss_hot; 4 values from 48.173 to 53.825, 4 outside
+- spec: stretch row noise, met: 37.1315 nV/rtHz (at most 40) at ss_hot; 4 values from 20.382 to 37.131
