@@ -58,6 +58,23 @@ The optimiser is led by the equation model on device grids and corrected by the 
 
 cells/, benches/, designs/ and lef/ are generated and committed, and each file names its generator in its first line. The one exception is the reference's start point designs/biasgen.hand.toml, which no command writes: its sizes were taken from ngspice sweeps of the summed current. A test holds the committed netlists and benches equal to a fresh generation. symbols/ holds the xschem symbols of the four blocks, and va/ the Verilog-A macromodels of the two op-amps, which share one model body (va/opamp.va).
 
+## CI
+
+.ci/run installs what it uses, builds every view from source, runs `make test`, signs off the four blocks, runs `make va` and prints signoff/pending. It ends within 60 minutes on two cores, and each part has a budget from the plan (finding R12 of doc/design_review.rst). The times below are from `taskset -c 0,1 bash .ci/run` with an empty HOME on a clean clone of commit aee8622, which was green in 527 s.
+
+| Part | Budget on 2 cores | Measured on 2 cores |
+|---|---|---|
+| install (tools present) | 5 min | 24 s |
+| build (netlists, benches, layouts, rules, LEFs) | 2 min | 14 s |
+| pytest | 5 min | 208 s |
+| sign-off opamp | 3 min | 53 s |
+| sign-off biasgen | 3 min | 40 s |
+| sign-off opamp_biased | 4 min | 101 s |
+| sign-off opamp_fc | 4 min | 78 s |
+| macromodels | 1 min | 9 s |
+
+Every part is within its budget, and the whole run took 8.8 minutes of the 27 that the budgets add up to.
+
 ## Repository
 
 | Path | Contents |
