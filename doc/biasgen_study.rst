@@ -189,3 +189,98 @@ K was scanned over 2, 4, 8, 16, 32 and 64, each with Rs centred as above, and th
      - 1.874
 
 The ratio falls as K grows, so the least is at the end of the scan. This is because M2 leaves strong inversion. By the square law, I Rs = Vov1 (1 - 1/sqrt(K)), and with the tt currents at 27 C and 1.2 V (8.29 uA at K = 2, 8.44 uA at K = 64) this gives a gate overdrive of about 0.40 V on M1 and 0.28 V on M2 at K = 2, but 0.45 V on M1 and only about 0.06 V on M2 at K = 64. A larger K moves M2 towards weak inversion and the core towards attempt 1, whose ratio is 2.39. The temperature slope alone is least at K = 2 (1.91), and it is steeper than that of the weak core (1.70) at every K.
+
+Crossings
+---------
+
+The crossings pair the MOS and resistor corners the other way from the locked corners. ss_bcs takes the ss MOS models with the bcs rppd and cap_cmim models, and ff_wcs takes the ff MOS models with the wcs ones. Each is run at the nine temperatures and supplies of the iout row, which makes 18 crossing points and 45 points with the locked ones. A current set by one rppd goes as 1/R, and the bcs and wcs sheet resistances alone span 286/234 = 11/9, the whole window. A current with no temperature, supply or MOS dependence would already use the whole window on the resistor corners, so any such dependence takes it out of the window at some point. The summed design meets the locked corners only because the slow NMOS raises its CTAT term where the resistance is high, which cancels part of the resistor spread (Constant-gm reference, section Operation). At the crossings its MOS corner moves the current the same way as the resistor.
+
+Each attempt was run at all 45 points. Attempts 1 and 2 are the cores of Circuits and testbench, centred as in Centring but over the 45 points, and attempt 2 scans K over the same six values and keeps the K with the least ratio over the 45 points. Attempt 3 is the committed schematic in the study's testbench, with both outputs held at 0.55 V and read. It was run as committed and with the R2 segments scanned at 0.8, 0.9, 1.0, 1.1, 1.2, 1.3 and 1.5 times their committed length of 16.25 um, with RS unchanged, and the R2 length with the least ratio over the 45 points is given beside the committed one. The locked points are given for every design, because a design that gains at the crossings can lose at the locked corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Circuit
+     - Lowest at the crossings
+     - Highest at the crossings
+     - Ratio over 45 points
+     - Locked points
+   * - 1
+     - weak inversion, K = 8, Rs 16.535 um
+     - 6.37 uA (ff_wcs, -40 C, 1.14 V)
+     - 12.78 uA (ss_bcs, 125 C, 1.26 V)
+     - 2.393
+     - 5.90 to 14.11 uA
+   * - 2
+     - strong inversion, K = 64, Rs 88.575 um (least ratio of the scan)
+     - 5.36 uA (ff_wcs, -40 C, 1.14 V)
+     - 13.34 uA (ss_bcs, 125 C, 1.26 V)
+     - 2.734
+     - 5.41 to 14.65 uA
+   * - 3
+     - summed PTAT and CTAT, committed (R2 16.25 um)
+     - 7.70 uA (ff_wcs, 125 C, 1.14 V)
+     - 12.78 uA (ss_bcs, -40 C, 1.26 V)
+     - 1.658
+     - 9.42 to 10.57 uA
+   * - 3
+     - summed PTAT and CTAT, R2 19.5 um (least ratio of the scan)
+     - 6.99 uA (ff_wcs, 27 C, 1.14 V)
+     - 11.42 uA (ss_bcs, 125 C, 1.26 V)
+     - 1.633
+     - 8.44 to 9.63 uA
+
+No attempt holds 9 to 11 uA at the 45 points, and the least ratio found (1.633) is well above the 1.222 that the window allows. Centred on 10 uA, a current with that ratio would still span 7.60 to 12.40 uA. The case therefore stays listed in signoff/pending (crossings:biasgen).
+
+In the plain cores the MOS corner moves the current little. ss_hot and ff_wcs share the wcs resistor, and at -40 C and 1.14 V attempt 1 gives 5.90 and 6.37 uA there, so the ff MOS corner raises its current by about 8 percent and works slightly against the resistor at the crossings. The crossing points of attempt 1 lie inside the span of its locked points, and its ratio over the 45 points is that of the locked points. In the strong-inversion cores from K = 16 up, ff_wcs at -40 C and 1.14 V gives the lowest current, a little below ss_hot, and at K = 64 the ratio is 2.734 over the 45 points against 2.705 over the locked points. The scan keeps the order it has at the locked points, with the least ratio at K = 64. Centred over the 45 points, that core's Rs is 88.575 um against 88.77 um when centred over the locked points.
+
+The committed design in this testbench gives 9.42 to 10.57 uA at the locked points, as the schematic range in the reference's own page (Constant-gm reference, section Sizing), and 7.70 to 12.78 uA at the crossings, close to the extracted 7.69 to 12.76 uA of the crossings page (Op-amp crossing points, section Reference crossing points). The R2 scan trades one residue for another. A shorter R2 gives more of the CTAT term, whose VGS follows the MOS corner, and a longer R2 leaves more of the PTAT slope uncorrected.
+
+.. list-table:: R2 scan of attempt 3
+   :header-rows: 1
+
+   * - R2 segment length
+     - Locked points
+     - Crossings
+     - Ratio over 45 points
+     - Middle over 45 points
+   * - 13 um
+     - 10.86 to 12.50 uA
+     - 8.71 to 15.27 uA
+     - 1.752
+     - 11.991 uA
+   * - 14.625 um
+     - 10.06 to 11.43 uA
+     - 8.15 to 13.89 uA
+     - 1.703
+     - 11.021 uA
+   * - 16.25 um (committed)
+     - 9.42 to 10.57 uA
+     - 7.70 to 12.78 uA
+     - 1.658
+     - 10.240 uA
+   * - 17.875 um
+     - 8.89 to 10.06 uA
+     - 7.33 to 12.01 uA
+     - 1.638
+     - 9.673 uA
+   * - 19.5 um
+     - 8.44 to 9.63 uA
+     - 6.99 to 11.42 uA
+     - 1.633
+     - 9.208 uA
+   * - 21.125 um
+     - 7.99 to 9.27 uA
+     - 6.65 to 10.92 uA
+     - 1.641
+     - 8.785 uA
+   * - 24.375 um
+     - 7.26 to 8.68 uA
+     - 6.10 to 10.11 uA
+     - 1.658
+     - 8.102 uA
+
+The least ratio is 1.5 percent below that of the committed length, but it puts the locked points at 8.44 to 9.63 uA, below the row's 9 uA at the low end, so the committed R2 stays.
+
+The figures come from ``klasize study biasgen --crossings --netlist build/study-biasgen-crossings/biasgen_aee8622.spice --work build/study-biasgen-crossings`` on the working tree on top of commit aee8622. The netlist is that commit's cells/biasgen.spice (``git show aee8622:cells/biasgen.spice``), because the testbench holds only the IOUT ports, VDD and VSS, and the study stops on a netlist with other ports. The run took 106 s with two single-thread ngspice runs at a time, and it writes every step to build/study-biasgen-crossings/report.txt.

@@ -145,3 +145,123 @@ def test_weak_core_at_one_point(limits, tmp_path):
 
 def test_missing_limits_fail_the_command(tmp_path):
     assert cli.main(["study", "biasgen", "--limits", str(tmp_path / "none.toml"), "--work", str(tmp_path)]) == 2
+
+
+# crossings
+
+NETLIST = """* biasgen
+.subckt biasgen IOUT1 IOUT2 VDD VSS
+XM1 nbias nbias VSS VSS sg13_lv_nmos w=2.9u l=3.9u ng=1
+XR2_1 nx r2_1 VSS rppd w=0.5u l=16.25u
+XR2_2 r2_1 VSS VSS rppd w=0.5u l=16.25u
+.ends biasgen
+"""
+
+
+def test_crossing_points_pair_the_mos_corners_the_other_way(limits):
+    crossed = study.crossing_points(limits)
+    assert len(crossed) == 18
+    assert {(point["name"], point["process"], point["res"], point["cap"]) for point in crossed} == {
+        ("ss_bcs", "ss", "bcs", "bcs"), ("ff_wcs", "ff", "wcs", "wcs")}
+    labels = {study.label(point) for point in crossed}
+    assert len(labels) == 18
+    assert not labels & {study.label(point) for point in study.points(limits)}
+    assert ".lib cornerRES.lib res_bcs" in study.deck(study.weak_core(), crossed[0])
+
+
+def test_crossings_with_a_missing_corner_field_fail(limits):
+    limits.corners[1].pop("res")
+    with pytest.raises(study.StudyError, match="ss_hot has no res"):
+        study.crossing_points(limits)
+
+
+def test_crossings_need_two_paired_corners(limits):
+    limits.corners = [corner for corner in limits.corners if corner["process"] != "ff"]
+    with pytest.raises(study.StudyError, match="the other way"):
+        study.crossings(limits)
+
+
+def test_part_picks_the_corners_by_name(limits):
+    currents = [("ss_bcs 125 C 1.14 V IOUT1", 12.5), ("ss_hot 125 C 1.14 V IOUT1", 9.4), ("tt 27 C 1.2 V", 10.0)]
+    assert study.part(currents, study.crossings(limits)) == currents[:1]
+    assert study.part(currents, limits.corners) == currents[1:]
+    with pytest.raises(study.StudyError, match="no output currents"):
+        study.part(currents[1:], study.crossings(limits))
+
+
+def test_held_just_past_each_limit(limits):
+    row = limits.row("iout")
+    assert study.held(row, [("a", 9.0), ("b", 11.0)])
+    assert not study.held(row, [("a", 8.99), ("b", 10.0)])
+    assert not study.held(row, [("a", 10.0), ("b", 11.01)])
+
+
+def test_least_ratio_over_all_points_in_both_orders(tmp_path):
+    path = tmp_path / "biasgen.spice"
+    path.write_text(NETLIST)
+    design = study.summed_design(path)
+    wide = (design, [study.Step(16.25, [("tt 27 C 1.2 V IOUT1", 10.0), ("ss_bcs 125 C 1.14 V IOUT1", 12.8),
+                                        ("ff_wcs 125 C 1.14 V IOUT1", 7.7)])])
+    narrow = (design, [study.Step(17.9, [("tt 27 C 1.2 V IOUT1", 9.0), ("ss_bcs 125 C 1.14 V IOUT1", 11.2),
+                                         ("ff_wcs 125 C 1.14 V IOUT1", 6.9)])])
+    assert study.least_ratio([wide, narrow]) is narrow
+    assert study.least_ratio([narrow, wide]) is narrow
+
+
+def test_summed_design_scales_every_r2_segment(tmp_path):
+    path = tmp_path / "biasgen.spice"
+    path.write_text(NETLIST)
+    design = study.summed_design(path)
+    assert design.ports == ("IOUT1", "IOUT2", "VDD", "VSS") and design.outputs == ("IOUT1", "IOUT2")
+    assert design.r2_length_um == 16.25
+    lengths = [step.r2_length_um for step in study.r2_scan(design)]
+    assert 16.25 in lengths and len(set(lengths)) == len(study.R2_STEPS)
+    longer = study.r2_scan(design)[-1].subckt()
+    assert len(re.findall(rf"^XR2_\d .* l={lengths[-1]:g}u$", longer, re.M)) == 2
+    assert "l=3.9u" in longer
+
+
+def test_summed_deck_loads_and_prints_both_outputs(limits, tmp_path):
+    path = tmp_path / "biasgen.spice"
+    path.write_text(NETLIST)
+    text = study.deck(study.summed_design(path), study.crossing_points(limits)[0])
+    assert "xdut iout1 iout2 vdd vss biasgen" in text
+    assert "Vload_iout2 iout2 0 dc 0.55" in text
+    assert "print iout1_ua" in text and "print iout2_ua" in text
+
+
+def test_summed_netlist_with_other_ports_or_no_r2_fails(tmp_path):
+    path = tmp_path / "biasgen.spice"
+    path.write_text(NETLIST.replace("IOUT2 VDD", "IOUT2 ISNK1 ISNK2 VDD"))
+    with pytest.raises(study.StudyError, match="IOUT ports, VDD and VSS only"):
+        study.summed_design(path)
+    path.write_text("\n".join(line for line in NETLIST.splitlines() if not line.startswith("XR2")))
+    with pytest.raises(study.StudyError, match="R2 segments of one length"):
+        study.summed_design(path)
+    path.write_text(NETLIST.replace("l=16.25u\nXR2_2", "l=16.2.5u\nXR2_2"))
+    with pytest.raises(study.StudyError, match="cannot be read"):
+        study.summed_design(path)
+    with pytest.raises(study.StudyError, match="missing"):
+        study.summed_design(tmp_path / "none.spice")
+
+
+def test_both_outputs_read_and_a_garbled_line_fails(limits, tmp_path):
+    path = tmp_path / "biasgen.spice"
+    path.write_text(NETLIST)
+    design = study.summed_design(path)
+    point = study.crossing_points(limits)[0]
+    pairs = study.output_currents(design, point, ngspice.parse("iout1_ua = 1.25e+01\niout2_ua = 1.26e+01\n"))
+    assert pairs == [("ss_bcs -40 C 1.14 V IOUT1", 12.5), ("ss_bcs -40 C 1.14 V IOUT2", 12.6)]
+    for text in ["iout1_ua = 1.25e+01\niout2_ua = 1.26e+01x\n", "iout1_ua = 1.25e+01\n",
+                 "iout1_ua = 1.25e+01\niout2_ua = 1.26e+01\niout2_ua = 1.27e+01\n"]:
+        with pytest.raises(ngspice.SimulationError):
+            study.output_currents(design, point, ngspice.parse(text))
+
+
+def test_crossing_summary_names_both_parts(limits):
+    currents = [(study.label(point), 10.0) for point in study.points(limits)]
+    currents += [(study.label(point), 7.7 if point["name"] == "ff_wcs" else 12.8) for point in study.crossing_points(limits)]
+    text = study.crossing_summary(limits, study.weak_core(), study.Step(16.5, currents))
+    assert "locked: 10.00 uA" in text and "ratio 1.000" in text
+    assert "crossings: 7.70 uA at ff_wcs -40 C 1.14 V to 12.80 uA at ss_bcs -40 C 1.14 V" in text
+    assert "all 45 points" in text and "not held" in text
