@@ -480,7 +480,7 @@ The faults check of the same run plants each fault in a copy of the project, bui
      - spec:pm
      - 37.77 deg at ff_hot
    * - guard_ring_gap
-     - tests/faults/opamp_fc_guard_ring_gap.patch, the guard ring without its right side
+     - tests/faults/guard_ring_gap.patch (shared with opamp), the guard ring of layout/common.py without its right side
      - ``klasize rules``
      - guard_ring: a 38.06 um gap in the right side
 

@@ -348,6 +348,26 @@ class Block:
         outer, ring = self.tap_ring("ntap1", inner, NTAP)
         return ring, self.fill("nwell", outer.enlarged(WELL_OVER_TAP, WELL_OVER_TAP))
 
+    def miller_cap(self, cc, rz_x, nz_y, floor, level, clear=0.8):
+        """Cc right of the Rz stack at (rz_x, nz_y), the bottom of its Metal5 plate at floor, with a TopMetal1 tab
+        from the stack to its top plate (nz). Returns both plates and the point on the bottom plate (out) nearest
+        to level that keeps 1 um from nz."""
+        part = self.part("cmim", w=um(cc["w"]), l=um(cc["l"]))
+        plate = part.extents["metal5"]
+        plate_left = snap(rz_x + PADS["metal5"] / 2 + clear)
+        cap = self.place(part, plate_left - plate.left, floor - plate.bottom)
+        bottom_plate, top_plate = cap.extents["metal5"], cap.extents["topmetal1"]
+
+        half = PADS["topmetal1"] / 2
+        tab_y = min(max(nz_y, top_plate.bottom + half), top_plate.top - half)
+        self.rect("topmetal1", rz_x - half, min(nz_y, tab_y) - half, rz_x + half, max(nz_y, tab_y) + half)
+        self.rect("topmetal1", rz_x - half, tab_y - half, top_plate.left + half, tab_y + half)
+
+        out_y = min(max(level, bottom_plate.bottom + 0.5), bottom_plate.top - 0.5)
+        if abs(out_y - nz_y) < 1.0:
+            out_y = nz_y - 1.0 if nz_y - 1.0 >= bottom_plate.bottom + 0.5 else nz_y + 1.0
+        return bottom_plate, top_plate, bottom_plate.left + 0.3, out_y
+
     def guard_ring(self, inside, strap):
         """The substrate ptap ring around inside, strapped to the bottom of strap."""
         outer, _ = self.tap_ring("ptap1", inside.enlarged(GUARD_CLEAR, GUARD_CLEAR), PTAP)

@@ -5,8 +5,8 @@ from functools import partial
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import common  # noqa: E402
-from common import (GATE_METAL_FAR, GUARD_CLEAR, HEAD_CLEAR, NMOS_CLEAR, PADS, PMOS_CLEAR, PTAP, WIRE,  # noqa: E402
-                    Block, box, load_devices, path, pmos_level, row_width, snap, span, um)
+from common import (GATE_METAL_FAR, HEAD_CLEAR, NMOS_CLEAR, PMOS_CLEAR, PTAP, WIRE,  # noqa: E402
+                    Block, box, load_devices, pad, path, pmos_level, row_width, snap, span, um)
 
 MIRROR_TO_OUTPUT = 1.2
 TRACK_OFFSET = 0.3
@@ -157,42 +157,16 @@ block.stack(rz_x, nz_y, "metal1", "topmetal1", bottom_pad=False)
 
 # Cc beside the active area: top plate nz, bottom plate out
 
-cc = devices["Cc"]
-plate_left = snap(rz_x + PADS["metal5"] / 2 + 0.8)
-cap_part = block.part("cmim", w=um(cc["w"]), l=um(cc["l"]))
-plate = cap_part.extents["metal5"]
-cap = block.place(cap_part, plate_left - plate.left, min(nmos_outer.bottom, resistor.bbox.bottom) - plate.bottom)
-bottom_plate, top_plate = cap.extents["metal5"], cap.extents["topmetal1"]
-
-half = PADS["topmetal1"] / 2
-tab_y = min(max(nz_y, top_plate.bottom + half), top_plate.top - half)
-block.rect("topmetal1", rz_x - half, min(nz_y, tab_y) - half, rz_x + half, max(nz_y, tab_y) + half)
-block.rect("topmetal1", rz_x - half, tab_y - half, top_plate.left + half, tab_y + half)
-
-cc_out_y = min(max(m7_y, bottom_plate.bottom + 0.5), bottom_plate.top - 0.5)
-if abs(cc_out_y - nz_y) < 1.0:
-    cc_out_y = nz_y - 1.0 if nz_y - 1.0 >= bottom_plate.bottom + 0.5 else nz_y + 1.0
-cc_out_x = bottom_plate.left + 0.3
+bottom_plate, top_plate, cc_out_x, cc_out_y = block.miller_cap(
+    devices["Cc"], rz_x, nz_y, min(nmos_outer.bottom, resistor.bbox.bottom), m7_y)
 block.hwire("metal3", out_x, cc_out_x, cc_out_y)
 block.stack(cc_out_x, cc_out_y, "metal3", "metal5", top_pad=False)
 out_riser = block.vwire("metal3", out_x, min(m7_y, cc_out_y), max(m6_y, cc_out_y))
 
 # substrate guard ring
 
-inside = span([nmos_outer, nwell, resistor.bbox, bottom_plate, top_plate,
-               box(rz_x - half, nz_y - half, rz_x + half, nz_y + half), out_riser])
-
-# the sides are drawn one by one here, not by block.guard_ring, because
-# tests/faults/guard_ring_gap.patch plants its fault by deleting the right side's line
-guard_outer = block.tap_outer(inside.enlarged(GUARD_CLEAR, GUARD_CLEAR), PTAP)
-block.tap_side("ptap1", guard_outer, "bottom", PTAP)
-block.tap_side("ptap1", guard_outer, "top", PTAP)
-block.tap_side("ptap1", guard_outer, "left", PTAP)
-block.tap_side("ptap1", guard_outer, "right", PTAP)
-
-# straps from the nmos ring down to the guard ring
-
-block.guard_straps(guard_outer, nmos_ring["bottom"])
+inside = span([nmos_outer, nwell, resistor.bbox, bottom_plate, top_plate, pad("topmetal1", rz_x, nz_y), out_riser])
+block.guard_ring(inside, nmos_ring["bottom"])
 
 # ports
 

@@ -24,7 +24,6 @@ PMOS_ROW_GAP = 1.3
 TRACK_DEPTHS = (0.3, 0.82, 1.38)
 
 RZ_CLEAR = 1.2
-CC_CLEAR = 0.8
 
 design_path = path(globals().get("design"), "designs/opamp_fc.toml")
 out_path = path(globals().get("out"), "build/gds/opamp_fc.gds")
@@ -479,22 +478,8 @@ block.stack(rz_x, nz_y, "metal1", "topmetal1", bottom_pad=False)
 
 # Cc beside Rz, top plate on nz
 
-cc = devices["Cc"]
-cap_part = block.part("cmim", w=um(cc["w"]), l=um(cc["l"]))
-plate = cap_part.extents["metal5"]
-plate_left = snap(rz_x + PADS["metal5"] / 2 + CC_CLEAR)
-cap = block.place(cap_part, plate_left - plate.left, min(nmos_outer.bottom, resistor.bbox.bottom) - plate.bottom)
-bottom_plate, top_plate = cap.extents["metal5"], cap.extents["topmetal1"]
-
-half = PADS["topmetal1"] / 2
-tab_y = min(max(nz_y, top_plate.bottom + half), top_plate.top - half)
-block.rect("topmetal1", rz_x - half, min(nz_y, tab_y) - half, rz_x + half, max(nz_y, tab_y) + half)
-block.rect("topmetal1", rz_x - half, tab_y - half, top_plate.left + half, tab_y + half)
-
-cc_out_y = min(max(bias_y, bottom_plate.bottom + 0.5), bottom_plate.top - 0.5)
-if abs(cc_out_y - nz_y) < 1.0:
-    cc_out_y = nz_y - 1.0 if nz_y - 1.0 >= bottom_plate.bottom + 0.5 else nz_y + 1.0
-cc_out_x = bottom_plate.left + 0.3
+bottom_plate, top_plate, cc_out_x, cc_out_y = block.miller_cap(
+    devices["Cc"], rz_x, nz_y, min(nmos_outer.bottom, resistor.bbox.bottom), bias_y)
 jogs.append(("out", snap(cc_out_y), out_x, cc_out_x))
 block.via("metal3", out_x, cc_out_y)
 block.hwire("metal4", out_x, cc_out_x, cc_out_y)
@@ -521,8 +506,7 @@ for (net, low_x, low_y, high_x, high_y), level in zip(order, band):
 
 # substrate guard ring
 
-inside_box = span([nmos_outer, nwell, resistor.bbox, bottom_plate, top_plate,
-                   box(rz_x - half, nz_y - half, rz_x + half, nz_y + half)])
+inside_box = span([nmos_outer, nwell, resistor.bbox, bottom_plate, top_plate, pad("topmetal1", rz_x, nz_y)])
 block.guard_ring(inside_box, nmos_ring["bottom"])
 
 # ports
