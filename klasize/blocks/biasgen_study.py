@@ -3,6 +3,7 @@ import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
+from functools import partial
 from pathlib import Path
 
 from .. import kit, ngspice, spec
@@ -346,6 +347,25 @@ def crossing_summary(limits, design, step):
     ])
 
 
+def plain_attempts(run_points, work, workers, report, summarise, scope=""):
+    """Attempts 1 and 2, each core centred over run_points (scope names them in the report); the strong cores."""
+    report(f"attempt 1, {weak_core().name}, centred{scope}")
+    weak, steps = centre(weak_core(), run_points, work / "weak", workers, report)
+    report(summarise(weak, steps[-1]))
+
+    report(f"attempt 2, strong inversion, K scanned, each centred{scope}")
+    strong = []
+    for units in STRONG_UNITS:
+        report(strong_core(units).name)
+        strong.append(centre(strong_core(units), run_points, work / f"strong_k{units}", workers, report))
+    for core, steps in strong:
+        report(summarise(core, steps[-1]))
+    kept, steps = least_ratio(strong)
+    report(f"kept, least ratio{scope}:")
+    report(summarise(kept, steps[-1]))
+    return strong
+
+
 def run_crossings(limits, netlist, work, workers=MAX_RUNS_AT_ONCE, report=print):
     row = limits.row("iout")
     locked, crossed = points(limits), crossing_points(limits)
@@ -355,20 +375,7 @@ def run_crossings(limits, netlist, work, workers=MAX_RUNS_AT_ONCE, report=print)
     report(f"{len(locked)} locked and {len(crossed)} crossing points "
            f"({', '.join(corner['name'] for corner in crossings(limits))}), window ratio {row.max / row.min:.3f}")
 
-    report("attempt 1, " + weak_core().name + ", centred over all points")
-    weak, steps = centre(weak_core(), together, work / "weak", workers, report)
-    report(crossing_summary(limits, weak, steps[-1]))
-
-    report("attempt 2, strong inversion, K scanned, each centred over all points")
-    strong = []
-    for units in STRONG_UNITS:
-        report(strong_core(units).name)
-        strong.append(centre(strong_core(units), together, work / f"strong_k{units}", workers, report))
-    for core, steps in strong:
-        report(crossing_summary(limits, core, steps[-1]))
-    kept, steps = least_ratio(strong)
-    report("kept, least ratio over all points:")
-    report(crossing_summary(limits, kept, steps[-1]))
+    plain_attempts(together, work, workers, report, partial(crossing_summary, limits), " over all points")
 
     report(f"attempt 3, {summed.name} from {netlist}, R2 scanned")
     scan = []
@@ -387,21 +394,7 @@ def run(limits, work, workers=MAX_RUNS_AT_ONCE, report=print):
     work = Path(work)
     report(f"{len(run_points)} points, window ratio {row.max / row.min:.3f}")
 
-    report("attempt 1, " + weak_core().name)
-    weak, steps = centre(weak_core(), run_points, work / "weak", workers, report)
-    report(summary(limits, weak, steps[-1]))
-
-    report("attempt 2, strong inversion, K scanned")
-    strong = []
-    for units in STRONG_UNITS:
-        report(strong_core(units).name)
-        strong.append(centre(strong_core(units), run_points, work / f"strong_k{units}", workers, report))
-    for core, steps in strong:
-        report(summary(limits, core, steps[-1]))
-    kept, steps = least_ratio(strong)
-    report("kept, least ratio:")
-    report(summary(limits, kept, steps[-1]))
-    return strong
+    return plain_attempts(run_points, work, workers, report, partial(summary, limits))
 
 
 def command(args):
