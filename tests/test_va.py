@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from klasize import cli, ngspice, spec, va
-from klasize.blocks import opamp, opamp_fc
+from klasize.blocks import OP_AMPS, opamp, opamp_fc
 
 ROOT = Path(__file__).resolve().parent.parent
 LOOP_BENCH = va.LOOP_BENCH.format(block="opamp")
@@ -333,3 +333,65 @@ def test_unknown_block_is_refused_by_the_command(capsys):
         cli.main(["va", "noblock"])
     assert raised.value.code == 2
     assert "invalid choice: 'noblock'" in capsys.readouterr().err
+
+
+# models as they ship
+
+# the gain and gbw rows of build/signoff/BLOCK/spec/values.csv, copied from `signoff run signoff/BLOCK.toml`
+# on commit c298c1b
+SIGNED_OFF = ROOT / "tests" / "fixtures" / "{block}" / "values.csv"
+SHIPPED_CORNERS = [(block, corner["name"]) for block in OP_AMPS
+                   for corner in spec.read(ROOT / va.LIMITS.format(block=block)).corners]
+
+
+@pytest.fixture(scope="module")
+def shipped_osdi(tmp_path_factory):
+    if shutil.which("openvaf") is None:
+        pytest.fail("openvaf is not on PATH: the macromodel cannot be compiled, so it cannot be checked")
+    folder = tmp_path_factory.mktemp("shipped")
+    return {block: va.compile_model(ROOT / va.SOURCE.format(block=block), folder / f"{block}.osdi")
+            for block in OP_AMPS}
+
+
+def bare_instance(block, path):
+    """The cell on the compiled module with no parameter given, as a user gets it from va/ alone."""
+    ports = " ".join(OP_AMPS[block].PORTS)
+    path.write_text(f"* {block} on the module's defaults\n.subckt {block} {ports}\nNmodel {ports} {block}_bare\n"
+                    f".ends {block}\n.model {block}_bare {block}\n")
+    return path
+
+
+def shipped_against_signoff(block, corner_name, params, osdi, folder):
+    corner = next(corner for corner in spec.read(ROOT / va.LIMITS.format(block=block)).corners
+                  if corner["name"] == corner_name)
+    figures = va.run_model(ROOT / va.LOOP_BENCH.format(block=block), corner, params, osdi, folder)
+    extracted = va.read_values(Path(str(SIGNED_OFF).format(block=block)), [corner_name])
+    model = {corner_name: {row: figures[va.COMPARED[row][0]] for row in va.COMPARED}}
+    return va.compare(model, extracted)
+
+
+def outside(comparisons):
+    return [f"{item.row} {item.model:.4g} against {item.extracted:.4g} (ratio {item.ratio:.3f})"
+            for item in comparisons if not item.inside]
+
+
+@pytest.mark.xfail(strict=True, reason="handover:va_parameters, the fitted sets are not committed")
+@pytest.mark.parametrize("block, corner_name", SHIPPED_CORNERS)
+def test_shipped_model_meets_the_extracted_gain_and_gbw(block, corner_name, shipped_osdi, tmp_path):
+    shipped = ROOT / "va" / f"{va.model_name(corner_name, OP_AMPS[block])}.params"
+    problems = []
+    if shipped.is_file():
+        params = shipped
+    else:
+        problems.append(f"{shipped.relative_to(ROOT)} is not committed, so the module's defaults were run")
+        params = bare_instance(block, tmp_path / "bare.params")
+    problems += outside(shipped_against_signoff(block, corner_name, params, shipped_osdi[block], tmp_path / "run"))
+    assert not problems, f"{block} at {corner_name}: " + "; ".join(problems)
+
+
+@pytest.mark.xfail(strict=True, reason="handover:va_parameters, the module's defaults are placeholders")
+@pytest.mark.parametrize("block", OP_AMPS)
+def test_instance_without_parameters_is_the_typical_op_amp(block, shipped_osdi, tmp_path):
+    params = bare_instance(block, tmp_path / "bare.params")
+    problems = outside(shipped_against_signoff(block, "tt", params, shipped_osdi[block], tmp_path / "run"))
+    assert not problems, f"{block} with no parameter file at tt: " + "; ".join(problems)
