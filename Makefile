@@ -138,7 +138,8 @@ doc/opamp_fc_layout.png: build/gds/opamp_fc.gds layout/snapshot.py
 study-biasgen: install
 	$(KLASIZE) study biasgen --work build/study-biasgen
 
-# reads the figures of the last sign-off run, so run signoff on the same layout first
+# reads the figures of the last sign-off run, so run signoff on the same layout first; the parameter
+# files in va/ must hold the fresh fit, and `klasize va BLOCK --update` rewrites those that do not
 .PHONY: va
 va: install $(foreach block,$(OP_AMPS),build/gds/$(block).gds)
 	$(foreach block,$(OP_AMPS),$(KLASIZE) va $(block) &&) true

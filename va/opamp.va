@@ -1,10 +1,12 @@
-// parameter sets for each corner are fitted by klasize va opamp
+// klasize va opamp fits a parameter set at each locked corner into va/opamp_CORNER.params,
+// and its tt set is the default through va/opamp_defaults.vams
 `include "constants.vams"
 `include "disciplines.vams"
 
-// va/opamp_fc.va names the module for itself and includes this file
+// va/opamp_fc.va names the module and gives its own defaults before it includes this file
 `ifndef OPAMP_MODULE
 `define OPAMP_MODULE opamp
+`include "opamp_defaults.vams"
 `endif
 
 // the space before the port list keeps the name from reading as a macro call
@@ -13,15 +15,15 @@ module `OPAMP_MODULE (INP, INN, OUT, IBIAS, VDD, VSS);
     electrical INP, INN, OUT, IBIAS, VDD, VSS;
     electrical first, second, shaped;
 
-    parameter real a0 = 1e3 from (0:inf);          // dc gain (V/V)
-    parameter real p1 = 1e4 from (0:inf);          // dominant pole (Hz)
-    parameter real p2 = 1e8 from (0:inf);          // second pole (Hz)
-    parameter real z = 1e15 exclude 0;             // zero (Hz), negative in the right half plane
-    parameter real gm = 1e-4 from (0:inf);         // input transconductance (S)
-    parameter real idd = 8e-5 from [0:inf);        // current from VDD to VSS, bias current excluded (A)
-    parameter real rbias = 5e4 from (0:inf);       // IBIAS load to VSS (ohm)
-    parameter real rout = 10 from (0:inf);         // output resistance (ohm)
-    parameter real headroom = 0 from [0:inf);      // swing kept clear of each rail (V)
+    parameter real a0 = `OPAMP_A0 from (0:inf);        // dc gain (V/V)
+    parameter real p1 = `OPAMP_P1 from (0:inf);        // dominant pole (Hz)
+    parameter real p2 = `OPAMP_P2 from (0:inf);        // second pole (Hz)
+    parameter real z = `OPAMP_Z exclude 0;             // zero (Hz), negative in the right half plane
+    parameter real gm = 1e-4 from (0:inf);             // input transconductance (S)
+    parameter real idd = `OPAMP_IDD from [0:inf);      // current from VDD to VSS, bias current excluded (A)
+    parameter real rbias = `OPAMP_RBIAS from (0:inf);  // IBIAS load to VSS (ohm)
+    parameter real rout = 10 from (0:inf);             // output resistance (ohm)
+    parameter real headroom = 0 from [0:inf);          // swing kept clear of each rail (V)
 
     real supply, half, target, current, sourced;
 
