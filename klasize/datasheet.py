@@ -629,7 +629,8 @@ def macromodel(block, limits, report_path, values_path):
     shown = "VA PASS" if verdict == "pass" else "VA FAIL"
     text += [f"In the loop bench the model gives the gain and GBW below against the extracted figures of the "
              f"sign-off run, read from {report_path}, written by `{command}` on the {run}. A ratio is taken on "
-             f"the gain in V/V, the bound is {va.TOLERANCE:.0%} at every corner, and that run ended in {shown}.",
+             f"the gain in V/V, the bound is {va.TOLERANCE * 100:g} percent at every corner, and that run ended in "
+             f"{shown}.",
              "", *table, ""]
     return text
 

@@ -29,7 +29,7 @@ VALUES = "build/signoff/{block}/spec/values.csv"
 WORK = "build/va/{block}"
 
 TOLERANCE = 0.2
-# magic names the extracted nodes differently from run to run, which moves a fitted figure by about 1e-5
+# magic names the extracted nodes differently from run to run, which moves a fitted figure by up to 3e-5
 # of itself, so a committed file is held to a fresh fit number by number within this share
 HOLD_TOLERANCE = 1e-3
 NUMBER = re.compile(r"(?<![\w.])[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?(?![\w.])")
