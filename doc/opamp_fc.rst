@@ -571,12 +571,15 @@ Hand-over
      - ``make lefs`` (``klasize lef opamp_fc``), held equal to the built one by the sign-off run
    * - macromodel
      - va/opamp_fc.va
-     - the model body of va/opamp.va under its own module name, with parameters fitted by ``klasize va opamp_fc``
+     - the model body of va/opamp.va under its own module name
+   * - macromodel parameters
+     - va/opamp_fc_tt.params, va/opamp_fc_ss_hot.params, va/opamp_fc_ff_cold.params, va/opamp_fc_ff_hot.params and va/opamp_fc_defaults.vams
+     - ``klasize va opamp_fc --update``, held to a fresh fit by ``make va``
    * - datasheet
      - doc/datasheet/opamp_fc.md
      - ``klasize datasheet opamp_fc`` from the sign-off run
 
-``make va`` on the tree of commit c0af6a5 ended in VA PASS for both op-amps. The fitted gain of opamp_fc equals the extracted gain at every corner, and the GBW of the model is 0.903 (tt), 0.917 (ss_hot), 0.922 (ff_cold) and 1.019 (ff_hot) times the extracted GBW, inside the 20 percent bound.
+Each parameter file places the compiled model in the subcircuit opamp_fc with the set fitted at one corner, and the tt set is also the module's default, as for opamp. ``make va`` on commit 41364ff ended in VA PASS for both op-amps. The gain of the opamp_fc model equals the extracted gain at every corner, and its GBW is 0.903 (tt), 0.917 (ss_hot), 0.922 (ff_cold) and 1.019 (ff_hot) times the extracted GBW, inside the 20 percent bound.
 
 Comparison with opamp
 ---------------------

@@ -51,12 +51,14 @@ PDK_ROOT must hold ihp-sg13g2 (the Makefile defaults to /opt/pdk), and every sim
 | op-amp input range | `klasize window opamp` | build/window/opamp.txt: the VCM sweep in 25 mV steps on the extracted netlist and the span at each corner over which every binding row holds |
 | reference mismatch | `make mismatch-biasgen` | Monte Carlo of the outputs against the mismatch model, build/mismatch/biasgen/report.md |
 | reference study | `make study-biasgen` | the plain beta-multiplier attempts of doc/biasgen_study.rst |
-| macromodels | `make va` (`klasize va BLOCK` for opamp and opamp_fc) | va/BLOCK.va compiled by OpenVAF, fitted and compared with the sign-off figures |
+| macromodels | `make va` (`klasize va BLOCK` for opamp and opamp_fc) | va/BLOCK.va compiled by OpenVAF, fitted at each locked corner, compared with the sign-off figures and held to the committed va/BLOCK_CORNER.params and va/BLOCK_defaults.vams (`--update` rewrites those that do not hold) |
 | layout pictures | `make picture` | doc/*_layout.png |
 
 The optimiser is led by the equation model on device grids and corrected by the simulations it runs, and it reads the kit's corner sections once a run into flat model files proven equal to the kit's subcircuits (doc/sizer.rst). Each sizing runs a second study with the next seed and the same budget and ends in CONVERGENCE PASS or FAIL. The budgets are 800 candidates for the op-amp and 400 for the reference. On this machine with 4 workers (the default on 8 cores), one 800-candidate op-amp study took 1536 to 1585 s and one 400-candidate reference study about 980 s with the search of commit cb0690f, so `make size-biasgen` takes about 33 minutes with another sizing of 4 workers running beside it. The op-amp study holds its rows over the operating window and IBIAS of 7.5 to 13 uA, nine settings at each point, and one 800-candidate study took about 59 minutes with 4 workers at commit baae595, beside three other studies; `make size` runs two of them, one after the other. The committed op-amp is the result of `make size` (doc/opamp.rst). The committed reference came from Optuna's TPE search (`klasize size biasgen --search tpe --trials 400`) and is not the least area that the search now finds (doc/biasgen.rst). A study can be spread over several processes or machines with `--storage` and a database URL.
 
-cells/, benches/, designs/ and lef/ are generated and committed, and each file names its generator in its first line. The one exception is the reference's start point designs/biasgen.hand.toml, which no command writes: its sizes were taken from ngspice sweeps of the summed current. A test holds the committed netlists and benches equal to a fresh generation. symbols/ holds the xschem symbols of the four blocks, and va/ the Verilog-A macromodels of the two op-amps, which share one model body (va/opamp.va).
+cells/, benches/, designs/ and lef/ are generated and committed, as are the macromodels' parameter files in va/, and each file names its generator in its first line. The one exception is the reference's start point designs/biasgen.hand.toml, which no command writes: its sizes were taken from ngspice sweeps of the summed current. A test holds the committed netlists and benches equal to a fresh generation. symbols/ holds the xschem symbols of the four blocks, and va/ the Verilog-A macromodels of the two op-amps, which share one model body (va/opamp.va).
+
+Each op-amp's macromodel ships as va/BLOCK.va with one parameter file for each locked corner (va/BLOCK_tt.params, va/BLOCK_ss_hot.params, va/BLOCK_ff_cold.params and va/BLOCK_ff_hot.params), each holding a subcircuit BLOCK on the compiled model. The tt set is also the module's default through va/BLOCK_defaults.vams. `make va` on commit 41364ff ended in VA PASS for both op-amps, with the model's gain equal to the extracted gain at every corner and its GBW 0.931 to 1.008 times the extracted GBW for opamp and 0.903 to 1.019 times for opamp_fc, against a bound of 20 percent. The hand-over sections of doc/opamp.rst and doc/opamp_fc.rst and the datasheets give each corner.
 
 ## CI
 

@@ -16,7 +16,7 @@ The op-amp is a two-stage Miller-compensated amplifier on the 1.2 V devices. An 
 
 ## Specification
 
-Sign-off judges the rows at the corners below on the extracted layout netlist. The Where column gives the corner and any condition that the row adds, and Values counts the values judged. The worst value is the one nearest to or furthest past a limit, over build/signoff/opamp/spec/values.csv from `signoff run signoff/opamp.toml` on the commit c0af6a5. A stretch row is recorded and gates nothing.
+Sign-off judges the rows at the corners below on the extracted layout netlist. The Where column gives the corner and any condition that the row adds, and Values counts the values judged. The worst value is the one nearest to or furthest past a limit, over build/signoff/opamp/spec/values.csv from `signoff run signoff/opamp.toml` on the commit 41364ff. A stretch row is recorded and gates nothing.
 
 | Corner | Process | VDD (V) | Temperature (C) | Resistors | Capacitors |
 |---|---|---|---|---|---|
@@ -31,7 +31,7 @@ Sign-off judges the rows at the corners below on the extracted layout netlist. T
 | gbw | unity-gain frequency of the loop gain | at least 10 MHz | 17.65 MHz | ss_hot | 4 | met |
 | pm | phase margin from the loop-gain probe in the unity follower | at least 60 deg | 65.51 deg | ff_hot | 4 | met |
 | idd | supply current, bias input current included | at most 150 uA | 60.56 uA | ff_cold | 4 | met |
-| offset_sigma | input offset, Monte Carlo mismatch | at most 2 mV | 1.852 mV | tt, sigma of 40 samples; 1.477 mV over 500 samples at tt in `make mc500` | 1 | met |
+| offset_sigma | input offset, Monte Carlo mismatch | at most 2 mV | 1.852 mV | tt, sigma of 40 samples; 1.476 mV over 500 samples at tt in `make mc500` | 1 | met |
 | area | layout bounding box | at most 6000 um2 | 1959 um2 | the bounding box of opamp | 1 | met |
 | gain_high | loop.gain_db | at least 66 dB | 59.53 dB | ff_hot | 4 | missed (stretch) |
 | slew | slower of the rising and falling edges, unity follower | at least 5 V/us | 14.52 V/us | ss_hot | 4 | met (stretch) |
@@ -62,7 +62,20 @@ The narrowest range is 0.370 to 0.770 V, at ff_hot.
 ## Monte Carlo
 
 In `signoff run signoff/opamp.toml` the offset_sigma row (input offset, Monte Carlo mismatch) is 1.852 mV (tt, sigma of 40 samples). Its limit is at most 2 mV, and it is met.
-`make mc500` gives an offset sigma of 1.477 mV (standard error 0.047 mV) over 500 samples of build/extracted/opamp.spice at tt, read from build/mc500/opamp/report.txt. A 40-sample sigma has a relative standard error near 11 percent, so the sign-off figure above can read well away from it.
+`make mc500` gives an offset sigma of 1.476 mV (standard error 0.047 mV) over 500 samples of build/extracted/opamp.spice at tt, read from build/mc500/opamp/report.txt. A 40-sample sigma has a relative standard error near 11 percent, so the sign-off figure above can read well away from it.
+
+## Macromodel
+
+The Verilog-A macromodel va/opamp.va is compiled by OpenVAF into the module opamp. Each locked corner has its fitted parameters in va/opamp_CORNER.params (tt, ss_hot, ff_cold, ff_hot), where the subcircuit opamp places the compiled model with that corner's set. The tt set is also the module's default through va/opamp_defaults.vams, so an instance with no parameter file is the typical op-amp. A deck loads the compiled model with pre_osdi and includes one parameter file.
+
+In the loop bench the model gives the gain and GBW below against the extracted figures of the sign-off run, read from build/va/opamp/report.md, written by `klasize va opamp` on the commit 41364ff. A ratio is taken on the gain in V/V, the bound is 20 percent at every corner, and that run ended in VA PASS.
+
+| Corner | Model gain (dB) | Extracted gain (dB) | Ratio | Model GBW (MHz) | Extracted GBW (MHz) | Ratio | Verdict |
+|---|---|---|---|---|---|---|---|
+| tt | 62.285 | 62.285 | 1.0000 | 26.854 | 28.730 | 0.9347 | pass |
+| ss_hot | 60.107 | 60.107 | 1.0000 | 17.034 | 17.655 | 0.9648 | pass |
+| ff_cold | 63.798 | 63.798 | 1.0000 | 37.588 | 40.389 | 0.9306 | pass |
+| ff_hot | 59.533 | 59.533 | 1.0000 | 21.244 | 21.084 | 1.0076 | pass |
 
 ## Plots
 
@@ -70,19 +83,19 @@ In `signoff run signoff/opamp.toml` the offset_sigma row (input offset, Monte Ca
 
 ![Loop gain](opamp_loop.png)
 
-Loop gain of the unity follower at tt from benches/opamp/loop.sp. This run gives 62.29 dB at 10 Hz, unity gain at 28.73 MHz and a phase margin of 72.8 deg. Made by `klasize datasheet opamp` from build/extracted/opamp.spice (written by `signoff extract signoff/opamp.toml`) on the commit c0af6a5.
+Loop gain of the unity follower at tt from benches/opamp/loop.sp. This run gives 62.29 dB at 10 Hz, unity gain at 28.73 MHz and a phase margin of 72.8 deg. Made by `klasize datasheet opamp` from build/extracted/opamp.spice (written by `signoff extract signoff/opamp.toml`) on the commit 41364ff.
 
 ### Step response
 
 ![Step response](opamp_step.png)
 
-Output of benches/opamp/slew.sp at tt. The slower edge of this run slews at 15.3 V/us between 20 and 80 percent of the step. Made by `klasize datasheet opamp` from build/extracted/opamp.spice (written by `signoff extract signoff/opamp.toml`) on the commit c0af6a5.
+Output of benches/opamp/slew.sp at tt. The slower edge of this run slews at 15.3 V/us between 20 and 80 percent of the step. Made by `klasize datasheet opamp` from build/extracted/opamp.spice (written by `signoff extract signoff/opamp.toml`) on the commit 41364ff.
 
 ### Loop gain against VCM
 
 ![Loop gain against VCM](opamp_window.png)
 
-Loop gain of the unity follower at 10 Hz against VCM at each locked corner, from benches/opamp/loop.sp with the input moved by dvcm. The dashed line is the gain row. Made by `klasize datasheet opamp` from build/extracted/opamp.spice (written by `signoff extract signoff/opamp.toml`) on the commit c0af6a5.
+Loop gain of the unity follower at 10 Hz against VCM at each locked corner, from benches/opamp/loop.sp with the input moved by dvcm. The dashed line is the gain row. Made by `klasize datasheet opamp` from build/extracted/opamp.spice (written by `signoff extract signoff/opamp.toml`) on the commit 41364ff.
 
 ## Layout
 
@@ -101,7 +114,7 @@ The layout's bounding box is 1959 um2 (opamp.area_um2 of the LVS check).
 
 ## Sign-off
 
-Verdict: **PASS**, from `signoff run signoff/opamp.toml` on the commit c0af6a5.
+Verdict: **PASS**, from `signoff run signoff/opamp.toml` on the commit 41364ff.
 
 Checks and items that did not pass or had nothing to judge:
 

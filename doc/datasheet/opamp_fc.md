@@ -16,7 +16,7 @@ opamp_fc is the folded-cascode option of the op-amp, a drop-in for opamp with th
 
 ## Specification
 
-Sign-off judges the rows at the corners below on the extracted layout netlist. The Where column gives the corner and any condition that the row adds, and Values counts the values judged. The worst value is the one nearest to or furthest past a limit, over build/signoff/opamp_fc/spec/values.csv from `signoff run signoff/opamp_fc.toml` on the commit c0af6a5. A stretch row is recorded and gates nothing.
+Sign-off judges the rows at the corners below on the extracted layout netlist. The Where column gives the corner and any condition that the row adds, and Values counts the values judged. The worst value is the one nearest to or furthest past a limit, over build/signoff/opamp_fc/spec/values.csv from `signoff run signoff/opamp_fc.toml` on the commit 41364ff. A stretch row is recorded and gates nothing.
 
 | Corner | Process | VDD (V) | Temperature (C) | Resistors | Capacitors |
 |---|---|---|---|---|---|
@@ -52,8 +52,8 @@ opamp_fc has the ports of opamp and can replace it. The table below sets the wor
 
 | Block | Sign-off run | Revision | Verdict | Values |
 |---|---|---|---|---|
-| opamp | `signoff run signoff/opamp.toml` | commit c0af6a5 | PASS | build/signoff/opamp/spec/values.csv |
-| opamp_fc | `signoff run signoff/opamp_fc.toml` | commit c0af6a5 | PASS | build/signoff/opamp_fc/spec/values.csv |
+| opamp | `signoff run signoff/opamp.toml` | commit 41364ff | PASS | build/signoff/opamp/spec/values.csv |
+| opamp_fc | `signoff run signoff/opamp_fc.toml` | commit 41364ff | PASS | build/signoff/opamp_fc/spec/values.csv |
 
 Both runs judge the rows at the corners of the specification above.
 
@@ -96,25 +96,38 @@ The narrowest range is 0.220 to 0.920 V, at ff_hot.
 In `signoff run signoff/opamp_fc.toml` the offset_sigma row (input offset, Monte Carlo mismatch) is 1.576 mV (tt, sigma of 40 samples). Its limit is at most 2 mV, and it is met.
 `make mc500` gives an offset sigma of 1.517 mV (standard error 0.048 mV) over 500 samples of build/extracted/opamp_fc.spice at tt, read from build/mc500/opamp_fc/report.txt. A 40-sample sigma has a relative standard error near 11 percent, so the sign-off figure above can read well away from it.
 
+## Macromodel
+
+The Verilog-A macromodel va/opamp_fc.va is compiled by OpenVAF into the module opamp_fc. Each locked corner has its fitted parameters in va/opamp_fc_CORNER.params (tt, ss_hot, ff_cold, ff_hot), where the subcircuit opamp_fc places the compiled model with that corner's set. The tt set is also the module's default through va/opamp_fc_defaults.vams, so an instance with no parameter file is the typical op-amp. A deck loads the compiled model with pre_osdi and includes one parameter file.
+
+In the loop bench the model gives the gain and GBW below against the extracted figures of the sign-off run, read from build/va/opamp_fc/report.md, written by `klasize va opamp_fc` on the commit 41364ff. A ratio is taken on the gain in V/V, the bound is 20 percent at every corner, and that run ended in VA PASS.
+
+| Corner | Model gain (dB) | Extracted gain (dB) | Ratio | Model GBW (MHz) | Extracted GBW (MHz) | Ratio | Verdict |
+|---|---|---|---|---|---|---|---|
+| tt | 75.153 | 75.153 | 1.0000 | 28.336 | 31.389 | 0.9027 | pass |
+| ss_hot | 72.002 | 72.002 | 1.0000 | 19.217 | 20.962 | 0.9168 | pass |
+| ff_cold | 76.891 | 76.891 | 1.0000 | 39.982 | 43.363 | 0.9220 | pass |
+| ff_hot | 69.272 | 69.272 | 1.0000 | 22.582 | 22.153 | 1.0193 | pass |
+
 ## Plots
 
 ### Loop gain
 
 ![Loop gain](opamp_fc_loop.png)
 
-Loop gain of the unity follower at tt from benches/opamp_fc/loop.sp. This run gives 75.15 dB at 10 Hz, unity gain at 31.39 MHz and a phase margin of 73.3 deg. Made by `klasize datasheet opamp_fc` from build/extracted/opamp_fc.spice (written by `signoff extract signoff/opamp_fc.toml`) on the commit c0af6a5.
+Loop gain of the unity follower at tt from benches/opamp_fc/loop.sp. This run gives 75.15 dB at 10 Hz, unity gain at 31.39 MHz and a phase margin of 73.3 deg. Made by `klasize datasheet opamp_fc` from build/extracted/opamp_fc.spice (written by `signoff extract signoff/opamp_fc.toml`) on the commit 41364ff.
 
 ### Step response
 
 ![Step response](opamp_fc_step.png)
 
-Output of benches/opamp_fc/slew.sp at tt. The slower edge of this run slews at 11.9 V/us between 20 and 80 percent of the step. Made by `klasize datasheet opamp_fc` from build/extracted/opamp_fc.spice (written by `signoff extract signoff/opamp_fc.toml`) on the commit c0af6a5.
+Output of benches/opamp_fc/slew.sp at tt. The slower edge of this run slews at 11.9 V/us between 20 and 80 percent of the step. Made by `klasize datasheet opamp_fc` from build/extracted/opamp_fc.spice (written by `signoff extract signoff/opamp_fc.toml`) on the commit 41364ff.
 
 ### Loop gain against VCM
 
 ![Loop gain against VCM](opamp_fc_window.png)
 
-Loop gain of the unity follower at 10 Hz against VCM at each locked corner, from benches/opamp_fc/loop.sp with the input moved by dvcm. The dashed line is the gain row. Made by `klasize datasheet opamp_fc` from build/extracted/opamp_fc.spice (written by `signoff extract signoff/opamp_fc.toml`) on the commit c0af6a5.
+Loop gain of the unity follower at 10 Hz against VCM at each locked corner, from benches/opamp_fc/loop.sp with the input moved by dvcm. The dashed line is the gain row. Made by `klasize datasheet opamp_fc` from build/extracted/opamp_fc.spice (written by `signoff extract signoff/opamp_fc.toml`) on the commit 41364ff.
 
 ## Layout
 
@@ -133,7 +146,7 @@ The layout's bounding box is 3139 um2 (opamp_fc.area_um2 of the LVS check).
 
 ## Sign-off
 
-Verdict: **PASS**, from `signoff run signoff/opamp_fc.toml` on the commit c0af6a5.
+Verdict: **PASS**, from `signoff run signoff/opamp_fc.toml` on the commit 41364ff.
 
 Checks and items that did not pass or had nothing to judge:
 
