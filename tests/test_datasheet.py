@@ -651,6 +651,13 @@ def test_garbled_macromodel_report_fails(tmp_path, specs, change, message):
         datasheet.macromodel("opamp", spec.read(specs[0]), path, values)
 
 
+def test_undecodable_macromodel_report_fails(tmp_path, specs):
+    path, values = va_report(tmp_path)
+    path.write_bytes(b"\xff\xfe\x00" + path.read_bytes())
+    with pytest.raises(datasheet.DatasheetError, match="cannot be read"):
+        datasheet.macromodel("opamp", spec.read(specs[0]), path, values)
+
+
 def test_report_of_the_other_op_amp_fails(tmp_path, specs):
     path, values = va_report(tmp_path, block="opamp_fc")
     with pytest.raises(datasheet.DatasheetError, match="not a report of klasize va opamp"):
