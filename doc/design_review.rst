@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan comes with a design review whose findings R1 to R8 are folded into it. A second review of the plan and the specification raised three more cases, a review of the parts added for the second release raised R9 to R12, and the hand-over raised R13. This table keeps each finding with the fix in the project and the test or run that covers it. Where that test belongs to a part that is not built yet, the row says so, and signoff/pending holds the part.
+The plan comes with a design review whose findings R1 to R8 are folded into it. A second review of the plan and the specification raised three more cases, a review of the parts added for the second release raised R9 to R12, and a test of the hand-over raised H1. This table keeps each finding with the fix in the project and the test or run that covers it. Where that test belongs to a part that is not built yet, the row says so, and signoff/pending holds the part.
 
 First review
 ------------
@@ -112,7 +112,7 @@ Review of the second release
      - costly
      - The budget is set from measured 2-core times, 27 minutes in all.
      - ``taskset -c 0,1 bash .ci/run`` with an empty HOME on a clean clone of commit aee8622, with all four blocks: green in 527 s, every part within its budget (the table in the README, section CI).
-   * - R13
+   * - H1
      - The macromodels shipped unfitted and missed the extracted GBW by up to 68 percent.
      - wrong result
      - Fitted sets committed in va/ and held to a fresh fit.

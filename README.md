@@ -62,20 +62,20 @@ Each op-amp's macromodel ships as va/BLOCK.va with one parameter file for each l
 
 ## CI
 
-.ci/run installs what it uses, builds every view from source, runs `make test`, signs off the four blocks, runs `make va` and prints signoff/pending. It ends within 60 minutes on two cores, and each part has a budget from the plan (finding R12 of doc/design_review.rst). The times below are from `taskset -c 0,1 bash .ci/run` with an empty HOME on a clean clone of commit aee8622, which was green in 527 s.
+.ci/run installs what it uses, builds every view from source, runs `make test`, signs off the four blocks, runs `make va` and prints signoff/pending. It ends within 60 minutes on two cores, and each part has a budget from the plan (finding R12 of doc/design_review.rst). The times below are from `taskset -c 0,1 bash .ci/run` with an empty HOME on clean clones, of commit aee8622 (green in 527 s) and of commit 53a6455 (green in 998 s).
 
-| Part | Budget on 2 cores | Measured on 2 cores |
-|---|---|---|
-| install (tools present) | 5 min | 24 s |
-| build (netlists, benches, layouts, rules, LEFs) | 2 min | 14 s |
-| pytest | 5 min | 208 s |
-| sign-off opamp | 3 min | 53 s |
-| sign-off biasgen | 3 min | 40 s |
-| sign-off opamp_biased | 4 min | 101 s |
-| sign-off opamp_fc | 4 min | 78 s |
-| macromodels | 1 min | 9 s |
+| Part | Budget on 2 cores | aee8622 | 53a6455 |
+|---|---|---|---|
+| install (tools present) | 5 min | 24 s | 39 s |
+| build (netlists, benches, layouts, rules, LEFs) | 2 min | 14 s | 25 s |
+| pytest | 5 min | 208 s | 362 s |
+| sign-off opamp | 3 min | 53 s | 95 s |
+| sign-off biasgen | 3 min | 40 s | 84 s |
+| sign-off opamp_biased | 4 min | 101 s | 217 s |
+| sign-off opamp_fc | 4 min | 78 s | 153 s |
+| macromodels | 1 min | 9 s | 23 s |
 
-Every part is within its budget, and the whole run took 8.8 minutes of the 27 that the budgets add up to.
+Every part of the aee8622 run was within its budget. In the 53a6455 run every part took 1.6 to 2.6 times as long, and pytest was past its budget. The tests of commit c298c1b took 379 s on two other cores of the same machine, beside that run, so the growth comes from the machine rather than from the tests added since (signoff/pending, miss:ci_pytest_budget).
 
 ## Repository
 
