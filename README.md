@@ -75,7 +75,7 @@ Each op-amp's macromodel ships as va/BLOCK.va with one parameter file for each l
 | sign-off opamp_fc | 4 min | 78 s | 153 s |
 | macromodels | 1 min | 9 s | 23 s |
 
-Every part of the aee8622 run was within its budget. In the 53a6455 run every part took 1.6 to 2.6 times as long, and pytest was past its budget. The tests of commit c298c1b took 379 s on two other cores of the same machine, beside that run, so the growth comes from the machine rather than from the tests added since (signoff/pending, miss:ci_pytest_budget).
+Every part of the aee8622 run was within its budget. In the 53a6455 run every part took 1.6 to 2.6 times as long, and pytest was past its budget. The tests of commit c298c1b took 379 s on two other cores of the same machine, beside a CI run of commit daca838, so the growth comes from the machine rather than from the tests added since (signoff/pending, miss:ci_pytest_budget).
 
 ## Repository
 
